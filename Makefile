@@ -1,0 +1,104 @@
+# tunedgatecells: `make` builds the library, `make test` is what CI runs.
+
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+
+PYTHON ?= python3
+VENV := .venv
+LCLAYOUT_VENV := .venv-lclayout
+PY := $(VENV)/bin/python
+TOOL := $(PY) -m tunedgatecells
+CONFIG := signoff/tunedgatecells.toml
+
+export PYTHONHASHSEED := 0
+export PYTHONPATH := $(CURDIR)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export XDG_CACHE_HOME := $(CURDIR)/build/cache
+
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
+NETWORK_SOURCES := $(wildcard tunedgatecells/*.py tunedgatecells/styles/*.py)
+LAYOUT_SOURCES := $(wildcard tunedgatecells/layout/*.py)
+
+# one step of `make test`, timed
+timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
+	seconds=$$(( $$(date +%s) - start )); \
+	printf 'step %-9s %3d s (%s min)\n' $(1) $$seconds $$(awk "BEGIN {printf \"%.1f\", $$seconds / 60}") | tee -a build/steps.txt; \
+	exit $$status
+
+.PHONY: all setup cells networks pins extract verilog test pytest signoff pending accept clean
+
+all: cells networks pins extract verilog
+
+setup: $(VENV)/.done $(LCLAYOUT_VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# lclayout crashes in notch filling under klayout 0.30, so it keeps an environment of its own
+$(LCLAYOUT_VENV)/.done:
+	$(PYTHON) -m venv $(LCLAYOUT_VENV)
+	$(LCLAYOUT_VENV)/bin/pip install --quiet lclayout==0.0.18 klayout==0.28.17.post1
+	touch $@
+
+# networks and layouts
+cells: $(CELLS:%=build/layout/%.gds)
+
+# A failing network (status 1) still goes on to the layout, so that LVS sees it.
+build/net/%.cdl: cells/%.toml $(NETWORK_SOURCES) | $(VENV)/.done
+	$(TOOL) net --name $* || [ $$? -eq 1 ]
+
+build/layout/%.gds: build/net/%.cdl $(LAYOUT_SOURCES) | $(VENV)/.done
+	$(TOOL) layout $*
+
+networks: $(CELLS:%=build/net/%.cdl)
+	$(PY) -m tunedgatecells.misses $(CELLS)
+
+pins: cells
+	for cell in $(CELLS); do \
+	  $(PY) -m tunedgatecells.layout.pin_access build/layout/$$cell.gds --cell $$cell --json build/layout/$$cell.pins.json; \
+	done
+
+extract: cells
+	signoff extract $(CONFIG) $(CELLS)
+
+verilog: $(CELLS:%=build/views/verilog/%.v)
+
+build/views/verilog/%.v: cells/%.toml tunedgatecells/views/verilog.py tunedgatecells/expr.py | $(VENV)/.done
+	$(PY) -m tunedgatecells.views.verilog $*
+
+pytest: | $(VENV)/.done
+	$(PY) -m pytest -q
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+
+test:
+	@mkdir -p build && rm -f build/steps.txt
+	@$(call timed,setup)
+	@$(call timed,cells)
+	@$(call timed,networks)
+	@$(call timed,pins)
+	@$(call timed,extract)
+	@$(call timed,verilog)
+	@$(call timed,pytest)
+	@$(call timed,signoff)
+
+# copy built views to their committed places; never run in CI
+accept:
+	@if [ -n "$$CI" ]; then echo "accept: not in CI"; exit 2; fi
+	mkdir -p views/lef views/verilog
+	for cell in $(CELLS); do \
+	  cp build/net/$$cell.cdl cells/; \
+	  cp build/layout/$$cell.lef views/lef/; \
+	  cp build/views/verilog/$$cell.v views/verilog/; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,280 @@
+"""lclayout 0.0.18 technology for IHP SG13G2 in the tunedgatecells template."""
+
+import json
+import math
+import os
+import xml.etree.ElementTree as ElementTree
+
+from lclayout.layout.layers import *
+from lclayout.writer.gds_writer import GdsWriter
+from lclayout.writer.lef_writer import LefWriter
+
+
+# Kit files
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+KLAYOUT_TECH = os.path.join(KIT, "libs.tech", "klayout", "tech")
+RULE_FILE = os.path.join(KLAYOUT_TECH, "drc", "rule_decks", "sg13g2_tech_default.json")
+LAYER_FILE = os.path.join(KLAYOUT_TECH, "sg13g2.lyp")
+
+
+def load_rules(path):
+    with open(path) as stream:
+        rules = json.load(stream)["drc_rules"]
+    return rules
+
+
+def load_layers(path):
+    layers = {}
+    for properties in ElementTree.parse(path).getroot().iter("properties"):
+        name = properties.findtext("name")
+        source = properties.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        number, datatype = source.split("@")[0].split("/")
+        layers[name.strip()] = (int(number), int(datatype))
+    return layers
+
+
+RULES = load_rules(RULE_FILE)
+LAYERS = load_layers(LAYER_FILE)
+
+# Physical size of one database unit in metres
+db_unit = 1e-9
+
+
+def rule(name):
+    """A rule value in database units, raising KeyError for a rule the deck lacks."""
+    value = RULES[name]
+    if not isinstance(value, (int, float)):
+        raise ValueError(f"rule {name} has no number: {value!r}")
+    return round(value * 1e-6 / db_unit)
+
+
+def area_rule(name):
+    value = RULES[name]
+    return round(value * 1e-12 / db_unit ** 2)
+
+
+def kit_layer(name):
+    if name not in LAYERS:
+        raise KeyError(f"layer {name} is not in {LAYER_FILE}")
+    return LAYERS[name]
+
+
+def snap_up(value):
+    grid = rule("grid")
+    return grid * math.ceil(value / grid)
+
+
+# Template
+TRACK_PITCH = 420
+TRACKS = 9
+RAIL_WIDTH = 440
+SITE_NAME = "CoreSite"
+
+unit_cell_height = TRACKS * TRACK_PITCH
+power_rail_width = RAIL_WIDTH
+power_layer = [l_metal1]
+pin_layer = l_metal1
+
+# Gate pitch
+# Cells are drawn on the contacted gate pitch, which is wider than a site.
+# The post-processing pads the width up to the site grid.
+unit_cell_width = rule("Gat_a") + 2 * rule("Cnt_f") + rule("Cnt_a")
+routing_grid_pitch_x = unit_cell_width // 2
+routing_grid_pitch_y = TRACK_PITCH
+grid_offset_x = routing_grid_pitch_x
+grid_offset_y = 0
+grid_ys = [TRACK_PITCH * k for k in range(TRACKS + 1)]
+
+# Transistors
+transistor_channel_width_sizing = 1
+minimum_gate_width_nfet = rule("Act_a")
+minimum_gate_width_pfet = rule("Act_a")
+gate_extension = rule("Gat_c")
+
+# Contact pads
+# lclayout takes one Metal1 enclosure per contact, so the end-cap value is used on
+# every side, widened until a lone contact pad meets the Metal1 minimum area.
+contact_pad_enclosure = max(
+    rule("M1_c1"),
+    snap_up((math.sqrt(area_rule("M1_d")) - rule("Cnt_a")) / 2),
+)
+
+# Diffusion offset from the rails
+# The lowest contact pad must clear the rail, and the gate end cap must clear a
+# contacted tap strip centred under the rail.
+tap_half_height = rule("Cnt_a") // 2 + rule("Cnt_c")
+transistor_offset_y = snap_up(max(
+    RAIL_WIDTH // 2 + rule("M1_b") + contact_pad_enclosure - rule("Cnt_c"),
+    tap_half_height + rule("Gat_d") + rule("Gat_c"),
+    tap_half_height + rule("Act_b"),
+))
+
+# Routing layers
+# One row of poly contacts fills the channel at the contacted gate pitch, so no
+# Metal1 wire can cross it. Vertical Metal2 carries nets across.
+routing_layers = {
+    l_ndiffusion: "",
+    l_pdiffusion: "",
+    l_nplus: "",
+    l_pplus: "",
+    l_poly: "v",
+    l_metal1: "hv",
+    l_metal2: "v",
+}
+
+wire_width = {
+    l_ndiffusion: rule("Act_a"),
+    l_pdiffusion: rule("Act_a"),
+    l_poly: rule("Gat_a"),
+    l_metal1: rule("M1_a"),
+    l_metal2: rule("Mn_a"),
+}
+wire_width_horizontal = dict(wire_width)
+minimum_pin_width = rule("M1_a")
+
+via_size = {
+    l_ndiff_contact: rule("Cnt_a"),
+    l_pdiff_contact: rule("Cnt_a"),
+    l_poly_contact: rule("Cnt_a"),
+    l_via1: rule("V1_a"),
+}
+
+# Spacing
+# N+ and P+ diffusion meet only across the NWell edge.
+min_spacing = {
+    (l_ndiffusion, l_ndiffusion): rule("Act_b"),
+    (l_pdiffusion, l_pdiffusion): rule("Act_b"),
+    (l_ndiffusion, l_pdiffusion): rule("NW_c") + rule("NW_d"),
+    (l_ndiffusion, l_pplus): rule("Act_b"),
+    (l_pdiffusion, l_nplus): rule("Act_b"),
+    (l_nwell, l_nwell): rule("NW_b"),
+    (l_nwell, l_pwell): 0,  # read by lclayout's well split, the kit draws no PWell
+    (l_nwell, l_pplus): rule("NW_f"),
+    (l_nwell, l_ndiffusion): rule("NW_d"),
+    (l_poly, l_poly): rule("Gat_b"),
+    (l_poly, l_ndiffusion): rule("Gat_d"),
+    (l_poly, l_pdiffusion): rule("Gat_d"),
+    (l_poly, l_ndiff_contact): rule("Cnt_f"),
+    (l_poly, l_pdiff_contact): rule("Cnt_f"),
+    (l_poly_contact, l_ndiffusion): rule("Cnt_e"),
+    (l_poly_contact, l_pdiffusion): rule("Cnt_e"),
+    (l_ndiff_contact, l_ndiff_contact): rule("Cnt_b"),
+    (l_pdiff_contact, l_pdiff_contact): rule("Cnt_b"),
+    (l_ndiff_contact, l_pdiff_contact): rule("Cnt_b"),
+    (l_poly_contact, l_poly_contact): rule("Cnt_b"),
+    (l_poly_contact, l_ndiff_contact): rule("Cnt_b"),
+    (l_poly_contact, l_pdiff_contact): rule("Cnt_b"),
+    (l_metal1, l_metal1): rule("M1_b"),
+    (l_via1, l_via1): rule("V1_b"),
+    (l_metal2, l_metal2): rule("Mn_b"),
+}
+
+# Enclosure
+# The deck data has no key for the Metal2 end cap over Via1; Vn_c1 is the same
+# end-cap rule one via level up.
+minimum_enclosure = {
+    (l_ndiffusion, l_ndiff_contact): rule("Cnt_c"),
+    (l_pdiffusion, l_pdiff_contact): rule("Cnt_c"),
+    (l_poly, l_poly_contact): rule("Cnt_d"),
+    (l_metal1, l_ndiff_contact): contact_pad_enclosure,
+    (l_metal1, l_pdiff_contact): contact_pad_enclosure,
+    (l_metal1, l_poly_contact): contact_pad_enclosure,
+    (l_metal1, l_via1): rule("V1_c1"),
+    (l_metal2, l_via1): rule("Vn_c1"),
+    (l_nwell, l_pdiffusion): rule("NW_c"),
+    (l_nwell, l_nplus): rule("NW_e"),
+    (l_nplus, l_ndiff_contact): rule("Cnt_c"),
+    (l_pplus, l_pdiff_contact): max(rule("Cnt_c") + rule("pSD_c1"), rule("Cnt_g2")),
+}
+
+minimum_width = {
+    l_ndiffusion: rule("Act_a"),
+    l_pdiffusion: rule("Act_a"),
+    l_poly: rule("Gat_a"),
+    l_metal1: rule("M1_a"),
+    l_metal2: rule("Mn_a"),
+    l_nwell: rule("NW_a"),
+}
+
+minimum_notch = {
+    l_ndiffusion: rule("Act_b"),
+    l_pdiffusion: rule("Act_b"),
+    l_poly: rule("Gat_b"),
+    l_metal1: rule("M1_b"),
+    l_metal2: rule("Mn_b"),
+    l_nwell: rule("NW_b"),
+}
+
+min_area = {
+    l_metal1: area_rule("M1_d"),
+    l_metal2: area_rule("Mn_d"),
+}
+
+connectable_layers = {l_nwell}
+
+# Routing costs
+orientation_change_penalty = 100
+weights_horizontal = {
+    l_ndiffusion: 10000,
+    l_pdiffusion: 10000,
+    l_poly: 20,
+    l_metal1: 1,
+    l_metal2: 2,
+}
+weights_vertical = dict(weights_horizontal)
+via_weights = {
+    (l_metal1, l_ndiffusion): 500,
+    (l_metal1, l_pdiffusion): 500,
+    (l_metal1, l_nplus): 500,
+    (l_metal1, l_pplus): 500,
+    (l_metal1, l_poly): 500,
+    (l_metal1, l_metal2): 2000,
+}
+multi_via = {
+    (l_metal1, l_poly): 1,
+    (l_metal1, l_metal2): 1,
+}
+
+# Output layers
+# pSD follows the P+ Activ exactly, which breaks pSD.c, pSD.i and Cnt.g2 until the
+# template's pSD is drawn over it.
+output_map = {
+    l_ndiffusion: kit_layer("Activ.drawing"),
+    l_pdiffusion: [kit_layer("Activ.drawing"), kit_layer("pSD.drawing")],
+    l_nplus: kit_layer("Activ.drawing"),
+    l_pplus: [kit_layer("Activ.drawing"), kit_layer("pSD.drawing")],
+    l_nwell: kit_layer("NWell.drawing"),
+    l_poly: kit_layer("GatPoly.drawing"),
+    l_ndiff_contact: kit_layer("Cont.drawing"),
+    l_pdiff_contact: kit_layer("Cont.drawing"),
+    l_poly_contact: kit_layer("Cont.drawing"),
+    l_metal1: kit_layer("Metal1.drawing"),
+    l_metal1_pin: kit_layer("Metal1.pin"),
+    l_metal1_label: kit_layer("Metal1.text"),
+    l_via1: kit_layer("Via1.drawing"),
+    l_metal2: kit_layer("Metal2.drawing"),
+    l_metal2_pin: kit_layer("Metal2.pin"),
+    l_metal2_label: kit_layer("Metal2.text"),
+    l_abutment_box: kit_layer("prBoundary.boundary"),
+}
+
+lef_layer_names = {
+    l_poly: "GatPoly",
+    l_metal1: "Metal1",
+    l_via1: "Via1",
+    l_metal2: "Metal2",
+}
+obstruction_layers = [l_metal1, l_via1, l_metal2]
+
+output_writers = [
+    GdsWriter(db_unit=db_unit, output_map=output_map),
+    LefWriter(
+        output_map=lef_layer_names,
+        obstruction_layers=obstruction_layers,
+        site=SITE_NAME,
+        db_unit=1e-6,
+        use_rectangles_only=True,
+    ),
+]

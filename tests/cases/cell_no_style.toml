@@ -1,0 +1,5 @@
+# Created by tunedgatecells net. This file is the cell's hand-kept source.
+expression = "!(a1*a2*a3 + b1*b2)"
+drive = 1
+generator = "klayout"
+kit_cell = "sg13g2_a221oi_1"

@@ -1,0 +1,3 @@
+from tunedgatecells.cli import main
+
+raise SystemExit(main())

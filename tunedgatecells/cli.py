@@ -1,0 +1,230 @@
+"""Command line of tunedgatecells."""
+
+import argparse
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from tunedgatecells import expr, kit, network
+from tunedgatecells.expr import InputError
+from tunedgatecells.styles import sp
+
+DEFAULT_GENERATOR = "klayout"
+STYLES = {"sp": sp.build}
+PLANNED_STYLES = ("bdd", "bridge")
+NET_DIRECTORY = Path("build") / "net"
+CELLS_DIRECTORY = Path("cells")
+SOURCE_FIELDS = (("expression", str), ("style", str), ("drive", int), ("generator", str), ("kit_cell", str))
+
+
+def drive_of(name):
+    match = re.fullmatch(r"[a-z][a-z0-9_]*_([0-9]+)", name)
+    if not match:
+        raise InputError(f"cell name {name!r} must be lower case letters, digits and underscores ending in _<drive>")
+    drive = int(match.group(1))
+    if drive not in (1, 2):
+        raise InputError(f"cell name {name!r} asks for drive {drive}, only _1 and _2 are built")
+    return drive
+
+
+def check_style(style):
+    if style in PLANNED_STYLES:
+        raise InputError(f"style {style} is not built yet")
+    if style not in STYLES:
+        raise InputError(f"unknown style {style!r} (styles: {', '.join([*STYLES, *PLANNED_STYLES])})")
+
+
+def same_expression(first, second):
+    return re.sub(r"\s+", "", first) == re.sub(r"\s+", "", second)
+
+
+# cell source
+
+def read_source(path):
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise InputError(f"{path} is missing, give an expression and --style to create it") from None
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise InputError(f"{path} is not valid TOML: {error}") from None
+    for key, kind in SOURCE_FIELDS:
+        value = data.get(key)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise InputError(f"{path}: {key} is missing or not a {kind.__name__}")
+    return data
+
+
+def source_text(source):
+    lines = ["# Created by tunedgatecells net. This file is the cell's hand-kept source."]
+    for key, _ in SOURCE_FIELDS:
+        value = source[key]
+        lines.append(f"{key} = {value}" if isinstance(value, int) else f"{key} = {json.dumps(value)}")
+    return "\n".join(lines) + "\n"
+
+
+# net
+
+def summary(name, report):
+    heights = report.stack_height
+    return (
+        f"{name}: {report.verdict}, {report.transistors} transistors, "
+        f"stack height {heights[network.PULL_DOWN]} pull-down and {heights[network.PULL_UP]} pull-up, "
+        f"{len(report.failing_vectors)} failing vectors"
+    )
+
+
+def command_net(arguments):
+    name = arguments.name
+    drive = drive_of(name)
+    source_path = CELLS_DIRECTORY / f"{name}.toml"
+
+    # the cell's source
+    if arguments.expression is None:
+        for option in ("style", "kit_cell"):
+            if getattr(arguments, option) is not None:
+                raise InputError(f"--{option.replace('_', '-')} needs an expression")
+        if arguments.replace:
+            raise InputError("--replace needs an expression")
+        source = read_source(source_path)
+        if source["drive"] != drive:
+            raise InputError(f"{source_path} says drive {source['drive']}, the name says {drive}")
+        new_source = None
+    else:
+        if arguments.style is None:
+            raise InputError("an expression needs --style")
+        source = {
+            "expression": arguments.expression,
+            "style": arguments.style,
+            "drive": drive,
+            "generator": DEFAULT_GENERATOR,
+            "kit_cell": arguments.kit_cell,
+        }
+        if not source_path.exists():
+            new_source = source
+        elif arguments.replace:
+            # A garbled source is rewritten whole, with the default generator.
+            try:
+                source["generator"] = read_source(source_path)["generator"]
+            except InputError:
+                source["generator"] = DEFAULT_GENERATOR
+            new_source = source
+        else:
+            kept = read_source(source_path)
+            differences = [
+                key
+                for key in ("expression", "style", "drive", "kit_cell")
+                if source[key] is not None
+                and not (same_expression(kept[key], source[key]) if key == "expression" else kept[key] == source[key])
+            ]
+            if differences:
+                raise InputError(
+                    f"{source_path} has a different {' and '.join(differences)}, use --replace to rewrite it"
+                )
+            source = kept
+            new_source = None
+
+    # network and check
+    check_style(source["style"])
+    gate = expr.parse_gate(source["expression"])
+    cells = kit.kit_cells()
+    match = kit.find_match(gate, drive, cells)
+    if match is not None:
+        raise InputError(f"the kit already has this function at drive {drive}: {match.name}")
+    built, notes = STYLES[source["style"]](gate, name)
+    report = network.check(built)
+    text = network.cdl(built, drive)
+
+    if new_source is not None and new_source["kit_cell"] is None:
+        new_source["kit_cell"] = kit.nearest_cell(gate, report.transistors, cells, kit.transistor_counts())
+    elif new_source is not None and new_source["kit_cell"] not in {cell.name for cell in cells}:
+        raise InputError(f"--kit-cell {new_source['kit_cell']} is not a combinational cell of the kit")
+
+    # outputs
+    record = {**built.to_dict(), "style": source["style"], "drive": drive, "notes": notes, **report.to_dict()}
+    NET_DIRECTORY.mkdir(parents=True, exist_ok=True)
+    written = [NET_DIRECTORY / f"{name}.cdl", NET_DIRECTORY / f"{name}.json"]
+    written[0].write_text(text)
+    written[1].write_text(json.dumps(record, indent=2) + "\n")
+    if new_source is not None:
+        is_new = not source_path.exists()
+        CELLS_DIRECTORY.mkdir(exist_ok=True)
+        source_path.write_text(source_text(new_source))
+        written.append(source_path)
+        if is_new:
+            written.append(CELLS_DIRECTORY / f"{name}.cdl")
+            written[-1].write_text(text)
+
+    print(summary(name, report))
+    print("wrote " + " ".join(str(path) for path in written))
+    return 0 if report.verdict == "PASS" else 1
+
+
+def command_check(arguments):
+    loaded = network.load_network(arguments.file)
+    report = network.check(loaded)
+    print(summary(loaded.cell, report))
+    for failure in report.failing_vectors:
+        vector = " ".join(f"{pin}={value}" for pin, value in failure["vector"].items())
+        print(f"  {vector}: {failure['plane']} conducts {failure['conducts']}, expected {failure['expected']}")
+    return 0 if report.verdict == "PASS" else 1
+
+
+def command_layout(arguments):
+    try:
+        from tunedgatecells.layout import build
+    except Exception as error:
+        print(f"tunedgatecells layout: {error}", file=sys.stderr)
+        return 2
+    return int(build.main(arguments.name) or 0)
+
+
+def command_not_built(arguments):
+    print(f"{arguments.command}: not built yet", file=sys.stderr)
+    return 2
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="tunedgatecells", description="Complex CMOS cells for IHP SG13G2.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    net = commands.add_parser("net", help="build and check the networks of a cell, write its CDL")
+    net.add_argument("expression", nargs="?", help='gate expression such as "!(a1*a2*a3 + b1*b2)"')
+    net.add_argument("--name", required=True, help="cell name ending in the drive, such as aoi32_1")
+    net.add_argument("--style", help="network style: sp (bdd and bridge are not built yet)")
+    net.add_argument("--replace", action="store_true", help="rewrite cells/NAME.toml when it differs")
+    net.add_argument("--kit-cell", dest="kit_cell", help="kit cell the datasheet compares with")
+    net.set_defaults(handler=command_net)
+
+    check = commands.add_parser("check", help="check a network file from build/net again")
+    check.add_argument("file")
+    check.set_defaults(handler=command_check)
+
+    layout = commands.add_parser("layout", help="lay out a cell from build/net/NAME.cdl")
+    layout.add_argument("name")
+    layout.set_defaults(handler=command_layout)
+
+    views = commands.add_parser("views", help="characterise a cell and write its views")
+    views.add_argument("name")
+    views.add_argument("--corners", default="typ,slow")
+    views.set_defaults(handler=command_not_built)
+
+    block = commands.add_parser("block", help="synthesise, place and route a block")
+    block.add_argument("name")
+    block.set_defaults(handler=command_not_built)
+    return top
+
+
+def main(argv=None):
+    try:
+        arguments = parser().parse_args(argv)
+    except SystemExit as exit:
+        return exit.code if isinstance(exit.code, int) else 2
+    try:
+        return arguments.handler(arguments)
+    except InputError as error:
+        print(f"tunedgatecells {arguments.command}: {error}", file=sys.stderr)
+        return 2

@@ -1,0 +1,200 @@
+"""Geometry of a placed and routed plan in the kit's template."""
+
+import klayout.db as db
+
+from tunedgatecells.layout import gdsread, template
+from tunedgatecells.layout.gdsread import LayoutError
+from tunedgatecells.layout.placer import (
+    CONTACT_SHIFT, LEVELS, OUTPUT, PIN_HALF_WIDTH, PIN_STRIP, POLY_CONTACT, POLY_PAD, SUPPLY, Plan,
+)
+
+LAYERS = {
+    "active": "Activ.drawing",
+    "poly": "GatPoly.drawing",
+    "contact": "Cont.drawing",
+    "metal": "Metal1.drawing",
+    "pin": "Metal1.pin",
+    "text": "Metal1.text",
+    "psd": "pSD.drawing",
+    "nwell": "NWell.drawing",
+    "boundary": "prBoundary.boundary",
+}
+
+
+class Drawing:
+    def __init__(self, plan: Plan):
+        self.plan = plan
+        self.rules = template.kit_rules()
+        self.shapes = {key: db.Region() for key in LAYERS}
+        self.metal = {}
+        self.poly = {}
+        self.labels = []
+
+    def box(self, key, left, bottom, right, top, net=None):
+        shape = db.Box(left, bottom, right, top)
+        self.shapes[key].insert(shape)
+        if key == "metal":
+            self.metal.setdefault(net, db.Region()).insert(shape)
+        if key == "poly":
+            self.poly.setdefault(net, db.Region()).insert(shape)
+
+    def contact(self, x, bottom):
+        half = self.rules.contact // 2
+        self.box("contact", x - half, bottom, x + half, bottom + self.rules.contact)
+
+    def draw(self):
+        self.template()
+        self.rows()
+        self.gates()
+        self.wiring()
+        return self
+
+    def template(self):
+        width, height = self.plan.width, template.HEIGHT
+        rail = template.RAIL_WIDTH // 2
+        tap = template.TAP_HALF_HEIGHT
+        psd_tap = template.TAP_PSD_HALF_HEIGHT
+        overhang = template.PSD_OVERHANG
+
+        self.box("boundary", 0, 0, width, height)
+        self.box("metal", 0, -rail, width, rail, "VSS")
+        self.box("metal", 0, height - rail, width, height + rail, "VDD")
+        self.box("pin", 0, -rail, width, rail)
+        self.box("pin", 0, height - rail, width, height + rail)
+        self.labels += [("VSS", width // 2, 0), ("VDD", width // 2, height)]
+
+        # taps under the rails
+        for centre in (0, height):
+            self.box("active", 0, centre - tap, width, centre + tap)
+            x = template.SITE // 3
+            while x + self.rules.contact + self.rules.contact_in_active <= width:
+                self.contact(x + self.rules.contact // 2, centre - self.rules.contact // 2)
+                x += template.SITE
+        self.box("psd", -overhang, -psd_tap, width + overhang, psd_tap)
+
+        # wells and implant
+        self.box("nwell", -template.NWELL_OVERHANG, template.NWELL[0], width + template.NWELL_OVERHANG, template.NWELL[1])
+        self.box("psd", -overhang, template.PMOS_PSD[0], width + overhang, template.PMOS_PSD[1])
+
+    def rows(self):
+        rules = self.rules
+        reach = rules.gate_length // 2 + rules.contact_to_gate + rules.contact + rules.contact_in_active
+        left = self.plan.centres[0] - reach
+        right = self.plan.centres[-1] + reach
+        self.box("active", left, template.NMOS_ACTIVE[0], right, template.NMOS_ACTIVE[1])
+        self.box("active", left, template.PMOS_ACTIVE[0], right, template.PMOS_ACTIVE[1])
+
+    def gates(self):
+        rules = self.rules
+        bottom = template.NMOS_ACTIVE[0] - rules.poly_endcap
+        top = template.PMOS_ACTIVE[1] + rules.poly_endcap
+        half = rules.gate_length // 2
+        pad_half = rules.contact // 2 + rules.contact_in_poly
+        for gate, centre in zip(self.plan.gates, self.plan.centres):
+            track_x = self.plan.tracks[gate] * template.SITE
+            contact_x = track_x + max(-CONTACT_SHIFT, min(CONTACT_SHIFT, centre - track_x))
+            self.box("poly", centre - half, bottom, centre + half, top, gate)
+            pad_left = min(contact_x - pad_half, centre - half)
+            pad_right = max(contact_x + pad_half, centre + half)
+            self.box("poly", pad_left, POLY_PAD[0], pad_right, POLY_PAD[1], gate)
+            self.contact(contact_x, POLY_CONTACT[0])
+            self.box("metal", track_x - PIN_HALF_WIDTH, PIN_STRIP[0], track_x + PIN_HALF_WIDTH, PIN_STRIP[1], gate)
+            self.box("pin", track_x - PIN_HALF_WIDTH, PIN_STRIP[0], track_x + PIN_HALF_WIDTH, PIN_STRIP[1])
+            self.labels.append((gate, track_x, template.PIN_ROW))
+
+    def wiring(self):
+        plan, rules = self.plan, self.rules
+        half = rules.contact // 2
+        output_x = plan.tracks[OUTPUT] * template.SITE
+        nmos_inner = LEVELS["n"]["inner"]
+        pmos_inner = LEVELS["p"]["inner"]
+
+        # output strip
+        self.box("metal", output_x - PIN_HALF_WIDTH, nmos_inner[0], output_x + PIN_HALF_WIDTH, pmos_inner[1], OUTPUT)
+        self.box("pin", output_x - PIN_HALF_WIDTH, nmos_inner[0], output_x + PIN_HALF_WIDTH, pmos_inner[1])
+        self.labels.append((OUTPUT, output_x, template.PIN_ROW))
+
+        for kind, row in plan.rows.items():
+            levels = LEVELS[kind]
+            wires = plan.lanes[kind]
+            for net, lane, left, right in wires:
+                bottom, top = levels[lane]
+                self.box("metal", left - half, bottom, right + half, top, net)
+
+            for position, net in enumerate(row.nets):
+                if not row.contacts[position]:
+                    continue
+                x = plan.contact_x[(kind, position)]
+                used = {lane for other, lane, left, right in wires if other == net and x in (left, right)}
+                if kind == "n":
+                    contact = levels["low_contact"]
+                    spans = [levels["inner"]]
+                    if net == SUPPLY[kind]:
+                        spans.append((-template.RAIL_WIDTH // 2, levels["inner"][1]))
+                else:
+                    crossed = any(other != net and lane == "inner" and left < x < right
+                                  for other, lane, left, right in wires)
+                    low = net == OUTPUT or "inner" in used or (net == SUPPLY[kind] and not crossed)
+                    contact = levels["low_contact"] if low else levels["high_contact"]
+                    spans = [(contact[0] - rules.metal_endcap, contact[1] + rules.metal_endcap)]
+                    spans += [levels[lane] for lane in used]
+                    if net == SUPPLY[kind]:
+                        spans.append((contact[0], template.HEIGHT))
+                bottom = min(span[0] for span in spans)
+                top = max(span[1] for span in spans)
+                self.box("metal", x - half, bottom, x + half, top, net)
+                self.contact(x, contact[0])
+
+    def check(self):
+        """Spacing and shorts of Metal1 nets and gate poly before the kit's deck sees them."""
+        problems = []
+        for key, space, nets in (("Metal1", self.rules.metal_space, self.metal),
+                                 ("GatPoly", self.rules.poly_space, self.poly)):
+            names = sorted(nets)
+            merged = {name: nets[name].merged() for name in names}
+            for index, first in enumerate(names):
+                for second in names[index + 1:]:
+                    if not merged[first].interacting(merged[second]).is_empty():
+                        problems.append(f"{key} of {first} touches {second}")
+                    elif not merged[first].separation_check(merged[second], space).is_empty():
+                        problems.append(f"{key} of {first} is closer than {space} nm to {second}")
+            union = db.Region()
+            for name in names:
+                union += merged[name]
+            if not union.merged().space_check(space).is_empty():
+                problems.append(f"{key} has a notch or gap under {space} nm")
+        return problems
+
+    def write(self, path, cell_name):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(cell_name)
+        for key, name in LAYERS.items():
+            if key == "text":
+                continue
+            index = layout.layer(*gdsread.layer(name))
+            cell.shapes(index).insert(self.shapes[key].merged())
+        text_index = layout.layer(*gdsread.layer(LAYERS["text"]))
+        for name, x, y in sorted(self.labels):
+            cell.shapes(text_index).insert(db.Text(name, db.Trans(x, y)))
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout.write(str(path), options)
+
+
+def draw(plan: Plan) -> Drawing:
+    drawing = Drawing(plan).draw()
+    return drawing
+
+
+def first_clean(candidates, limit: int = 5000):
+    """The first plan whose drawing passes the spacing self-check, within a fixed count."""
+    tried = 0
+    for plan in candidates:
+        drawing = draw(plan)
+        if not drawing.check():
+            return drawing
+        tried += 1
+        if tried >= limit:
+            break
+    raise LayoutError(f"no clean placement in {tried} candidates")

@@ -1,0 +1,33 @@
+# tunedgatecells
+
+tunedgatecells builds complex CMOS gates for the IHP SG13G2 process and the kit's standard-cell template. A cell starts as a Boolean expression in the notation of the chapter "Transistor Networks and CMOS Logic Gates". We turn it into a pull-down and a pull-up network, check the pair vector by vector, lay it out so that it abuts sg13g2_stdcell, and write the views that a digital flow reads.
+
+```
+tunedgatecells net "!(a1*a2*a3 + b1*b2)" --style sp --name aoi32_1
+tunedgatecells layout aoi32_1
+```
+
+`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report. The `views` and `block` commands are not built yet.
+
+## Commands
+
+| command | does |
+| --- | --- |
+| `make` | the main job: rebuilds every cell's network, layout, extraction and Verilog model from cells/ |
+| `make test` | the tests: set-up, the build above, pytest and `signoff run signoff/tunedgatecells.toml`, with each step's time |
+| `make accept` | copies the built CDL, LEF and Verilog to cells/ and views/ after a build (never in CI) |
+
+Only a run of `signoff run signoff/tunedgatecells.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the list in signoff/pending, which also names every cell, fault and part that is not built yet.
+
+## Tools
+
+The project needs these on the machine:
+
+| tool | used for |
+| --- | --- |
+| `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, Liberty and the rebuilt views) |
+| Python 3.11 (`python3`) | the package; `make setup` makes the virtual environments |
+| KLayout, Magic, Netgen, ngspice | called by `signoff` |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | rule values, layers, models and the kit's cells |
+
+`make setup` installs the Python packages from PyPI into .venv (the package with klayout, networkx and pytest) and into .venv-lclayout (lclayout 0.0.18). lclayout crashes in notch filling under klayout 0.30, so its environment has klayout 0.28. The plan names klayout 0.28.17, which PyPI does not serve for Python 3.11, so we use the nearest release that it serves, 0.28.17.post1. lclayout needs `setarch` (util-linux) to run with a fixed address layout, because its placer iterates over sets whose order otherwise changes between runs.
