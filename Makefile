@@ -26,11 +26,19 @@ timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
 	printf 'step %-9s %3d s (%s min)\n' $(1) $$seconds $$(awk "BEGIN {printf \"%.1f\", $$seconds / 60}") | tee -a build/steps.txt; \
 	exit $$status
 
-.PHONY: all setup cells networks pins extract verilog test pytest signoff pending accept clean
+.PHONY: all setup tools cells networks pins extract verilog test pytest signoff pending accept clean
 
 all: cells networks pins extract verilog
 
-setup: $(VENV)/.done $(LCLAYOUT_VENV)/.done
+TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch
+
+setup: tools $(VENV)/.done $(LCLAYOUT_VENV)/.done
+
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool > /dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; \
+	done
+	@[ -d "$$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1

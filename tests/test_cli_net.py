@@ -17,7 +17,6 @@ AOI32 = "!(a1*a2*a3 + b1*b2)"
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     return tmp_path
 
 
@@ -215,10 +214,11 @@ def test_check_command_passes_a_built_network(project, capsys):
 
 # other commands
 
-def test_layout_import_failure_exits_2(project, capsys, monkeypatch):
-    monkeypatch.setitem(sys.modules, "tunedgatecells.layout.build", None)
+def test_layout_without_network_exits_2(project, capsys):
+    assert run(capsys, "net", "!(a1*a2*a3 + b1*b2)", "--style", "sp", "--name", "aoi32_1")[0] == 0
+    (project / "build" / "net" / "aoi32_1.cdl").unlink()
     status, _, err = run(capsys, "layout", "aoi32_1")
-    assert status == 2 and err.startswith("tunedgatecells layout:")
+    assert status == 2 and err.startswith("layout:") and "aoi32_1.cdl" in err
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -236,7 +236,6 @@ def test_module_entry_point_is_deterministic(tmp_path):
         folder = tmp_path / seed
         folder.mkdir()
         environment = {**os.environ, "PYTHONPATH": str(ROOT), "PYTHONHASHSEED": seed}
-        environment.setdefault("PDK_ROOT", "/opt/pdk")
         command = [sys.executable, "-m", "tunedgatecells", "net", "!(a*b + a*e*d + c*d + c*e*b)",
                    "--style", "sp", "--name", "sp5oi_1"]
         result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)

@@ -174,12 +174,9 @@ def command_check(arguments):
 
 
 def command_layout(arguments):
-    try:
-        from tunedgatecells.layout import build
-    except Exception as error:
-        print(f"tunedgatecells layout: {error}", file=sys.stderr)
-        return 2
-    return int(build.main(arguments.name) or 0)
+    from tunedgatecells.layout import build
+
+    return build.main(arguments.name)
 
 
 def command_not_built(arguments):

@@ -38,12 +38,15 @@ def build(name: str, root: Path = Path(".")) -> dict:
                           "set generator = \"klayout\"")
 
     drawing = draw.first_clean(placer.plans(netlist, name))
-    drawing.write(gds, name)
-    lef.write_lef(gds, netlist, lef_path, name)
-
-    counts = pin_access.count(gds, name)
-    summary = pin_access.report(name, counts)
-    pins.write_text(json.dumps(summary, indent=2) + "\n")
+    try:
+        drawing.write(gds, name)
+        lef.write_lef(gds, netlist, lef_path, name)
+        summary = pin_access.report(name, pin_access.count(gds, name))
+        pins.write_text(json.dumps(summary, indent=2) + "\n")
+    except LayoutError:
+        for partial in (gds, lef_path, pins):
+            partial.unlink(missing_ok=True)
+        raise
     return {"generator": generator, "sites": drawing.plan.sites, "gates": drawing.plan.gates, "pins": summary}
 
 

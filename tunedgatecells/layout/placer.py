@@ -42,7 +42,7 @@ def read_cdl(path, cell_name: str) -> tuple[list[str], list[Device]]:
     except OSError as error:
         raise LayoutError(f"cannot read {path}: {error}") from None
 
-    ports, devices, inside = None, [], False
+    ports, devices, inside, closed = None, [], False, False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -54,6 +54,7 @@ def read_cdl(path, cell_name: str) -> tuple[list[str], list[Device]]:
                 ports = words[2:]
             continue
         if keyword == ".ENDS":
+            closed = closed or inside
             inside = False
             continue
         if not inside:
@@ -68,6 +69,8 @@ def read_cdl(path, cell_name: str) -> tuple[list[str], list[Device]]:
 
     if ports is None:
         raise LayoutError(f"{path} has no subcircuit {cell_name}")
+    if not closed:
+        raise LayoutError(f"{path}: subcircuit {cell_name} has no .ENDS")
     if not devices:
         raise LayoutError(f"{path}: {cell_name} has no devices")
     return ports, devices

@@ -1,0 +1,74 @@
+Design
+======
+
+A cell starts as a Boolean expression and ends as a GDS layout, a LEF abstract and a Verilog model, all rebuilt from cells/N.toml. This page describes what is built so far: the networks of the sp style, their exhaustive check, the klayout.db placer-router and the cell aoi32_1. The list of what is not built yet is signoff/pending.
+
+Networks
+--------
+
+The expression is written in the notation of "Transistor Networks and CMOS Logic Gates" (Section 9.2): identifiers, ``*`` for AND, ``+`` for OR, ``!`` for NOT and parentheses. A gate is written ``!( ... )``. The function under the outer inversion, f_pd, is what the pull-down must conduct. We build the truth table of f_pd over all inputs and judge both planes against that table, never against the expression's structure.
+
+The sp style (Sections 9.4 and 9.5) builds the pull-down as the series/parallel tree of the factored form, AND in series and OR in parallel. An expression that is already factored is kept as written. A sum of products is factored by common-literal extraction (Section 9.6), keeping the form with the fewest literals. The pull-up is the graph dual, with series and parallel swapped.
+
+The exhaustive check walks all 2^n vectors. For each vector the pull-down must conduct exactly when f_pd is 1, and the pull-up exactly when f_pd is 0. It reports the transistor count, the stack height of each plane (the longest simple output-to-rail path whose switches can all be on together) and every failing vector. A network that fails is still written, with ``net`` exiting with status 1, so that a damaged network reaches LVS. ``make networks`` then fails unless the cell is a listed miss in tests/cases/misses.toml.
+
+``net`` refuses, with status 2 and nothing written, a garbled expression, an unknown style, more than 8 inputs, a gate without the outer inversion, a function that is not negative unate in every input, and a function that the kit already has at the same drive (``!(a*b + c)`` named foo_1 is sg13g2_a21oi_1). When cells/N.toml exists and the command names another expression, style or drive, ``net`` also stops with status 2, because the next ``make`` would silently rebuild the old function. ``--replace`` rewrites the TOML. A new cell also gets cells/N.cdl, the schematic that LVS uses, so that extraction works before the first ``make accept``.
+
+For aoi32_1 = !(a1*a2*a3 + b1*b2) the pull-down is the series chain A1-A2-A3 in parallel with B1-B2, and the pull-up is A1||A2||A3 in series with B1||B2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - aoi32_1
+   * - transistors
+     - 10
+   * - pull-down stack
+     - 3
+   * - pull-up stack
+     - 2
+
+Layout
+------
+
+The placer-router draws one NMOS row and one PMOS row in the template of the specification. Every input has one NMOS and one PMOS device on a shared vertical gate. The gate order is the first in which both rows follow an unbroken Euler path, so each row is one strip of diffusion. A diffusion region that joins two devices of a series chain gets no contact. Every other region gets one contact.
+
+The template leaves one horizontal track between the diffusions, so the input pins do not sit on contacts in that channel. Each input is instead a vertical Metal1 strip, 0.21 µm wide, centred on its own Metal2 track and crossing the rows at y = 1.26, 1.68 and 2.10 µm. The gate's poly contact sits under the strip at y = 1.68 µm. Contacted gates have a pitch of 0.51 µm and Metal2 tracks one of 0.48 µm, so each gate drifts 0.03 µm against its track. We allow a gate up to 0.14 µm off its track. The poly pad then still reaches the gate, and the contact can move 0.025 µm within the strip to keep pads 0.18 µm apart. Where the drift runs out, the placer skips a track and widens the gap between two gates. The output Y takes a free track and runs as a strip from the NMOS contacts to the PMOS contacts.
+
+Diffusion contacts and their Metal1 stay below y = 0.935 µm in the NMOS and above y = 2.425 µm in the PMOS, which keeps the pin rows free. The PMOS side has two horizontal Metal1 lanes. The inner lane is level with the low contacts and the outer lane lies between the contacts and the VDD rail. The NMOS side has room for one lane only. Rail contacts drop straight to their rail. Where an inner lane passes under a VDD contact, that contact moves up. A net is routed along the lanes, changing lane at its own contacts, so that no lane crosses another net's vertical Metal1. The placer tries gate orders, track choices and lane choices in a fixed order, narrowest cell first. It keeps the first layout that passes its own spacing check of Metal1 nets and gate poly against the kit's M1.b and Gat.b values. The kit's DRC deck is the real judge.
+
+For aoi32_1 the gate order is A3 A2 A1 B1 B2 and the cell is 7 sites (3.36 µm) wide. The NMOS row is VSS, two chain nodes, Y, one chain node and VSS. The PMOS row is VDD, P, VDD, P, Y and P, where P is the node between the A and B groups. P runs in the inner lane from its first to its second contact, under the middle VDD contact, and in the outer lane from its second to its third, over the Y contact. Gates A3 to B1 sit on tracks 1 to 4, Y on track 5 and B2 on track 6. The gap between B1 and B2 is wider than the contacted pitch, and the PMOS Y contact sits in it, on the Y track.
+
+Pin access
+----------
+
+An access point is a crossing of a Metal2 track and a horizontal track at which the Metal1 of the technology LEF's default Via1, in either orientation, lies inside the pin's Metal1. ``make pins`` counts them on every cell, writes build/layout/N.pins.json and fails when a signal pin has fewer than 2. The table shows aoi32_1 as ``make pins`` counted it in ``make test`` (build/layout/aoi32_1.pins.json).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - access points
+   * - A1, A2, A3, B1, B2
+     - 3 each, at y = 1.26, 1.68 and 2.10 µm
+   * - Y
+     - 5, at y = 0.84 to 2.52 µm
+
+The same counter finds a signal pin with fewer than 2 points in 70 of the kit's 74 logic cells, which is why the template reserves the second pin row. A test compares the counter's result on the kit's a21oi_1 with a count worked out from the rectangles of the kit's LEF.
+
+The LEF is written from the final GDS. Each pin's rectangles cover exactly the merged Metal1 touching its label, all other Metal1 is OBS, and the PIN statements follow the order of the .SUBCKT line, because the LVS port-order item holds the LEF to it.
+
+lclayout
+--------
+
+LibreCell's lclayout 0.0.18 runs on aoi32_1 with our technology file, which reads its rule values and layer numbers from the kit. Its runner gives lclayout a copy of the CDL in which the class names are nmos and pmos. lclayout only finishes aoi32_1 with its own LVS passing when it may route vertical jumpers on Metal2, off the block's 0.48 µm tracks. Its poly contacts sit in one row at the gate pitch, its diffusion contacts break the pin rows, and its input pads give zero or one on-grid access point. Post-processing can add the rails, taps and wells, but not the pin rows, so every cell uses the klayout generator. Each cell's generator is recorded in its cells/N.toml.
+
+Sign-off
+--------
+
+``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For aoi32_1, drc, abutment, lvs with port order, pex, lef, original, logic at both corners, rebuilt and the lock pass. Two faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. Liberty, arcs, the routed block and the noise-margin bench are not built yet, so those checks stand in signoff/pending.
+
+Parts not built yet
+-------------------
+
+The ``views`` command will characterise the netlist that ``signoff extract`` writes. It must run the extraction itself first, because a new layout with an old extraction would be characterised silently. The ``block`` command must join the Liberty parts of every cell again before it synthesises. Both peakfind runs must end with no pin-access failure and zero violations in the final detailed-routing report, and a missing or unparsed report is a failure.

@@ -1,0 +1,2 @@
+[[miss]]
+cell = "misses_fail"
