@@ -21,14 +21,14 @@ NETWORK_SOURCES := $(wildcard tunedgatecells/*.py tunedgatecells/styles/*.py)
 LAYOUT_SOURCES := $(wildcard tunedgatecells/layout/*.py)
 
 # one step of `make test`, timed
-timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
+timed = start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); \
 	printf 'step %-9s %3d s (%s min)\n' $(1) $$seconds $$(awk "BEGIN {printf \"%.1f\", $$seconds / 60}") | tee -a build/steps.txt; \
 	exit $$status
 
-.PHONY: all setup tools cells networks pins extract verilog test pytest signoff pending accept clean
+.PHONY: all setup tools library cells networks pins extract verilog test pytest signoff pending accept clean
 
-all: cells networks pins extract verilog
+all: library cells networks pins extract verilog
 
 TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch
 
@@ -64,6 +64,9 @@ build/layout/%.gds: build/net/%.cdl $(LAYOUT_SOURCES) | $(VENV)/.done
 networks: $(CELLS:%=build/net/%.cdl)
 	$(PY) -m tunedgatecells.misses $(CELLS)
 
+library: | $(VENV)/.done
+	$(PY) -m tunedgatecells.library
+
 pins: cells
 	for cell in $(CELLS); do \
 	  $(PY) -m tunedgatecells.layout.pin_access build/layout/$$cell.gds --cell $$cell --json build/layout/$$cell.pins.json; \
@@ -90,6 +93,7 @@ pending:
 test:
 	@mkdir -p build && rm -f build/steps.txt
 	@$(call timed,setup)
+	@$(call timed,library)
 	@$(call timed,cells)
 	@$(call timed,networks)
 	@$(call timed,pins)

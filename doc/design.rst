@@ -39,6 +39,8 @@ Diffusion contacts and their Metal1 stay below y = 0.935 µm in the NMOS and abo
 
 For aoi32_1 the gate order is A3 A2 A1 B1 B2 and the cell is 7 sites (3.36 µm) wide. The NMOS row is VSS, two chain nodes, Y, one chain node and VSS. The PMOS row is VDD, P, VDD, P, Y and P, where P is the node between the A and B groups. P runs in the inner lane from its first to its second contact, under the middle VDD contact, and in the outer lane from its second to its third, over the Y contact. Gates A3 to B1 sit on tracks 1 to 4, Y on track 5 and B2 on track 6. The gap between B1 and B2 is wider than the contacted pitch, and the PMOS Y contact sits in it, on the Y track.
 
+The placer-router has four limits today, and each keeps a cell of the statement of work in signoff/pending. It draws no diffusion break, so the two rows of a cell must share an Euler path (aoi222_1, oai221_1 and br5oi_1 do not). It has one Metal1 lane on the NMOS side, which cannot route a row in which two nets alternate contacts (oai32_1, oai33_1). It draws one device per input in each row, so neither two fingers (aoi32_2) nor a repeated literal (sp5oi_1) can be placed. It refuses a gate net that is not an input, because it draws no internal inverter. A fault that removes a device therefore stops in layout instead of reaching LVS, which matters for the bridge-arc and T3 faults.
+
 Pin access
 ----------
 
@@ -66,7 +68,7 @@ LibreCell's lclayout 0.0.18 runs on aoi32_1 with our technology file, which read
 Sign-off
 --------
 
-``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For aoi32_1, drc, abutment, lvs with port order, pex, lef, original, logic at both corners, rebuilt and the lock pass. Two faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. Liberty, arcs, the routed block and the noise-margin bench are not built yet, so those checks stand in signoff/pending.
+``make library`` first checks that cells/, the sign-off cell list and the cell rows of signoff/pending agree, so a new cell cannot be built without being signed off. ``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For aoi32_1, drc, abutment, lvs with port order, pex, lef, original, logic at both corners, rebuilt and the lock pass. Two faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. Liberty, arcs, the routed block and the noise-margin bench are not built yet, so those checks stand in signoff/pending.
 
 Parts not built yet
 -------------------

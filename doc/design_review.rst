@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,48 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - high
      - ``net`` exits with status 2 and writes nothing when cells/N.toml differs from the command, unless ``--replace`` is given
      - test_different_expression_writes_nothing, test_replace_rewrites_toml_but_not_cell_cdl
+   * - 14
+     - oai32_1: every contact of its NMOS row alternates between Y and the inner node, so with one Metal1 lane on the NMOS side none of 15,600 placements routes (oai33_1 and nor3 likewise)
+     - high
+     - none yet, because oai32_1 belongs to the next delivery; the placer now says that no placement routes on the lanes, and the cell's pending row names the missing NMOS lane
+     - test_unroutable_rows_name_the_lanes; pending row library:cell:oai32_1
+   * - 15
+     - br5oi_1, aoi222_1 and oai221_1 have no common Euler path in their two rows, and the placer draws no diffusion break
+     - high
+     - none yet; diffusion breaks come with aoi222_1, and the pending rows of the three cells name them
+     - test_no_common_euler_path_is_refused
+   * - 16
+     - a network with an internal inverter was drawn without the inverter's output contact, named that net as a pin and left ``layout`` exiting 0, so LVS of an unpatched bd5oi_1 would fail and the T3 fault would prove nothing
+     - high
+     - the placer refuses a gate net that is not an input port until inverters are drawn
+     - test_internal_inverter_is_refused
+   * - 17
+     - a fault that removes a device (the bridge arc, the T3 substitution) stops the placer, which needs one device per input in each row, so the fault never reaches LVS
+     - high
+     - none yet, because neither style exists; the two fault rows in pending say that the placer must draw a gate with a device in one row only
+     - pending rows of the two faults
+   * - 18
+     - aoi23_1 put a diffusion contact at x = 2.312 µm, off the 5 nm grid, and the kit's deck reported off-grid contacts and Metal1
+     - medium
+     - contact positions snap to the 5 nm grid, and the self-check refuses any off-grid edge
+     - test_contacts_stay_on_the_grid, test_off_grid_edge_fails_the_check
+   * - 19
+     - aoi32_2 (two fingers per device) and sp5oi_1 (inputs used twice) are refused, because the placer draws one device per input in each row
+     - medium
+     - none yet; the pending rows of both cells name it
+     - pending rows library:cell:aoi32_2 and library:cell:sp5oi_1
+   * - 20
+     - a new cells/N.toml is built and its pins checked, but the hand-kept sign-off cell list misses it, so SIGNOFF PASS can stand without the cell
+     - medium
+     - ``make library`` fails when cells/, the sign-off cell list and the pending cell rows disagree
+     - tests/test_library.py; the library step in CI
+   * - 21
+     - the step timer in ``make test`` ran under ``-e``, so a failing step left no minutes in the CI log
+     - low
+     - the timer keeps the step's status and writes its time before it exits
+     - the CI log's step minutes
+   * - 22
+     - when placements exist but none routes, ``layout`` blamed the spacing self-check
+     - low
+     - routing and the self-check fail with their own messages
+     - test_unroutable_rows_name_the_lanes

@@ -12,6 +12,9 @@ AOI32 = CASES / "aoi32_1.cdl"
 PROBE = "PROBE"
 
 
+PORTS = ["Y", "A1", "A2", "A3", "B1", "B2", "VDD", "VSS"]
+
+
 def aoi32_devices(kind=None):
     ports, devices = placer.read_cdl(AOI32, "aoi32_1")
     return [device for device in devices if kind is None or device.kind == kind]
@@ -70,7 +73,7 @@ def test_no_chain_when_order_breaks_the_row():
 
 def test_candidate_rows_are_euler_paths_in_both_rows():
     devices = aoi32_devices()
-    rows = list(placer.candidate_rows(devices))
+    rows = list(placer.candidate_rows(devices, PORTS))
     assert rows
 
     for order, pair in rows:
@@ -83,7 +86,7 @@ def test_candidate_rows_are_euler_paths_in_both_rows():
 
 def test_candidate_rows_keep_a_and_b_groups_together():
     # The NMOS row of aoi32_1 is a closed loop through VSS, so a group may wrap around the row ends.
-    for order, pair in placer.candidate_rows(aoi32_devices()):
+    for order, pair in placer.candidate_rows(aoi32_devices(), PORTS):
         groups = [gate[0] for gate in order]
         changes = sum(first != second for first, second in zip(groups, groups[1:] + groups[:1]))
         assert changes == 2, order
@@ -94,11 +97,33 @@ def test_no_common_euler_path_is_refused():
         next(placer.plans(CASES / "placer_aoi222_1.cdl", "aoi222_1"))
 
 
+def test_internal_inverter_is_refused():
+    with pytest.raises(LayoutError, match="net3 is not an input port"):
+        next(placer.plans(CASES / "placer_internal_inverter.cdl", "x_1"))
+
+
+def test_unroutable_rows_name_the_lanes():
+    with pytest.raises(LayoutError, match="none routes on the Metal1 lanes"):
+        next(placer.plans(CASES / "placer_oai32_1.cdl", "oai32_1"))
+
+
+def test_contacts_stay_on_the_grid():
+    drawing = draw.first_clean(placer.plans(CASES / "placer_aoi23_1.cdl", "aoi23_1"))
+    assert all(x % placer.GRID == 0 for x in drawing.plan.contact_x.values())
+    assert drawing.check() == []
+
+
+def test_off_grid_edge_fails_the_check():
+    drawing = draw.draw(first_plan())
+    drawing.box("contact", 1001, 1001, 1161, 1161)
+    assert any("off the" in problem for problem in drawing.check())
+
+
 def test_two_devices_on_one_gate_are_refused():
     devices = aoi32_devices()
     extra = placer.Device("MN5", "n", "Y", "A1", "VSS")
     with pytest.raises(LayoutError, match="one NMOS device per input"):
-        next(placer.candidate_rows(devices + [extra]))
+        next(placer.candidate_rows(devices + [extra], PORTS))
 
 
 # placement width
@@ -219,7 +244,7 @@ def test_crowded_plan_fails_the_check():
 def test_first_clean_stops_at_limit():
     bad = crowded(first_plan())
     asked = []
-    with pytest.raises(LayoutError, match="no clean placement in 2 candidates"):
+    with pytest.raises(LayoutError, match="none of 2 routed placements"):
         draw.first_clean(counted(itertools.repeat(bad), asked), limit=2)
     assert len(asked) == 2
 
@@ -235,11 +260,11 @@ def test_first_clean_takes_a_clean_plan_at_limit():
 def test_first_clean_does_not_look_past_limit():
     good = first_plan()
     asked = []
-    with pytest.raises(LayoutError, match="no clean placement in 1 candidates"):
+    with pytest.raises(LayoutError, match="none of 1 routed placements"):
         draw.first_clean(counted([crowded(good), good], asked), limit=1)
     assert len(asked) == 1
 
 
 def test_first_clean_with_no_candidates_fails():
-    with pytest.raises(LayoutError, match="no clean placement in 0 candidates"):
+    with pytest.raises(LayoutError, match="none of 0 routed placements"):
         draw.first_clean(iter([]), limit=2)

@@ -5,7 +5,7 @@ import klayout.db as db
 from tunedgatecells.layout import gdsread, template
 from tunedgatecells.layout.gdsread import LayoutError
 from tunedgatecells.layout.placer import (
-    CONTACT_SHIFT, LEVELS, OUTPUT, PIN_HALF_WIDTH, PIN_STRIP, POLY_CONTACT, POLY_PAD, SUPPLY, Plan,
+    CONTACT_SHIFT, GRID, LEVELS, OUTPUT, PIN_HALF_WIDTH, PIN_STRIP, POLY_CONTACT, POLY_PAD, SUPPLY, Plan,
 )
 
 LAYERS = {
@@ -146,8 +146,13 @@ class Drawing:
                 self.contact(x, contact[0])
 
     def check(self):
-        """Spacing and shorts of Metal1 nets and gate poly before the kit's deck sees them."""
+        """Grid, spacing and shorts of Metal1 nets and gate poly before the kit's deck sees them."""
         problems = []
+        for key, region in sorted(self.shapes.items()):
+            for polygon in region.each():
+                if any(point.x % GRID or point.y % GRID for point in polygon.each_point_hull()):
+                    problems.append(f"{LAYERS[key]} has an edge off the {GRID} nm grid at {polygon}")
+                    break
         for key, space, nets in (("Metal1", self.rules.metal_space, self.metal),
                                  ("GatPoly", self.rules.poly_space, self.poly)):
             names = sorted(nets)
@@ -188,7 +193,7 @@ def draw(plan: Plan) -> Drawing:
 
 
 def first_clean(candidates, limit: int = 5000):
-    """The first plan whose drawing passes the spacing self-check, within a fixed count."""
+    """The first plan whose drawing passes the self-check, within a fixed count."""
     tried = 0
     for plan in candidates:
         drawing = draw(plan)
@@ -197,4 +202,4 @@ def first_clean(candidates, limit: int = 5000):
         tried += 1
         if tried >= limit:
             break
-    raise LayoutError(f"no clean placement in {tried} candidates")
+    raise LayoutError(f"none of {tried} routed placements passes the spacing and grid self-check")

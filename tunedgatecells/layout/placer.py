@@ -24,6 +24,7 @@ POLY_CONTACT = (1600, 1760)
 PIN_HALF_WIDTH = 105
 CONTACT_SHIFT = 25
 TRACK_REACH = 140
+GRID = 5
 
 
 @dataclass(frozen=True)
@@ -127,9 +128,13 @@ def contacted(kind: str, nets: list[str]) -> list[bool]:
     return [net in (SUPPLY[kind], OUTPUT) or nets.count(net) > 1 for net in nets]
 
 
-def candidate_rows(devices: list[Device]):
+def candidate_rows(devices: list[Device], ports: list[str]):
     """Gate orders with a common Euler path in both rows, in a fixed order."""
     gates = sorted({device.gate for device in devices})
+    inputs = set(ports) - {OUTPUT, *SUPPLY.values()}
+    for gate in gates:
+        if gate not in inputs:
+            raise LayoutError(f"gate net {gate} is not an input port; internal inverters are not drawn yet")
     per_kind = {kind: [d for d in devices if d.kind == kind] for kind in "np"}
     for kind in "np":
         names = sorted(d.gate for d in per_kind[kind])
@@ -183,7 +188,7 @@ def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rul
             high = centres[position] - reach if position < len(centres) else centres[-1] + reach
             if low > high:
                 return False
-            target = output_x if net == OUTPUT else (low + high) // 2
+            target = output_x if net == OUTPUT else (low + high) // 2 // GRID * GRID
             plan.contact_x[(kind, position)] = min(max(target, low), high)
     return True
 
@@ -248,10 +253,11 @@ def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
     """Every placed and routed plan, narrowest first."""
     ports, devices = read_cdl(cdl_path, cell_name)
     rules = template.kit_rules()
-    rows = list(candidate_rows(devices))
+    rows = list(candidate_rows(devices, ports))
     if not rows:
         raise LayoutError(f"{cell_name}: no gate order has a common Euler path; diffusion breaks are not drawn yet")
     inputs = len(rows[0][0])
+    placed = routed = 0
     for sites in range(inputs + 2, inputs + 2 + max_extra_sites + 1):
         tracks = list(range(1, sites))
         for order, row_pair in rows:
@@ -260,5 +266,12 @@ def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
                     if output_track in gate_tracks:
                         continue
                     plan = Plan(list(order), row_pair)
-                    if place(plan, sites, list(gate_tracks), output_track, rules) and route(plan):
+                    if not place(plan, sites, list(gate_tracks), output_track, rules):
+                        continue
+                    placed += 1
+                    if route(plan):
+                        routed += 1
                         yield plan
+    if not routed:
+        raise LayoutError(f"{cell_name}: {placed} placements up to {inputs + 2 + max_extra_sites} sites, "
+                          "and none routes on the Metal1 lanes (the NMOS side has one lane)")

@@ -1,0 +1,58 @@
+"""`make library`: cells/, the sign-off cell list and the pending list agree."""
+
+import sys
+import tomllib
+from pathlib import Path
+
+
+def sources(folder: Path = Path("cells")) -> set[str]:
+    return {path.stem for path in folder.glob("*.toml")}
+
+
+def signed_off(config: Path = Path("signoff/tunedgatecells.toml")) -> set[str]:
+    try:
+        cells = tomllib.loads(config.read_text())["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"cannot read [library] cells from {config}: {error}") from None
+    if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+        raise ValueError(f"{config}: [library] cells is not a list of names")
+    return set(cells)
+
+
+def pending_cells(pending: Path = Path("signoff/pending")) -> set[str]:
+    try:
+        lines = pending.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {pending}: {error}") from None
+    rows = set()
+    for line in lines:
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key.startswith("library:cell:"):
+            rows.add(key.removeprefix("library:cell:"))
+    return rows
+
+
+def judge(built: set[str], listed: set[str], pending: set[str]) -> list[str]:
+    problems = []
+    for cell in sorted(built - listed):
+        problems.append(f"{cell} has cells/{cell}.toml but is not in the sign-off [library] cells")
+    for cell in sorted(listed - built):
+        problems.append(f"{cell} is signed off but has no cells/{cell}.toml")
+    for cell in sorted(built & pending):
+        problems.append(f"{cell} is built but signoff/pending still says library:cell:{cell}")
+    return problems
+
+
+def main() -> int:
+    try:
+        problems = judge(sources(), signed_off(), pending_cells())
+    except ValueError as error:
+        print(f"library: {error}", file=sys.stderr)
+        return 2
+    for problem in problems:
+        print(f"library: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
