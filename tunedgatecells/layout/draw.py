@@ -4,9 +4,7 @@ import klayout.db as db
 
 from tunedgatecells.layout import gdsread, template
 from tunedgatecells.layout.gdsread import LayoutError
-from tunedgatecells.layout.placer import (
-    CONTACT_SHIFT, GRID, LEVELS, OUTPUT, PIN_HALF_WIDTH, PIN_STRIP, POLY_CONTACT, POLY_PAD, SUPPLY, Plan,
-)
+from tunedgatecells.layout.placer import CONTACT_SHIFT, GRID, OUTPUT, SUPPLY, Plan
 
 LAYERS = {
     "active": "Activ.drawing",
@@ -25,6 +23,7 @@ class Drawing:
     def __init__(self, plan: Plan):
         self.plan = plan
         self.rules = template.kit_rules()
+        self.geometry = template.geometry()
         self.shapes = {key: db.Region() for key in LAYERS}
         self.metal = {}
         self.poly = {}
@@ -66,10 +65,8 @@ class Drawing:
         # taps under the rails
         for centre in (0, height):
             self.box("active", 0, centre - tap, width, centre + tap)
-            x = template.SITE // 3
-            while x + self.rules.contact + self.rules.contact_in_active <= width:
-                self.contact(x + self.rules.contact // 2, centre - self.rules.contact // 2)
-                x += template.SITE
+            for site in range(self.plan.sites):
+                self.contact(site * template.SITE + template.SITE // 2, centre - self.rules.contact // 2)
         self.box("psd", -overhang, -psd_tap, width + overhang, psd_tap)
 
         # wells and implant
@@ -90,32 +87,36 @@ class Drawing:
         top = template.PMOS_ACTIVE[1] + rules.poly_endcap
         half = rules.gate_length // 2
         pad_half = rules.contact // 2 + rules.contact_in_poly
+        strip, strip_half = self.geometry.pin_strip, self.geometry.pin_half_width
+        pad, poly_contact = self.geometry.poly_pad, self.geometry.poly_contact
         for gate, centre in zip(self.plan.gates, self.plan.centres):
             track_x = self.plan.tracks[gate] * template.SITE
             contact_x = track_x + max(-CONTACT_SHIFT, min(CONTACT_SHIFT, centre - track_x))
             self.box("poly", centre - half, bottom, centre + half, top, gate)
             pad_left = min(contact_x - pad_half, centre - half)
             pad_right = max(contact_x + pad_half, centre + half)
-            self.box("poly", pad_left, POLY_PAD[0], pad_right, POLY_PAD[1], gate)
-            self.contact(contact_x, POLY_CONTACT[0])
-            self.box("metal", track_x - PIN_HALF_WIDTH, PIN_STRIP[0], track_x + PIN_HALF_WIDTH, PIN_STRIP[1], gate)
-            self.box("pin", track_x - PIN_HALF_WIDTH, PIN_STRIP[0], track_x + PIN_HALF_WIDTH, PIN_STRIP[1])
+            self.box("poly", pad_left, pad[0], pad_right, pad[1], gate)
+            self.contact(contact_x, poly_contact[0])
+            self.box("metal", track_x - strip_half, strip[0], track_x + strip_half, strip[1], gate)
+            self.box("pin", track_x - strip_half, strip[0], track_x + strip_half, strip[1])
             self.labels.append((gate, track_x, template.PIN_ROW))
 
     def wiring(self):
         plan, rules = self.plan, self.rules
         half = rules.contact // 2
         output_x = plan.tracks[OUTPUT] * template.SITE
-        nmos_inner = LEVELS["n"]["inner"]
-        pmos_inner = LEVELS["p"]["inner"]
+        levels_of = self.geometry.levels
+        strip_half = self.geometry.pin_half_width
+        nmos_inner = levels_of["n"]["inner"]
+        pmos_inner = levels_of["p"]["inner"]
 
         # output strip
-        self.box("metal", output_x - PIN_HALF_WIDTH, nmos_inner[0], output_x + PIN_HALF_WIDTH, pmos_inner[1], OUTPUT)
-        self.box("pin", output_x - PIN_HALF_WIDTH, nmos_inner[0], output_x + PIN_HALF_WIDTH, pmos_inner[1])
+        self.box("metal", output_x - strip_half, nmos_inner[0], output_x + strip_half, pmos_inner[1], OUTPUT)
+        self.box("pin", output_x - strip_half, nmos_inner[0], output_x + strip_half, pmos_inner[1])
         self.labels.append((OUTPUT, output_x, template.PIN_ROW))
 
         for kind, row in plan.rows.items():
-            levels = LEVELS[kind]
+            levels = levels_of[kind]
             wires = plan.lanes[kind]
             for net, lane, left, right in wires:
                 bottom, top = levels[lane]

@@ -1,11 +1,8 @@
 """klayout.db placer-router: one NMOS row and one PMOS row on Euler paths."""
 
 import itertools
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import klayout.db as db
 
 from tunedgatecells.layout import template
 from tunedgatecells.layout.gdsread import LayoutError
@@ -13,15 +10,6 @@ from tunedgatecells.layout.gdsread import LayoutError
 SUPPLY = {"n": "VSS", "p": "VDD"}
 OUTPUT = "Y"
 
-# y extents of Metal1 levels in each row, nm
-LEVELS = {
-    "p": {"inner": (2425, 2685), "outer": (3130, 3340), "low_contact": (2475, 2635), "high_contact": (2970, 3130)},
-    "n": {"inner": (675, 935), "low_contact": (725, 885)},
-}
-PIN_STRIP = (1115, 2245)
-POLY_PAD = (1530, 1830)
-POLY_CONTACT = (1600, 1760)
-PIN_HALF_WIDTH = 105
 CONTACT_SHIFT = 25
 TRACK_REACH = 140
 GRID = 5

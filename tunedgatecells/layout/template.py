@@ -93,3 +93,48 @@ def kit_rules() -> Rules:
         )
     except KeyError as error:
         raise gdsread.LayoutError(f"the kit's rule data lacks {error}") from None
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """Metal1 lanes, contact rows, pin strips and poly pads, derived from the template and the rules."""
+
+    levels: dict
+    pin_strip: tuple[int, int]
+    pin_half_width: int
+    poly_pad: tuple[int, int]
+    poly_contact: tuple[int, int]
+
+
+@cache
+def geometry() -> Geometry:
+    from tunedgatecells.layout import pin_access
+
+    rules = kit_rules()
+    via = pin_access.read_access_rule()
+    long_half = round(max(via.enclosure[2] - via.enclosure[0], via.enclosure[3] - via.enclosure[1]) * 500)
+    short_half = round(min(via.enclosure[2] - via.enclosure[0], via.enclosure[3] - via.enclosure[1]) * 500)
+    contact_metal = rules.contact + 2 * rules.metal_endcap
+
+    # PMOS: inner lane level with the low contacts, outer lane under the VDD rail
+    pmos_inner = (PMOS_METAL_BOTTOM, PMOS_METAL_BOTTOM + contact_metal)
+    outer_top = HEIGHT - RAIL_WIDTH // 2 - rules.metal_wide_space
+    pmos_outer = (outer_top - 2 * short_half, outer_top)
+    pmos = {
+        "inner": pmos_inner,
+        "outer": pmos_outer,
+        "low_contact": (pmos_inner[0] + rules.metal_endcap, pmos_inner[1] - rules.metal_endcap),
+        "high_contact": (pmos_outer[0] - rules.contact, pmos_outer[0]),
+    }
+    nmos_inner = (NMOS_METAL_TOP - contact_metal, NMOS_METAL_TOP)
+    nmos = {"inner": nmos_inner, "low_contact": (nmos_inner[0] + rules.metal_endcap, nmos_inner[1] - rules.metal_endcap)}
+
+    # pin strips cross the rows beside the channel track
+    pad_half = rules.contact // 2 + rules.contact_in_poly
+    return Geometry(
+        levels={"p": pmos, "n": nmos},
+        pin_strip=(PIN_ROW - ROW_PITCH - long_half, PIN_ROW + ROW_PITCH + long_half),
+        pin_half_width=short_half,
+        poly_pad=(PIN_ROW - pad_half, PIN_ROW + pad_half),
+        poly_contact=(PIN_ROW - rules.contact // 2, PIN_ROW + rules.contact // 2),
+    )

@@ -30,4 +30,4 @@ The project needs these on the machine:
 | KLayout, Magic, Netgen, ngspice | called by `signoff` |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | rule values, layers, models and the kit's cells |
 
-`make setup` installs the Python packages from PyPI into .venv (the package with klayout, networkx and pytest) and into .venv-lclayout (lclayout 0.0.18). lclayout crashes in notch filling under klayout 0.30, so its environment has klayout 0.28. The plan names klayout 0.28.17, which PyPI does not serve for Python 3.11, so we use the nearest release that it serves, 0.28.17.post1. lclayout needs `setarch` (util-linux) to run with a fixed address layout, because its placer iterates over sets whose order otherwise changes between runs.
+`make setup` installs the Python packages from PyPI into .venv (the package with klayout and pytest) and into .venv-lclayout (lclayout 0.0.18). lclayout crashes in notch filling under klayout 0.30, so its environment has klayout 0.28.17.post1, the last 0.28 release that PyPI serves for Python 3.11. lclayout needs `setarch` (util-linux) to run with a fixed address layout, because its placer iterates over sets whose order otherwise changes between runs.
