@@ -69,7 +69,7 @@ library: | $(VENV)/.done
 
 pins: cells
 	for cell in $(CELLS); do \
-	  $(PY) -m tunedgatecells.layout.pin_access build/layout/$$cell.gds --cell $$cell --json build/layout/$$cell.pins.json; \
+	  $(PY) -m tunedgatecells.layout.pin_access build/layout/$$cell.gds --cell $$cell; \
 	done
 
 extract: cells

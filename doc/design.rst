@@ -44,7 +44,7 @@ The placer-router has four limits today, and each keeps a cell of the statement 
 Pin access
 ----------
 
-An access point is a crossing of a Metal2 track and a horizontal track at which the Metal1 of the technology LEF's default Via1, in either orientation, lies inside the pin's Metal1. ``make pins`` counts them on every cell, writes build/layout/N.pins.json and fails when a signal pin has fewer than 2. The table shows aoi32_1 as ``make pins`` counted it in ``make test`` (build/layout/aoi32_1.pins.json).
+An access point is a crossing of a Metal2 track and a horizontal track at which the Metal1 of the technology LEF's default Via1, in either orientation, lies inside the pin's Metal1. ``layout`` counts them and writes build/layout/N.pins.json, and ``make pins`` counts them again on every built GDS and fails when a signal pin has fewer than 2. The table shows aoi32_1 as ``layout`` counted it in ``make test`` (build/layout/aoi32_1.pins.json).
 
 .. list-table::
    :header-rows: 1

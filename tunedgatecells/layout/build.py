@@ -43,7 +43,7 @@ def build(name: str, root: Path = Path(".")) -> dict:
         lef.write_lef(gds, netlist, lef_path, name)
         summary = pin_access.report(name, pin_access.count(gds, name))
         pins.write_text(json.dumps(summary, indent=2) + "\n")
-    except LayoutError:
+    except Exception:
         for partial in (gds, lef_path, pins):
             partial.unlink(missing_ok=True)
         raise

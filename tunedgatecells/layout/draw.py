@@ -86,9 +86,9 @@ class Drawing:
         bottom = template.NMOS_ACTIVE[0] - rules.poly_endcap
         top = template.PMOS_ACTIVE[1] + rules.poly_endcap
         half = rules.gate_length // 2
-        pad_half = rules.contact // 2 + rules.contact_in_poly
         strip, strip_half = self.geometry.pin_strip, self.geometry.pin_half_width
         pad, poly_contact = self.geometry.poly_pad, self.geometry.poly_contact
+        pad_half = (pad[1] - pad[0]) // 2
         for gate, centre in zip(self.plan.gates, self.plan.centres):
             track_x = self.plan.tracks[gate] * template.SITE
             contact_x = track_x + max(-CONTACT_SHIFT, min(CONTACT_SHIFT, centre - track_x))

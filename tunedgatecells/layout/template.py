@@ -111,9 +111,9 @@ def geometry() -> Geometry:
     from tunedgatecells.layout import pin_access
 
     rules = kit_rules()
-    via = pin_access.read_access_rule()
-    long_half = round(max(via.enclosure[2] - via.enclosure[0], via.enclosure[3] - via.enclosure[1]) * 500)
-    short_half = round(min(via.enclosure[2] - via.enclosure[0], via.enclosure[3] - via.enclosure[1]) * 500)
+    left, bottom, right, top = (round(value * 1000) for value in pin_access.read_access_rule().enclosure)
+    long_half = max(right - left, top - bottom) // 2
+    short_half = min(right - left, top - bottom) // 2
     contact_metal = rules.contact + 2 * rules.metal_endcap
 
     # PMOS: inner lane level with the low contacts, outer lane under the VDD rail
