@@ -16,9 +16,15 @@ export PYTHONPATH := $(CURDIR)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export XDG_CACHE_HOME := $(CURDIR)/build/cache
 
+comma := ,
+
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
+KIT_CELLS := $(sort $(shell sed -n 's/^kit_cell = "\(.*\)"/\1/p' cells/*.toml))
+CORNER_LIST := typ,slow
+CORNERS := $(subst $(comma), ,$(CORNER_LIST))
 NETWORK_SOURCES := $(wildcard tunedgatecells/*.py tunedgatecells/styles/*.py)
 LAYOUT_SOURCES := $(wildcard tunedgatecells/layout/*.py)
+VIEW_SOURCES := $(wildcard tunedgatecells/views/*.py)
 
 # one step of `make test`, timed
 timed = start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || status=$$?; \
@@ -26,9 +32,9 @@ timed = start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || statu
 	printf 'step %-9s %3d s (%s min)\n' $(1) $$seconds $$(awk "BEGIN {printf \"%.1f\", $$seconds / 60}") | tee -a build/steps.txt; \
 	exit $$status
 
-.PHONY: all setup tools library cells networks pins extract verilog test pytest signoff pending accept clean
+.PHONY: all setup tools library cells networks pins extract views benches test pytest signoff pending accept clean
 
-all: library cells networks pins extract verilog
+all: library cells networks pins extract views benches
 
 TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch
 
@@ -73,12 +79,23 @@ pins: cells
 	done
 
 extract: cells
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
-verilog: $(CELLS:%=build/views/verilog/%.v)
+# characterisation, Liberty parts, Verilog and datasheets of a cell, then one Liberty a corner
+views: $(CELLS:%=build/views/lib/typ/%.lib)
+	for corner in $(CORNERS); do \
+	  $(PY) -m tunedgatecells.views.liberty --join $$corner $(CELLS); \
+	done
+	$(PY) -m tunedgatecells.views.budget $(CELLS)
 
-build/views/verilog/%.v: cells/%.toml tunedgatecells/views/verilog.py tunedgatecells/expr.py | $(VENV)/.done
-	$(PY) -m tunedgatecells.views.verilog $*
+# `views` runs signoff extract itself, so that a new layout is never characterised from an old netlist.
+build/views/lib/typ/%.lib: build/layout/%.gds cells/%.cdl cells/%.toml $(VIEW_SOURCES) | $(VENV)/.done
+	$(TOOL) views $* --corners $(CORNER_LIST)
+
+benches: build/benches/noise.sp
+
+build/benches/noise.sp: $(CONFIG) tunedgatecells/views/noise.py tunedgatecells/views/states.py $(CELLS:%=cells/%.toml) $(CELLS:%=cells/%.cdl) | $(VENV)/.done
+	$(PY) -m tunedgatecells.views.noise --output $@
 
 pytest: | $(VENV)/.done
 	$(PY) -m pytest -q
@@ -98,19 +115,23 @@ test:
 	@$(call timed,networks)
 	@$(call timed,pins)
 	@$(call timed,extract)
-	@$(call timed,verilog)
+	@$(call timed,views)
+	@$(call timed,benches)
 	@$(call timed,pytest)
 	@$(call timed,signoff)
 
 # copy built views to their committed places; never run in CI
 accept:
 	@if [ -n "$$CI" ]; then echo "accept: not in CI"; exit 2; fi
-	mkdir -p views/lef views/verilog
+	mkdir -p views/lef views/verilog views/lib doc/datasheets
 	for cell in $(CELLS); do \
 	  cp build/net/$$cell.cdl cells/; \
 	  cp build/layout/$$cell.lef views/lef/; \
 	  cp build/views/verilog/$$cell.v views/verilog/; \
+	  cp build/views/datasheets/$$cell.md doc/datasheets/; \
 	done
+	cp build/views/lib/tunedgatecells_*.lib views/lib/
+	cp build/benches/noise.sp benches/
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design
 ======
 
-A cell starts as a Boolean expression and ends as a GDS layout, a LEF abstract and a Verilog model, all rebuilt from cells/N.toml. This page describes what is built so far: the networks of the sp style, their exhaustive check, the klayout.db placer-router and the cell aoi32_1. The list of what is not built yet is signoff/pending.
+A cell starts as a Boolean expression and ends as a GDS layout, a LEF abstract, Liberty at two corners, a Verilog model and a datasheet, all rebuilt from cells/N.toml. This page describes what is built so far: the networks of the sp style, their exhaustive check, the klayout.db placer-router, characterisation and the views, and the cell aoi32_1. The list of what is not built yet is signoff/pending.
 
 Networks
 --------
@@ -65,12 +65,61 @@ lclayout
 
 LibreCell's lclayout 0.0.18 runs on aoi32_1 with our technology file, which reads its rule values and layer numbers from the kit. Its runner gives lclayout a copy of the CDL in which the class names are nmos and pmos. lclayout only finishes aoi32_1 with its own LVS passing when it may route vertical jumpers on Metal2, off the block's 0.48 µm tracks. Its poly contacts sit in one row at the gate pitch, its diffusion contacts break the pin rows, and its input pads give zero or one on-grid access point. Post-processing can add the rails, taps and wells, but not the pin rows, so every cell uses the klayout generator. Each cell's generator is recorded in its cells/N.toml.
 
+Views
+-----
+
+``tunedgatecells views N --corners typ,slow`` first runs ``signoff extract`` for the cell and for the kit cell named in cells/N.toml, and replaces build/extracted/N.spice only when it changed, so a new layout is never characterised from an old netlist. It then characterises that netlist with ngspice and the kit's models, writes one Liberty part per corner, the Verilog model and the datasheet. ``make views`` joins the parts into build/views/lib/tunedgatecells_typ.lib and tunedgatecells_slow.lib, in cell-name order, with the kit's units and thresholds.
+
+One ngspice process runs many cases of one input and edge, with ``alter`` between them, so the PSP models are loaded once per process. Each process has its own folder under build/views/runs/CORNER/N/ and one thread, and as many run at once as there are cores. The input ramp starts at 20 ps, and a case lasts the ramp, 2 ns and 60 ns per pF of load, in 500 time steps. X A case fails when the output misses a threshold or ends more than 2 % of the supply away from its rail.
+
+Every sensitizing state of the side inputs is first run at the smallest grid corner (18.6 ps, 1 fF) and the largest (2507.4 ps, 300 fF). When both pick the same slowest state, the full grid runs on that state. When they disagree, it runs on both, and each grid point takes the state with the larger delay, together with its slew and energy. Arcs carry no ``when``, because each table is the slowest state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - pin capacitance
+     - charge delivered by the input's source over the swing, in the first probe of every sensitizing state, averaged for each input edge
+   * - leakage
+     - the DC operating point of every input vector, as the power from VDD and from every input held high; cell_leakage_power is the mean
+   * - internal energy
+     - energy from VDD during the case, less leakage, and on a rising output less the load's CV², so the sum of the two edges does not depend on how the load's energy is split between them
+
+The Verilog model's ``specify`` block gives each input one path, whose rise and fall delays are read from the typ Liberty at 96.6 ps and 23.4 fF. The datasheet in doc/datasheets/ puts each figure beside the nearest kit cell twice, from the kit's Liberty and from the same bench on the kit cell's extracted netlist. The kit cell is run at the datasheet point alone.
+
+Four figures that signoff does not simulate again, or that we want to hold more tightly, are compared with a second reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second reading
+     - agreement required
+   * - aoi32_1's A1 delay and slew at 329.4 ps and 39 fF, both edges
+     - a hand-written deck with every side state as its own instance
+     - 2 %
+   * - aoi32_1's A1 capacitance
+     - the model's oxide capacitance times the gate area of A1's two devices
+     - a factor of 1.5
+   * - the noise margins of aoi32_1's A1
+     - the same DC sweep read with numpy
+     - one sweep step
+   * - the datasheet's kit column
+     - the kit's Liberty at the same point
+     - stated as a percentage in the datasheet
+
+Noise margins
+-------------
+
+benches/noise.sp is written by ``python -m tunedgatecells.views.noise`` from the cell list of the sign-off configuration. It holds one instance for every cell, input and sensitizing state (23 for aoi32_1), with every swept input on one node, so a single DC sweep in steps of a 2400th of the supply serves them all. The deck prints each input's low and high margin, least over its states, and ``least_margin_pct``. A measurement that fails, or a curve whose gain is already below -1 at either end of the sweep, stops the run with an error instead of printing a margin.
+
 Sign-off
 --------
 
-``make library`` first checks that cells/, the sign-off cell list and the cell rows of signoff/pending agree, so a new cell cannot be built without being signed off. ``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For aoi32_1, drc, abutment, lvs with port order, pex, lef, original, logic at both corners, rebuilt and the lock pass. Two faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. Liberty, arcs, the routed block and the noise-margin bench are not built yet, so those checks stand in signoff/pending.
+``make library`` first checks that cells/, the sign-off cell list and the cell rows of signoff/pending agree, so a new cell cannot be built without being signed off. ``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For aoi32_1, drc, abutment, lvs with port order, pex, lef, original, logic, liberty and arcs at both corners, the noise-margin row, rebuilt and the lock pass. Two faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. The routed block is not built yet, so that check stands in signoff/pending.
 
 Parts not built yet
 -------------------
 
-The ``views`` command will characterise the netlist that ``signoff extract`` writes. It must run the extraction itself first, because a new layout with an old extraction would be characterised silently. The ``block`` command must join the Liberty parts of every cell again before it synthesises. Both peakfind runs must end with no pin-access failure and zero violations in the final detailed-routing report, and a missing or unparsed report is a failure.
+The ``block`` command must join the Liberty parts of every cell again before it synthesises. Both peakfind runs must end with no pin-access failure and zero violations in the final detailed-routing report, and a missing or unparsed report is a failure.

@@ -55,6 +55,33 @@ Corners
      - 1.08 V
      - 125 °C
 
+Characterisation
+----------------
+
+Liberty is built from our own ngspice runs on the netlist that ``signoff extract`` writes, with the kit's models of each corner. The tables use the kit's grid, so that our cells and the kit's are read alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - input slews (20 to 80 %)
+     - 18.6, 96.6, 174, 329.4, 640.8, 1263 and 2507.4 ps
+   * - output loads
+     - 1, 23.4, 39, 64.8, 108, 180 and 300 fF
+   * - delay thresholds
+     - 50 % of the input and 50 % of the output
+   * - slew thresholds
+     - 20 and 80 %, slew_derate_from_library 1
+   * - input waveform
+     - a straight ramp from rail to rail, lasting the slew divided by 0.6
+   * - side inputs
+     - the slowest sensitizing state of each arc and output edge
+   * - Verilog delays
+     - read from the typ Liberty at 96.6 ps and 23.4 fF
+
+The static noise margins of an input are VIL - VOL and VOH - VIH, taken from a DC sweep of that input in every sensitizing state of the others. VIL is the lowest and VIH the highest input voltage at which the gain reaches -1, because a transfer curve that dips and recovers has more than two such points.
+
 Transistors
 -----------
 

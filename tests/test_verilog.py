@@ -6,9 +6,10 @@ from pathlib import Path
 import pytest
 
 from tunedgatecells import expr
-from tunedgatecells.views import verilog
+from tunedgatecells.views import tables, verilog
 
 CASES = Path(__file__).parent / "cases"
+PART = CASES / "views_part_small.lib"
 AOI32 = "!(a1*a2*a3 + b1*b2)"
 INPUTS = ["A1", "A2", "A3", "B1", "B2"]
 
@@ -29,14 +30,14 @@ endmodule
 """
 
 
-def simulate(model, folder):
+def simulate(model, folder, flags=()):
     """Y of the model for every input vector, by Icarus Verilog."""
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     (folder / "model.v").write_text(model)
     (folder / "bench.v").write_text(TESTBENCH)
     compiled = folder / "bench.vvp"
-    subprocess.run(["iverilog", "-o", str(compiled), str(folder / "bench.v"), str(folder / "model.v")],
+    subprocess.run(["iverilog", *flags, "-o", str(compiled), str(folder / "bench.v"), str(folder / "model.v")],
                    check=True, capture_output=True, text=True, timeout=30)
     result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True, timeout=30)
 
@@ -116,3 +117,54 @@ def test_unusable_cell_source_is_refused(tmp_path, name):
 def test_missing_cell_source_is_refused(tmp_path):
     with pytest.raises(expr.InputError, match="cannot read the expression"):
         verilog.write("aoi32_1", tmp_path)
+
+
+# path delays
+
+def flat_arcs(rise, fall):
+    def flat(value):
+        return tables.Table((0.01, 1.0), (0.001, 1.0), ((value, value), (value, value)))
+    return [tables.Arc(pin, "", "negative_unate", {"cell_rise": flat(rise), "cell_fall": flat(fall)}) for pin in INPUTS]
+
+
+def test_specify_gives_rise_then_fall():
+    assert verilog.specify(["A1", "A2"], tables.arcs(PART, "aoi21_small")) == [
+        "  specify", "    (A1 => Y) = (0.120, 0.450);", "    (A2 => Y) = (0.130, 0.140);", "  endspecify"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_specify_takes_the_slower_arc_of_a_pin(reverse):
+    arcs = [arc for arc in tables.arcs(PART, "aoi21_small") if arc.related_pin == "B"]
+    assert len(arcs) == 2
+    assert verilog.specify(["B"], arcs[::-1] if reverse else arcs)[1] == "    (B => Y) = (0.250, 0.300);"
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)])
+def test_model_with_path_delays_matches_truth_table(tmp_path, flags):
+    assert simulate(verilog.model("aoi32_1", AOI32, flat_arcs(0.8, 0.9)), tmp_path, flags) == expected()
+
+
+@pytest.mark.parametrize("rise, fall, late", [(1.1, 0.9, "1"), (0.9, 1.1, "0")])
+def test_delay_past_the_vector_step_shows_on_its_own_edge(tmp_path, rise, fall, late):
+    table = simulate(verilog.model("aoi32_1", AOI32, flat_arcs(rise, fall)), tmp_path, ("-gspecify",))
+    assert {expected()[index] for index in table if table[index] != expected()[index]} == {late}
+
+
+def test_write_with_liberty(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "aoi21_small.toml").write_text('expression = "!(a1*a2 + b)"\n')
+    text = verilog.write("aoi21_small", tmp_path, PART).read_text()
+    assert "    (B => Y) = (0.250, 0.300);\n  endspecify\nendmodule\n" in text
+
+
+@pytest.mark.parametrize("name, expression, liberty, message", [
+    ("aoi21_small", "!(a1*a2 + b)", CASES / "views_none.lib", "views_none.lib is missing"),
+    ("aoi21_small", "!(a1*a2 + b + c)", PART, "no cell_rise table from C"),
+    ("aoi32_1", AOI32, PART, "has no cell aoi32_1"),
+])
+def test_write_without_usable_liberty_fails(tmp_path, name, expression, liberty, message):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / f"{name}.toml").write_text(f'expression = "{expression}"\n')
+    with pytest.raises(tables.TableError, match=message):
+        verilog.write(name, tmp_path, liberty)
+    assert not (tmp_path / "build" / "views" / "verilog" / f"{name}.v").exists()

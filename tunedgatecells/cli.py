@@ -179,6 +179,38 @@ def command_layout(arguments):
     return build.main(arguments.name)
 
 
+def command_views(arguments):
+    from tunedgatecells.views import characterise, datasheet, liberty, verilog
+
+    corners = [name for name in arguments.corners.split(",") if name]
+    if "typ" not in corners:
+        raise InputError("the corners must include typ, from which the Verilog delays are read")
+    source = Path("cells") / f"{arguments.name}.toml"
+    try:
+        kit_cell = tomllib.loads(source.read_text()).get("kit_cell")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"cannot read {source}: {error}") from None
+
+    characterise.extract([arguments.name, *([kit_cell] if kit_cell else [])])
+    figures = characterise.characterise(arguments.name, corners, jobs=arguments.jobs)
+    parts = [liberty.write_part(arguments.name, corner) for corner in corners]
+    model = verilog.write(arguments.name, liberty=Path("build/views/lib/typ") / f"{arguments.name}.lib")
+    written = [*parts, model]
+    if kit_cell:
+        kit_figures = characterise.characterise(kit_cell, corners, jobs=arguments.jobs, mode="point")
+        written.append(datasheet.write(arguments.name, corners))
+    else:
+        kit_figures = {}
+    for corner in corners:
+        for cell, found in ((arguments.name, figures), (kit_cell, kit_figures)):
+            if corner in found:
+                runs = found[corner]["runs"]
+                print(f"views: {cell} at {corner}: {runs['transients']} transients, {runs['core_seconds']:.1f} core-s, "
+                      f"{runs['core_seconds'] / runs['transients']:.3f} core-s each")
+    print("wrote " + " ".join(str(path) for path in written))
+    return 0
+
+
 def command_not_built(arguments):
     print(f"{arguments.command}: not built yet", file=sys.stderr)
     return 2
@@ -207,7 +239,8 @@ def parser():
     views = commands.add_parser("views", help="characterise a cell and write its views")
     views.add_argument("name")
     views.add_argument("--corners", default="typ,slow")
-    views.set_defaults(handler=command_not_built)
+    views.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores)")
+    views.set_defaults(handler=command_views)
 
     block = commands.add_parser("block", help="synthesise, place and route a block")
     block.add_argument("name")
