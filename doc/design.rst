@@ -70,7 +70,7 @@ Views
 
 ``tunedgatecells views N --corners typ,slow`` first runs ``signoff extract`` for the cell and for the kit cell named in cells/N.toml, and replaces build/extracted/N.spice only when it changed, so a new layout is never characterised from an old netlist. It then characterises that netlist with ngspice and the kit's models, writes one Liberty part per corner, the Verilog model and the datasheet. ``make views`` joins the parts into build/views/lib/tunedgatecells_typ.lib and tunedgatecells_slow.lib, in cell-name order, with the kit's units and thresholds.
 
-One ngspice process runs many cases of one input and edge, with ``alter`` between them, so the PSP models are loaded once per process. Each process has its own folder under build/views/runs/CORNER/N/ and one thread, and as many run at once as there are cores. The input ramp starts at 20 ps, and a case lasts the ramp, 2 ns and 60 ns per pF of load, in 500 time steps. On the 49 grid points of aoi32_1's A1 arc at typ, with the largest step at a tenth of the input ramp, delays moved by up to 14 % and slews by up to 63 % against a step of a hundredth of the ramp, while 500 steps a case stayed within 0.2 % in delay and 0.7 % in slew. A case fails when the output misses a threshold or ends more than 2 % of the supply away from its rail.
+One ngspice process runs many cases of one input and edge, with ``alter`` between them, so the PSP models are loaded once per process. Each process has its own folder under build/views/runs/CORNER/N/ and one thread, and as many run at once as there are cores. The input ramp starts at 20 ps, and a case lasts the ramp, 2 ns and 60 ns per pF of load, in 500 time steps. On the 49 grid points of aoi32_1's falling arc from A1 at typ, with the largest step at a tenth of the input ramp, delays moved by up to 14 % and slews by up to 63 % against a step of a hundredth of the ramp, while 500 steps a case stayed within 0.2 % in delay and 0.7 % in slew. A case fails when the output misses a threshold or ends more than 2 % of the supply away from its rail.
 
 Every sensitizing state of the side inputs is first run at the smallest grid corner (18.6 ps, 1 fF) and the largest (2507.4 ps, 300 fF). When both pick the same slowest state, the full grid runs on that state. When they disagree, it runs on both, and each grid point takes the state with the larger delay, together with its slew and energy. Arcs carry no ``when``, because each table is the slowest state.
 
