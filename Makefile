@@ -86,7 +86,7 @@ views: $(CELLS:%=build/views/lib/typ/%.lib)
 	for corner in $(CORNERS); do \
 	  $(PY) -m tunedgatecells.views.liberty --join $$corner $(CELLS); \
 	done
-	$(PY) -m tunedgatecells.views.budget $(CELLS)
+	$(PY) -m tunedgatecells.views.budget $(CELLS) --kit $(KIT_CELLS)
 
 # `views` runs signoff extract itself, so that a new layout is never characterised from an old netlist.
 build/views/lib/typ/%.lib: build/layout/%.gds cells/%.cdl cells/%.toml $(VIEW_SOURCES) | $(VENV)/.done

@@ -68,11 +68,11 @@ LibreCell's lclayout 0.0.18 runs on aoi32_1 with our technology file, which read
 Views
 -----
 
-``tunedgatecells views N --corners typ,slow`` first runs ``signoff extract`` for the cell and for the kit cell named in cells/N.toml, and replaces build/extracted/N.spice only when it changed, so a new layout is never characterised from an old netlist. It then characterises that netlist with ngspice and the kit's models, writes one Liberty part per corner, the Verilog model and the datasheet. ``make views`` joins the parts into build/views/lib/tunedgatecells_typ.lib and tunedgatecells_slow.lib, in cell-name order, with the kit's units and thresholds.
+``tunedgatecells views N --corners typ,slow`` first runs ``signoff extract`` for the cell and for the kit cell named in cells/N.toml, and replaces build/extracted/N.spice only when it changed, so a new layout is never characterised from an old netlist. It then characterises that netlist with ngspice and the kit's models, writes one Liberty part per corner, the Verilog model and the datasheet. The figures record the hashes of the netlist and of the characteriser, so the kit cell is characterised once and reused by every cell that compares with it, and ``make views`` refuses to join a part whose other corner came from another netlist. ``make views`` joins the parts into build/views/lib/tunedgatecells_typ.lib and tunedgatecells_slow.lib, in cell-name order, with the kit's units and thresholds.
 
 One ngspice process runs many cases of one input and edge, with ``alter`` between them, so the PSP models are loaded once per process. Each process has its own folder under build/views/runs/CORNER/N/ and one thread, and as many run at once as there are cores. The input ramp starts at 20 ps, and a case lasts the ramp, 2 ns and 60 ns per pF of load, in 500 time steps. On the 49 grid points of aoi32_1's falling arc from A1 at typ, with the largest step at a tenth of the input ramp, delays moved by up to 14 % and slews by up to 63 % against a step of a hundredth of the ramp, while 500 steps a case stayed within 0.2 % in delay and 0.7 % in slew. A case fails when the output misses a threshold or ends more than 2 % of the supply away from its rail.
 
-Every sensitizing state of the side inputs is first run at the smallest grid corner (18.6 ps, 1 fF) and the largest (2507.4 ps, 300 fF). When both pick the same slowest state, the full grid runs on that state. When they disagree, it runs on both, and each grid point takes the state with the larger delay, together with its slew and energy. Arcs carry no ``when``, because each table is the slowest state.
+Every sensitizing state of the side inputs is first probed at three grid points: the smallest corner (18.6 ps, 1 fF), the largest (2507.4 ps, 300 fF), and the largest slew at the smallest load (2507.4 ps, 1 fF). The full grid then runs on every state that is slowest at one of the probes, and each grid point takes the state with the largest delay, together with its slew. Timing arcs carry no ``when``, because each table holds the slowest state that was probed. With two probes only, the choice missed a state that is 4 % slower at the third point (B2's fall at typ), so we added it.
 
 .. list-table::
    :header-rows: 1
@@ -84,9 +84,9 @@ Every sensitizing state of the side inputs is first run at the smallest grid cor
    * - leakage
      - the DC operating point of every input vector, as the power from VDD and from every input held high; cell_leakage_power is the mean
    * - internal energy
-     - energy from VDD during the case, less leakage, and on a rising output less the load's CV², so the sum of the two edges does not depend on how the load's energy is split between them
+     - energy from VDD during the case, less the DC current of the state before the input's midpoint and of the state after it, and on a rising output less the load's CV², so the sum of the two edges does not depend on how the load's energy is split between them; one ``internal_power`` group for each side state, with its ``when``, over the input slew at the smallest load, from the two probes there
 
-The Verilog model's ``specify`` block gives each input one path, whose rise and fall delays are read from the typ Liberty at 96.6 ps and 23.4 fF. The datasheet in doc/datasheets/ puts each figure beside the nearest kit cell twice, from the kit's Liberty and from the same bench on the kit cell's extracted netlist. The kit cell is run at the datasheet point alone.
+The Verilog model's ``specify`` block gives each input one path, whose rise and fall delays are read from the typ Liberty at 96.6 ps and 23.4 fF. The datasheet in doc/datasheets/ puts each figure beside the nearest kit cell twice, from the kit's Liberty and from the same bench on the kit cell's extracted netlist. The kit cell is run at the datasheet point alone. The datasheet is not written when the kit bench strays from the kit's Liberty by more than 25 % in a delay, slew or mean input capacitance, or by more than a factor of 1.35 in mean leakage or internal energy, which catches a swapped edge or a lost factor of 2 in our bench.
 
 Four figures that signoff does not simulate again, or that we want to hold more tightly, are compared with a second reading.
 
@@ -107,7 +107,7 @@ Four figures that signoff does not simulate again, or that we want to hold more 
      - one sweep step
    * - the datasheet's kit column
      - the kit's Liberty at the same point
-     - stated as a percentage in the datasheet
+     - 25 %, or a factor of 1.35 for leakage and energy
 
 Noise margins
 -------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,43 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - low
      - routing and the self-check fail with their own messages
      - test_unroutable_rows_name_the_lanes
+   * - 23
+     - internal energy came from the state with the slowest delay, while signoff compares the energy of one state of its own choosing; B1 at typ, 18.6 ps and 1 fF, gave 7.77 fJ in Liberty against 5.04 fJ for state !A1&!A2&!A3&B2, a factor of 1.54
+     - high
+     - one ``internal_power`` group for each side state, with its ``when``, over the input slew at the smallest load, from the probes there
+     - the energy items of signoff's arcs check in CI; test_part_power_reads_back_by_state
+   * - 24
+     - the leakage taken out of internal energy was the mean of the supply current at the start and at the end of the case, and the end is still the tail of the edge: up to 0.96 fJ on aoi32_1 at slow and 40 % on an oai32_1 arc at 300 fF
+     - high
+     - the DC supply currents of the states before and after the input's midpoint, from the leakage run
+     - test_energy_takes_leakage_before_and_after_the_input_midpoint
+   * - 25
+     - the budget printed 25.6 minutes on 2 cores for 11 cells against the plan's 18, and did not count the kit cell, which every cell's ``views`` characterised again
+     - high
+     - kit figures are reused while the netlist and the characteriser are unchanged, and the budget also counts leakage and kit runs; the grid and the corners stay, and the overrun is printed in the CI log
+     - the budget lines of ``make views`` in the CI log; test_figures_are_not_reusable
+   * - 26
+     - with probes at the smallest and largest grid corner only, B2's fall at typ, 2507.4 ps and 1 fF, used a state 9.96 ps (4.3 %) faster than another
+     - medium
+     - a third probe at the largest slew and the smallest load; every state that is slowest at a probe gets the grid
+     - test_every_state_slowest_at_some_probe_gets_the_grid; signoff's arcs check in CI
+   * - 27
+     - under ``make -j``, two cells that compare with one kit cell characterised it in the same run folders and JSON at once, and both runs failed
+     - medium
+     - a kit cell runs in a folder of the cell that asked for it, and figures are written to a temporary file and renamed
+     - test_two_characterisations_of_one_cell_at_once
+   * - 28
+     - the datasheet's kit column was printed but not bounded, so a kit bench with rise and fall swapped (339 against 179 ps) would have passed
+     - medium
+     - the datasheet is refused when the kit bench strays from the kit's Liberty by more than 25 % in timing and capacitance or a factor of 1.35 in leakage and energy
+     - test_disagreement_bounds, test_a_swapped_rise_and_fall_disagrees
+   * - 29
+     - ``views N --corners typ`` rewrote the typ part only, and ``make views`` then joined an old slow part
+     - low
+     - the figures record the netlist's hash, and the join refuses parts of one cell from different netlists
+     - test_join_refuses_figures_of_two_netlists
+   * - 30
+     - design.rst and spec.rst called every table the slowest state, and design.rst said leakage was taken out of energy as it was not
+     - low
+     - the text now describes the probes and the energy as built
+     - reading of doc/design.rst and doc/spec.rst

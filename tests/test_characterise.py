@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -35,6 +36,16 @@ def run_ngspice(deck, folder):
 @pytest.mark.parametrize("delays, expected", [([0.1, 0.2], 1), ([0.2, 0.1], 0), ([0.3, 0.3], 0), ([0.1, 0.3, 0.2], 1)])
 def test_slowest_state(delays, expected):
     assert characterise.slowest(delays) == expected
+
+
+@pytest.mark.parametrize("per_point, expected", [
+    ([[1, 2, 3], [1, 2, 3], [1, 2, 3]], [2]),
+    ([[3, 2, 1], [1, 2, 3], [1, 2, 3]], [0, 2]),
+    ([[1, 3, 2], [1, 3, 2], [1, 2, 3]], [1, 2]),
+    ([[1, 3, 2], [1, 3, 2], [3, 2, 1]], [0, 1]),
+])
+def test_every_state_slowest_at_some_probe_gets_the_grid(per_point, expected):
+    assert characterise.slowest_states(per_point) == expected
 
 
 def test_slowest_of_nothing_fails():
@@ -83,7 +94,7 @@ def aoi32_task(rising=True, cases=None):
 
 
 def result_line(delay=5e-11, slew=4e-11, settled=0.0):
-    return f"result 0 {delay:g} {slew:g} -1e-15 -4e-15 -6e-11 -6e-11 {settled:g}\n"
+    return f"result 0 {delay:g} {slew:g} -1e-15 -4e-15 {settled:g}\n"
 
 
 def test_measures_of_a_falling_output():
@@ -115,12 +126,28 @@ def test_input_edge_sets_output_edge_in_the_deck():
 
 
 def test_energy_takes_the_load_out_of_a_rising_output_only():
-    measure = Measure(0.1, 0.1, -30e-15, 0.0, 0.0, 0.0, 1.2, 2.0)
+    measure = Measure(0.1, 0.1, -30e-15, 0.0, 1.2, 2.0)
     point = Point(0.0186, 0.01)
-    rising_output = characterise.internal_energy(aoi32_task(rising=False), point, measure)
-    falling_output = characterise.internal_energy(aoi32_task(rising=True), point, measure)
+    rising_output = characterise.internal_energy(aoi32_task(rising=False), point, measure, 0.0, 0.0)
+    falling_output = characterise.internal_energy(aoi32_task(rising=True), point, measure, 0.0, 0.0)
     assert falling_output == pytest.approx(1.2 * 30e-15)
     assert rising_output == pytest.approx(1.2 * 30e-15 - 0.01e-12 * 1.2 ** 2)
+
+
+@pytest.mark.parametrize("start, end", [(-1e-9, -1e-7), (-1e-7, -1e-9)])
+def test_energy_takes_leakage_before_and_after_the_input_midpoint(start, end):
+    measure = Measure(0.1, 0.1, -30e-15, 0.0, 0.0, 2.0)
+    point = Point(0.0186, 0.01)
+    middle = (characterise.START_NS + characterise.ramp_ns(0.0186) / 2) * 1e-9
+    expected = 1.2 * (30e-15 + start * middle + end * (2e-9 - middle))
+    assert characterise.internal_energy(aoi32_task(rising=True), point, measure, start, end) == pytest.approx(expected)
+
+
+def test_state_vectors_set_the_switching_pin():
+    cell = states.own_cell("aoi32_1", ROOT)
+    state = {"A2": 1, "A3": 1, "B1": 0, "B2": 1}
+    assert characterise.vector(cell, state, "A1", 0) == 0b10110
+    assert characterise.vector(cell, state, "A1", 1) == 0b10111
 
 
 # inputs
@@ -211,3 +238,21 @@ def test_pin_capacitance_against_gate_area():
     hand = sum(oxide_capacitance(models, device) * area[device] for device in area) * 1e12
     capacitances, _, _ = tables.pin_values(LIBERTY, "aoi32_1")
     assert 1 / 1.5 < capacitances["A1"] / hand < 1.5
+
+
+def test_two_characterisations_of_one_cell_at_once(tmp_path):
+    kit_models()
+    netlist = ROOT / "build" / "extracted" / "sg13g2_a221oi_1.spice"
+    assert netlist.exists(), "run `make extract` first"
+    root = project(tmp_path)
+    (root / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(netlist, root / "build" / "extracted")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(characterise.characterise, "sg13g2_a221oi_1", ["typ"], jobs=1, root=root,
+                            runs=root / "build" / "views" / "runs" / f"for-{asker}", mode="point")
+                for asker in ("first", "second")]
+        results = [run.result() for run in runs]
+    stored = characterise.load(root / "build" / "views" / "char" / "typ" / "sg13g2_a221oi_1.json")
+    assert stored["arcs"] == results[0]["typ"]["arcs"] == results[1]["typ"]["arcs"]
+    assert characterise.reusable(root / "build" / "views" / "char" / "typ" / "sg13g2_a221oi_1.json",
+                                 root / "build" / "extracted" / "sg13g2_a221oi_1.spice")

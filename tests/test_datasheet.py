@@ -93,6 +93,39 @@ def test_bench_timing_reads_the_reference_point_of_a_grid():
     assert datasheet.bench_timing(figures)["rise"] == {"delay": 8.0, "delay_pin": "A", "slew": 92.0, "slew_pin": "A"}
 
 
+ENERGY_SLEWS = (characterise.SLEWS_NS[0], characterise.SLEWS_NS[-1])
+# 78 ps above the first energy slew at 1 pJ/ns
+ABOVE = characterise.REFERENCE[0] - ENERGY_SLEWS[0]
+
+
+def state_energy(start, count):
+    """Side states whose energy rises by 1 pJ/ns over the energy slews, from start, start + 0.001, ..."""
+    span = ENERGY_SLEWS[1] - ENERGY_SLEWS[0]
+    return [{"when": f"S{index}", "energy": [start + 0.001 * index, start + 0.001 * index + span]} for index in range(count)]
+
+
+def energy_arc(pin, rise, fall, count):
+    return {"related_pin": pin,
+            "rise": {"energy_slews_ns": list(ENERGY_SLEWS), "state_energy": state_energy(rise, count)},
+            "fall": {"energy_slews_ns": list(ENERGY_SLEWS), "state_energy": state_energy(fall, count)}}
+
+
+def test_bench_energy_of_point_figures():
+    assert datasheet.bench_energy(json.loads(POINT.read_text())) == pytest.approx((0.003 + 0.0035) / 2 * 1e3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bench_energy_is_a_mean_over_inputs_of_a_mean_over_states(reverse):
+    arcs = [energy_arc("A", 0.010, 0.020, 1), energy_arc("B", 0.001, 0.004, 3)]
+    if reverse:
+        arcs.reverse()
+        for arc in arcs:
+            for edge in datasheet.EDGES:
+                arc[edge]["state_energy"].reverse()
+    inputs = [(0.010 + 0.020) / 2 + ABOVE, (0.001 + 0.002 + 0.003 + 0.004 + 0.005 + 0.006) / 6 + ABOVE]
+    assert datasheet.bench_energy({"arcs": arcs}) == pytest.approx(sum(inputs) / 2 * 1e3)
+
+
 def test_kit_liberty_figures_take_the_worst_table_entry():
     path = kit_liberty_folder() / "sg13g2_stdcell_typ_1p20V_25C.lib"
     text = path.read_text()
@@ -106,6 +139,105 @@ def test_kit_liberty_figures_take_the_worst_table_entry():
     assert len(entries) == 22
     figures = datasheet.liberty_figures(path, "sg13g2_a221oi_1")["timing"]["fall"]
     assert (figures["delay"], figures["delay_pin"]) == max(entries)
+
+
+# kit bench against kit Liberty
+
+def agreeing(bench):
+    """Kit Liberty figures equal to those of the bench."""
+    timing = datasheet.bench_timing(bench)
+    return {"timing": {edge: {kind: timing[edge][kind] for kind in ("delay", "slew")} for edge in datasheet.EDGES},
+            "capacitance": datasheet.bench_capacitance(bench), "leakage": bench["leakage_mean_pw"],
+            "energy": datasheet.bench_energy(bench)}
+
+
+FIGURES = [
+    ("rise delay", ("timing", "rise", "delay"), "share"),
+    ("rise slew", ("timing", "rise", "slew"), "share"),
+    ("fall delay", ("timing", "fall", "delay"), "share"),
+    ("fall slew", ("timing", "fall", "slew"), "share"),
+    ("mean input capacitance", ("capacitance",), "share"),
+    ("mean leakage", ("leakage",), "factor"),
+    ("internal energy", ("energy",), "factor"),
+]
+BOUNDS = {"share": "more than 25% apart", "factor": "more than a factor of 1.35"}
+# bench over Liberty, and whether it is too far
+RATIOS = {
+    "share": [(1.24, False), (1.26, True), (0.76, False), (0.74, True)],
+    "factor": [(1.34, False), (1.36, True), (1 / 1.34, False), (1 / 1.36, True)],
+}
+
+
+def scale(figures, keys, ratio):
+    *path, last = keys
+    for key in path:
+        figures = figures[key]
+    figures[last] = figures[last] / ratio
+
+
+def test_a_bench_equal_to_the_liberty_agrees():
+    bench = json.loads(POINT.read_text())
+    assert datasheet.disagreements("typ", bench, agreeing(bench)) == []
+
+
+@pytest.mark.parametrize("label, keys, bound, ratio, far", [
+    (label, keys, bound, ratio, far) for label, keys, bound in FIGURES for ratio, far in RATIOS[bound]])
+def test_disagreement_bounds(label, keys, bound, ratio, far):
+    bench = json.loads(POINT.read_text())
+    liberty = agreeing(bench)
+    scale(liberty, keys, ratio)
+    wrong = datasheet.disagreements("typ", bench, liberty)
+    if far:
+        assert len(wrong) == 1 and wrong[0].startswith(f"typ {label}: ") and wrong[0].endswith(BOUNDS[bound])
+    else:
+        assert wrong == []
+
+
+def timed(rise, fall):
+    """The point figures with their slowest rise and fall delay set."""
+    bench = json.loads(POINT.read_text())
+    bench["arcs"][0]["rise"]["delay"], bench["arcs"][0]["fall"]["delay"] = [rise], [fall]
+    bench["arcs"][1]["rise"]["delay"], bench["arcs"][1]["fall"]["delay"] = [0.1], [0.1]
+    return bench
+
+
+@pytest.mark.parametrize("bench_delays, liberty_delays", [((0.339, 0.179), (0.179, 0.339)), ((0.179, 0.339), (0.339, 0.179))])
+def test_a_swapped_rise_and_fall_disagrees(bench_delays, liberty_delays):
+    bench = timed(*bench_delays)
+    liberty = agreeing(timed(*liberty_delays))
+    assert datasheet.disagreements("typ", bench, liberty) == [
+        f"typ rise delay: {bench_delays[0]:.4g} against {liberty_delays[0]:.4g}, more than 25% apart",
+        f"typ fall delay: {bench_delays[1]:.4g} against {liberty_delays[1]:.4g}, more than 25% apart",
+    ]
+
+
+def set_energy(bench, value):
+    for arc in bench["arcs"]:
+        for edge in datasheet.EDGES:
+            for entry in arc[edge]["state_energy"]:
+                entry["energy"] = [value]
+
+
+def set_capacitance(bench, value):
+    for pin in bench["pins"].values():
+        pin["capacitance"] = value
+
+
+@pytest.mark.parametrize("label, change", [
+    ("mean leakage", lambda bench, liberty: bench.update(leakage_mean_pw=0.0)),
+    ("mean leakage", lambda bench, liberty: bench.update(leakage_mean_pw=-25.0)),
+    ("mean input capacitance", lambda bench, liberty: set_capacitance(bench, 0.0)),
+    ("internal energy", lambda bench, liberty: set_energy(bench, -0.003)),
+    ("internal energy", lambda bench, liberty: liberty.update(energy=0.0)),
+    ("rise slew", lambda bench, liberty: liberty["timing"]["rise"].update(slew=-0.4)),
+    ("fall delay", lambda bench, liberty: liberty["timing"]["fall"].update(delay=-0.15)),
+])
+def test_a_figure_that_is_not_positive_disagrees(label, change):
+    bench = json.loads(POINT.read_text())
+    liberty = agreeing(bench)
+    change(bench, liberty)
+    wrong = datasheet.disagreements("typ", bench, liberty)
+    assert len(wrong) == 1 and wrong[0].startswith(f"typ {label}: ") and wrong[0].endswith("not both positive")
 
 
 # writing
@@ -162,3 +294,33 @@ def test_write_with_figures_lacking_the_corner_fails(tmp_path):
 def test_write_with_an_unusable_cell_source_fails(tmp_path, source, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.write("aoi32_1", ["typ"], project(tmp_path, source, INPUTS))
+
+
+def kit_bench(liberty, rise_delay=None):
+    """Point figures of the kit cell whose figures are those of its Liberty."""
+    timing = liberty["timing"]
+    edges = {edge: {"delay": [timing[edge]["delay"]], "transition": [timing[edge]["slew"]], "probe_delays": [[0.1]],
+                    "energy_slews_ns": [characterise.REFERENCE[0]],
+                    "state_energy": [{"when": "1", "energy": [liberty["energy"] / 1e3]}]} for edge in datasheet.EDGES}
+    if rise_delay is not None:
+        edges["rise"]["delay"] = [rise_delay]
+    capacitance = liberty["capacitance"] / 1e3
+    return json.loads(POINT.read_text()) | {
+        "cell": "sg13g2_a221oi_1", "inputs": ["A1"], "arcs": [{"related_pin": "A1", "sense": "negative_unate", **edges}],
+        "pins": {"A1": {"capacitance": capacitance, "rise_capacitance": capacitance, "fall_capacitance": capacitance}},
+        "leakage_mean_pw": liberty["leakage"]}
+
+
+@pytest.mark.parametrize("rise_delay", [None, 0.179])
+def test_write_refuses_a_kit_bench_that_disagrees_with_the_kit_liberty(tmp_path, rise_delay):
+    liberty = datasheet.liberty_figures(kit_liberty_folder() / "sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_a221oi_1")
+    files = INPUTS | {NET: '{"transistors": 10, "stack_height": {"pull-down": 3, "pull-up": 2}}',
+                      PINS: '{"pins": {"A": {"count": 3}, "B": {"count": 4}, "Y": {"count": 5}}}',
+                      OWN: POINT.read_text(), KIT: json.dumps(kit_bench(liberty, rise_delay))}
+    root = project(tmp_path, SOURCE + 'kit_cell = "sg13g2_a221oi_1"\n', files)
+    if rise_delay is None:
+        assert "| typ | rise delay (ps) |" in datasheet.write("aoi32_1", ["typ"], root).read_text()
+    else:
+        with pytest.raises(datasheet.DatasheetError, match="disagrees with the kit's Liberty on sg13g2_a221oi_1: typ rise delay"):
+            datasheet.write("aoi32_1", ["typ"], root)
+        assert not (root / "build" / "views" / "datasheets").exists()

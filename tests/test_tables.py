@@ -8,6 +8,7 @@ from tunedgatecells.views import tables
 
 CASES = Path(__file__).parent / "cases"
 PART = CASES / "views_part_small.lib"
+POWER = CASES / "views_power_small.lib"
 TABLE = tables.Table((0.1, 0.3), (0.01, 0.05), ((1.0, 2.0), (3.0, 5.0)))
 KIT_FALL = re.compile(r'cell_fall \(\w+\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(([^)]*)\);')
 
@@ -87,7 +88,9 @@ def test_pin_values():
     ('"0.12, 0.32"', '"0.12"', "3 values for a 2 x 2 index"),
     ('"0.12, 0.32"', '"0.12, 0.32, 0.42"', "5 values for a 2 x 2 index"),
     ('"0.12, 0.32"', '"0.12, 0.3x"', "unparsed numbers"),
-    ('values ("0.12, 0.32", \\\n                  "0.22, 0.52");', "", "lacks index_1, index_2 or values"),
+    ('values ("0.12, 0.32", \\\n                  "0.22, 0.52");', "", "lacks index_1 or values"),
+    ('index_1 ("0.0966, 0.2");', "", "lacks index_1 or values"),
+    ('index_2 ("0.0234, 0.1");', "", "4 values for a 2 x 1 index"),
     ("0.003;\n    }\n  }\n", "0.003;\n    }\n", "not closed"),
     ("related_pin", "related pin", "expected"),
 ])
@@ -115,6 +118,51 @@ def test_index_that_does_not_increase_fails(tmp_path, index):
 def test_unknown_cell_or_output_fails(name, output, message):
     with pytest.raises(tables.TableError, match=message):
         tables.arcs(PART, name, output)
+
+
+# tables over slew alone
+
+def power_tables(path=POWER):
+    return next(arc for arc in tables.arcs(path, "nand2_power") if arc.sense == "power").tables
+
+
+def test_slew_table_reads_back():
+    found = power_tables()
+    assert found["rise_power"] == tables.Table((0.1, 0.3), (), ((2.0, 6.0),))
+    assert found["fall_power"] == tables.Table((0.1, 0.3), (), ((7.0, 3.0),))
+
+
+@pytest.mark.parametrize("kind, slew, value", [
+    ("rise_power", 0.1, 2.0),
+    ("rise_power", 0.3, 6.0),
+    ("rise_power", 0.15, 3.0),
+    ("rise_power", 0.0, 0.0),
+    ("rise_power", 0.31, 6.2),
+    ("fall_power", 0.1, 7.0),
+    ("fall_power", 0.3, 3.0),
+    ("fall_power", 0.2, 5.0),
+    ("fall_power", 0.09, 7.2),
+    ("fall_power", 0.5, -1.0),
+])
+def test_slew_table_at_ignores_the_load(kind, slew, value):
+    table = power_tables()[kind]
+    assert [table.at(slew, load) for load in (0.0, 0.0234, 5.0)] == pytest.approx([value] * 3)
+
+
+@pytest.mark.parametrize("index, values, message", [
+    ('"0.3, 0.3"', '"2.0, 6.0"', "index_1 does not rise strictly"),
+    ('"0.3, 0.1"', '"2.0, 6.0"', "index_1 does not rise strictly"),
+    ('"0.1"', '"2.0"', "index_1 does not rise strictly"),
+    ('"0.1, 0.3"', '"2.0, 6.0, 7.0"', "3 values for a 2 x 1 index"),
+])
+def test_garbled_slew_table_fails(tmp_path, index, values, message):
+    text = POWER.read_text()
+    old = 'index_1 ("0.1, 0.3");\n          values ("2.0, 6.0");'
+    assert old in text
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace(old, f"index_1 ({index});\n          values ({values});", 1))
+    with pytest.raises(tables.TableError, match=message):
+        tables.arcs(garbled, "nand2_power")
 
 
 def test_missing_file_fails(tmp_path):

@@ -196,11 +196,14 @@ def command_views(arguments):
     parts = [liberty.write_part(arguments.name, corner) for corner in corners]
     model = verilog.write(arguments.name, liberty=Path("build/views/lib/typ") / f"{arguments.name}.lib")
     written = [*parts, model]
+    kit_figures = {}
     if kit_cell:
-        kit_figures = characterise.characterise(kit_cell, corners, jobs=arguments.jobs, mode="point")
+        netlist = Path("build/extracted") / f"{kit_cell}.spice"
+        stored = [Path("build/views/char") / corner / f"{kit_cell}.json" for corner in corners]
+        if not all(characterise.reusable(path, netlist) for path in stored):
+            runs = Path("build/views/runs") / f"for-{arguments.name}"
+            kit_figures = characterise.characterise(kit_cell, corners, jobs=arguments.jobs, runs=runs, mode="point")
         written.append(datasheet.write(arguments.name, corners))
-    else:
-        kit_figures = {}
     for corner in corners:
         for cell, found in ((arguments.name, figures), (kit_cell, kit_figures)):
             if corner in found:

@@ -1,5 +1,6 @@
 """Delay, slew, power, capacitance and leakage of one cell from our own ngspice runs."""
 
+import hashlib
 import json
 import math
 import os
@@ -58,8 +59,6 @@ class Measure:
     slew: float
     supply_charge: float
     input_charge: float
-    leakage_start: float
-    leakage_end: float
     settled: float
     window: float
 
@@ -109,7 +108,12 @@ def grid():
 
 
 def probe_points():
-    return [Point(SLEWS_NS[0], LOADS_PF[0]), Point(SLEWS_NS[-1], LOADS_PF[-1])]
+    """Smallest and largest grid corner, and the largest slew at the smallest load."""
+    return [Point(SLEWS_NS[0], LOADS_PF[0]), Point(SLEWS_NS[-1], LOADS_PF[-1]), Point(SLEWS_NS[-1], LOADS_PF[0])]
+
+
+# the probes at the smallest load, from which each state's energy table is made
+ENERGY_PROBES = (0, 2)
 
 
 def ramp_ns(slew):
@@ -163,15 +167,13 @@ def deck(task: Task) -> str:
             f"alter CL c={point.load:g}p",
             f"alter @V{task.pin}[pulse] = [ {pulse_values(task.rising, point, vdd)} ]",
             f"tran {window / STEPS_PER_WINDOW:.6g}n {window:.6g}n",
-            *(f"let {name} = {SENTINEL:g}" for name in ("d", "s", "qv", "qi", "i0", "i1", "vend")),
+            *(f"let {name} = {SENTINEL:g}" for name in ("d", "s", "qv", "qi", "vend")),
             f"meas tran d trig v({node(task.pin)}) val={vdd / 2:g} {edge_in}=1 targ v({output}) val={vdd / 2:g} {edge_out}=1",
             f"meas tran s trig v({output}) val={vdd * start:g} {edge_out}=1 targ v({output}) val={vdd * end:g} {edge_out}=1",
             f"meas tran qv integ i(VDD) from=0 to={end_ns:.6g}n",
             f"meas tran qi integ i(V{task.pin}) from=0 to={end_ns:.6g}n",
-            "meas tran i0 find i(VDD) at=0",
-            f"meas tran i1 find i(VDD) at={end_ns:.6g}n",
             f"meas tran vend find v({output}) at={end_ns:.6g}n",
-            f'echo "result {index} $&d $&s $&qv $&qi $&i0 $&i1 $&vend"',
+            f'echo "result {index} $&d $&s $&qv $&qi $&vend"',
             "destroy all",
         ]
     return "\n".join(lines + control + [".endc", ".end", ""])
@@ -288,7 +290,7 @@ def parse_results(text, count, label, where):
 
 def measures(task, text, where):
     rows = parse_results(text, len(task.cases), "result", where)
-    names = ("delay", "slew", "supply charge", "input charge", "start current", "end current", "settled output")
+    names = ("delay", "slew", "supply charge", "input charge", "settled output")
     results = []
     for (state, point), values in zip(task.cases, rows):
         case = f"{where}: {task.pin} {'rising' if task.rising else 'falling'}, {logic.when(state, task.cell.inputs)}, " \
@@ -298,7 +300,7 @@ def measures(task, text, where):
         for name, value in zip(names, values):
             if not math.isfinite(value) or abs(value) >= SENTINEL / 10:
                 raise CharacteriseError(f"{case}: the {name} was not measured (the output never crossed its thresholds)")
-        measure = Measure(values[0] * 1e9, values[1] * 1e9, *values[2:6], values[6], window_ns(point))
+        measure = Measure(values[0] * 1e9, values[1] * 1e9, values[2], values[3], values[4], window_ns(point))
         target = task.corner.vdd * output_level(task)
         if abs(measure.settled - target) > SETTLED_SHARE * task.corner.vdd:
             raise CharacteriseError(f"{case}: the output ends at {measure.settled:.4g} V, not settled at {target:g} V")
@@ -324,11 +326,18 @@ def run_all(tasks, folders, jobs):
 
 # figures
 
-def internal_energy(task, point, measure):
+def internal_energy(task, point, measure, start_current, end_current):
+    """Joules from VDD over one case, less the DC currents of the states before and after the input's midpoint."""
     vdd = task.corner.vdd
-    leakage = -(measure.leakage_start + measure.leakage_end) / 2
-    supplied = vdd * (-measure.supply_charge - leakage * measure.window * 1e-9)
+    middle = (START_NS + ramp_ns(point.slew) / 2) * 1e-9
+    leaked = -start_current * middle - end_current * (measure.window * 1e-9 - middle)
+    supplied = vdd * (-measure.supply_charge - leaked)
     return supplied - output_level(task) * point.load * 1e-12 * vdd ** 2
+
+
+def vector(cell, state, pin, level):
+    levels = state | {pin: level}
+    return sum(levels[name] << index for index, name in enumerate(cell.inputs))
 
 
 def slowest(delays_by_state):
@@ -340,6 +349,11 @@ def slowest(delays_by_state):
         if delay > delays_by_state[worst]:
             worst = index
     return worst
+
+
+def slowest_states(per_point):
+    """States that are slowest at one probe point or more, from each probe point's delays by state."""
+    return sorted(set(slowest(delays) for delays in per_point))
 
 
 def pointwise_worst(tables):
@@ -392,7 +406,7 @@ def characterise(name, corner_names, jobs=None, root=Path("."), runs=None, mode=
         sides = cell.sensitizing(task.pin)
         per_point = [[task.results[state * len(probes) + index].delay for state in range(len(sides))]
                      for index in range(len(probes))]
-        chosen_states = sorted(set(slowest(delays) for delays in per_point))
+        chosen_states = slowest_states(per_point)
         picks[task.corner.name, task.pin, task.rising] = chosen_states
         if mode != "grid":
             continue
@@ -409,12 +423,32 @@ def characterise(name, corner_names, jobs=None, root=Path("."), runs=None, mode=
                                         leak_text, leak_seconds, mode, root)
         target = root / "build" / "views" / "char" / corner.name / f"{name}.json"
         target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(json.dumps(figures[corner.name], indent=1, sort_keys=True) + "\n")
+        partial = target.with_name(f"{target.name}.{os.getpid()}")
+        partial.write_text(json.dumps(figures[corner.name], indent=1, sort_keys=True) + "\n")
+        partial.replace(target)
     return figures
 
 
 def assemble(cell, corner, netlist, probed, second, picks, points, probes, leak_text, leak_seconds, mode, root):
     mine = [task for task in probed + second if task.corner == corner]
+
+    # leakage
+    vectors = cell.states()
+    currents = parse_results(leak_text, len(vectors), "leak", f"{cell.name} leakage at {corner.name}")
+    leakage, supply_currents = [], []
+    for state, values in zip(vectors, currents):
+        if len(values) != 1 + len(cell.inputs) or not all(math.isfinite(value) for value in values):
+            raise CharacteriseError(f"{cell.name} leakage at {corner.name}: state {logic.when(state, cell.inputs)} not measured")
+        levels = [corner.vdd, *(corner.vdd * state[pin] for pin in cell.inputs)]
+        power = -sum(level * current for level, current in zip(levels, values))
+        leakage.append({"when": logic.when(state, cell.inputs), "power_pw": power * 1e12})
+        supply_currents.append(values[0])
+
+    def energy(task, point, measure, state):
+        start = supply_currents[vector(cell, state, task.pin, int(not task.rising))]
+        end = supply_currents[vector(cell, state, task.pin, int(task.rising))]
+        return internal_energy(task, point, measure, start, end) * 1e12
+
     arcs = []
     for pin in cell.inputs:
         sides = cell.sensitizing(pin)
@@ -427,21 +461,28 @@ def assemble(cell, corner, netlist, probed, second, picks, points, probes, leak_
                 for state in chosen:
                     task = next(task for task in second if task.corner == corner and task.pin == pin
                                 and task.rising == rising and task.key.endswith(f"grid-{state}"))
-                    tables.append([row(task, point, measure, sides[state]) for point, measure in zip(points, task.results)])
+                    tables.append([row(task, measure, sides[state]) for measure in task.results])
                 rows = pointwise_worst(tables)
+                energy_probes = ENERGY_PROBES
             else:
                 best = chosen[0]
-                rows = [row(probe, points[0], probe.results[best], sides[best])]
+                rows = [row(probe, probe.results[best], sides[best])]
+                energy_probes = (0,)
             edge = "fall" if (arc["sense"] == "negative_unate") == rising else "rise"
             arc[edge] = {
                 "input_rising": rising,
                 "states": [logic.when(sides[state], cell.inputs) for state in chosen],
                 "delay": [entry["delay"] for entry in rows],
                 "transition": [entry["slew"] for entry in rows],
-                "energy": [entry["energy"] for entry in rows],
                 "state_of_point": [entry["state"] for entry in rows],
                 "probe_delays": [[probe.results[state * len(probes) + index].delay for state in range(len(sides))]
                                  for index in range(len(probes))],
+                "energy_slews_ns": [probes[index].slew for index in energy_probes],
+                "state_energy": [
+                    {"when": logic.when(sides[state], cell.inputs),
+                     "energy": [energy(probe, probes[index], probe.results[state * len(probes) + index], sides[state])
+                                for index in energy_probes]}
+                    for state in range(len(sides))],
             }
         arcs.append(arc)
 
@@ -456,21 +497,12 @@ def assemble(cell, corner, netlist, probed, second, picks, points, probes, leak_
             pins[pin]["rise_capacitance" if rising else "fall_capacitance"] = sum(charges) / len(charges) / corner.vdd * 1e12
         pins[pin]["capacitance"] = (pins[pin]["rise_capacitance"] + pins[pin]["fall_capacitance"]) / 2
 
-    # leakage
-    vectors = cell.states()
-    currents = parse_results(leak_text, len(vectors), "leak", f"{cell.name} leakage at {corner.name}")
-    leakage = []
-    for state, values in zip(vectors, currents):
-        if len(values) != 1 + len(cell.inputs) or not all(math.isfinite(value) for value in values):
-            raise CharacteriseError(f"{cell.name} leakage at {corner.name}: state {logic.when(state, cell.inputs)} not measured")
-        levels = [corner.vdd, *(corner.vdd * state[pin] for pin in cell.inputs)]
-        power = -sum(level * current for level, current in zip(levels, values))
-        leakage.append({"when": logic.when(state, cell.inputs), "power_pw": power * 1e12})
-
     transients = sum(task.transients() for task in mine)
     seconds = sum(task.seconds for task in mine)
     return {
         "cell": cell.name,
+        "netlist_sha256": digest(netlist),
+        "method_sha256": digest(Path(__file__)),
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
         "netlist": str(Path(netlist).relative_to(root)) if Path(netlist).is_relative_to(root) else str(netlist),
         "mode": mode,
@@ -487,9 +519,23 @@ def assemble(cell, corner, netlist, probed, second, picks, points, probes, leak_
     }
 
 
-FIGURE_KEYS = ("cell", "corner", "mode", "inputs", "output", "slews_ns", "loads_pf", "arcs", "pins", "leakage",
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def reusable(path, netlist):
+    """Whether stored figures were made by this characteriser from this netlist."""
+    try:
+        figures = load(path)
+    except CharacteriseError:
+        return False
+    return (Path(netlist).exists() and figures["netlist_sha256"] == digest(netlist)
+            and figures["method_sha256"] == digest(Path(__file__)))
+
+
+FIGURE_KEYS = ("cell", "netlist_sha256", "method_sha256", "corner", "mode", "inputs", "output", "slews_ns", "loads_pf", "arcs", "pins", "leakage",
                "leakage_mean_pw", "runs")
-ARC_KEYS = ("delay", "transition", "energy", "probe_delays")
+ARC_KEYS = ("delay", "transition", "probe_delays", "energy_slews_ns", "state_energy")
 
 
 def load(path, error=CharacteriseError):
@@ -509,8 +555,13 @@ def load(path, error=CharacteriseError):
                 for key in ARC_KEYS:
                     if key not in arc.get(edge, {}):
                         missing.append(f"{edge} {key} of the arc from {arc.get('related_pin')}")
-                    elif key != "probe_delays" and len(arc[edge][key]) != points:
+                    elif key in ("delay", "transition") and len(arc[edge][key]) != points:
                         missing.append(f"{points} values of {edge} {key} from {arc.get('related_pin')}")
+                entries = arc.get(edge, {}).get("state_energy", [])
+                slews = arc.get(edge, {}).get("energy_slews_ns", [])
+                if not entries or any(set(entry) != {"when", "energy"} or len(entry["energy"]) != len(slews)
+                                      for entry in entries):
+                    missing.append(f"one energy a slew for every state of {edge} from {arc.get('related_pin')}")
         for pin in figures.get("inputs", []):
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if key not in figures.get("pins", {}).get(pin, {}):
@@ -524,10 +575,5 @@ def load(path, error=CharacteriseError):
     return figures
 
 
-def row(task, point, measure, state):
-    return {
-        "delay": measure.delay,
-        "slew": measure.slew,
-        "energy": internal_energy(task, point, measure) * 1e12,
-        "state": logic.when(state, task.cell.inputs),
-    }
+def row(task, measure, state):
+    return {"delay": measure.delay, "slew": measure.slew, "state": logic.when(state, task.cell.inputs)}

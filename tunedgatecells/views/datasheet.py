@@ -58,10 +58,20 @@ def bench_timing(figures):
 
 
 def bench_energy(figures):
-    """Mean over the arcs of the rise and fall internal energy at the reference point, in fJ."""
-    index = reference_index(figures)
-    values = [(arc["rise"]["energy"][index] + arc["fall"]["energy"][index]) / 2 for arc in figures["arcs"]]
-    return sum(values) / len(values) * 1e3
+    """Mean over the inputs of the mean over their side states of rise and fall internal energy, in fJ."""
+    slew = characterise.REFERENCE[0]
+    means = []
+    for arc in figures["arcs"]:
+        values = []
+        for edge in EDGES:
+            slews = arc[edge]["energy_slews_ns"]
+            for entry in arc[edge]["state_energy"]:
+                if len(slews) == 1:
+                    values.append(entry["energy"][0])
+                else:
+                    values.append(tables.Table(tuple(slews), (), (tuple(entry["energy"]),)).at(slew, 0))
+        means.append(sum(values) / len(values))
+    return sum(means) / len(means) * 1e3
 
 
 def bench_capacitance(figures):
@@ -89,6 +99,32 @@ def liberty_figures(path, name):
     capacitances, area, leakage = tables.pin_values(path, name)
     return {"timing": timing, "energy": energy, "capacitance": sum(capacitances.values()) / len(capacitances) * 1e3,
             "capacitances": capacitances, "area": area, "leakage": leakage}
+
+
+# kit bench against kit Liberty
+TIMING_SHARE = 0.25
+POWER_FACTOR = 1.35
+
+
+def disagreements(corner, bench, liberty):
+    """Figures of the kit bench that stray from the kit's Liberty further than a swapped edge would allow."""
+    found = []
+    timing = bench_timing(bench)
+    for edge in EDGES:
+        for kind in ("delay", "slew"):
+            found.append((f"{edge} {kind}", timing[edge][kind], liberty["timing"][edge][kind], "share"))
+    found.append(("mean input capacitance", bench_capacitance(bench), liberty["capacitance"], "share"))
+    found.append(("mean leakage", bench["leakage_mean_pw"], liberty["leakage"], "factor"))
+    found.append(("internal energy", bench_energy(bench), liberty["energy"], "factor"))
+    wrong = []
+    for label, value, reference, bound in found:
+        if reference <= 0 or value <= 0:
+            wrong.append(f"{corner} {label}: {value:.4g} against {reference:.4g}, not both positive")
+        elif bound == "share" and abs(value - reference) > TIMING_SHARE * reference:
+            wrong.append(f"{corner} {label}: {value:.4g} against {reference:.4g}, more than {TIMING_SHARE:.0%} apart")
+        elif bound == "factor" and not reference / POWER_FACTOR <= value <= reference * POWER_FACTOR:
+            wrong.append(f"{corner} {label}: {value:.4g} against {reference:.4g}, more than a factor of {POWER_FACTOR}")
+    return wrong
 
 
 def difference(value, reference):
@@ -162,7 +198,8 @@ def page(name, source, network, pins, area, own, kit_bench, kit_liberty_figures,
                          f"| {difference(bench_value, liberty_value)} |")
 
     lines += ["", "The pin named beside a delay or slew is the input of the slowest arc. "
-              "Internal energy is the mean over the arcs of the rise and fall entries, without the load's CV². "
+              "Internal energy is the mean over the inputs, and over each input's side states, of the rise and fall entries, "
+              "without the load's CV². Ours is read from the Liberty's tables, which are taken at the smallest load. "
               "Leakage is the mean over every input state.", ""]
     return "\n".join(lines)
 
@@ -219,6 +256,9 @@ def write(name, corner_names, root=Path(".")):
         own[corner] = characterise.load(root / "build" / "views" / "char" / corner / f"{name}.json", DatasheetError)
         kit_bench[corner] = characterise.load(root / "build" / "views" / "char" / corner / f"{kit_name}.json", DatasheetError)
         kit_liberty_figures[corner] = liberty_figures(kit_liberty(own[corner]["corner"]), kit_name)
+        wrong = disagreements(corner, kit_bench[corner], kit_liberty_figures[corner])
+        if wrong:
+            raise DatasheetError(f"the bench disagrees with the kit's Liberty on {kit_name}: " + "; ".join(wrong))
     text = page(name, source, network, pins, area, own, kit_bench, kit_liberty_figures, kit_extras(kit_name))
     target = root / "build" / "views" / "datasheets" / f"{name}.md"
     target.parent.mkdir(parents=True, exist_ok=True)

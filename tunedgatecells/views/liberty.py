@@ -12,7 +12,8 @@ from tunedgatecells.views import characterise
 
 LIBRARY = "tunedgatecells"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
-POWER_TEMPLATE = "POWER_7x7ds1"
+POWER_TEMPLATE = "POWER_SLEW_2"
+ENERGY_SLEWS = tuple(characterise.probe_points()[index].slew for index in characterise.ENERGY_PROBES)
 MAX_CAPACITANCE = 0.3
 GENERATOR = "tunedgatecells.views.liberty"
 
@@ -102,11 +103,27 @@ def part(figures, area, function):
         lines += table("fall_transition", DELAY_TEMPLATE, arc["fall"]["transition"], 8)
         lines.append("      }")
     for arc in figures["arcs"]:
-        lines += ["      internal_power () {",
-                  f'        related_pin : "{arc["related_pin"]}";']
-        lines += table("rise_power", POWER_TEMPLATE, arc["rise"]["energy"], 8)
-        lines += table("fall_power", POWER_TEMPLATE, arc["fall"]["energy"], 8)
-        lines.append("      }")
+        if arc["rise"]["energy_slews_ns"] != list(ENERGY_SLEWS) or arc["fall"]["energy_slews_ns"] != list(ENERGY_SLEWS):
+            raise LibertyError(f"{name}: the energy of {arc['related_pin']} was taken at other slews than {ENERGY_SLEWS}")
+        falls = {entry["when"]: entry["energy"] for entry in arc["fall"]["state_energy"]}
+        rises = {entry["when"]: entry["energy"] for entry in arc["rise"]["state_energy"]}
+        for when in sorted(set(rises) ^ set(falls)):
+            edge = "rising" if when in rises else "falling"
+            raise LibertyError(f"{name}: state {when} of {arc['related_pin']} has a {edge} energy only")
+        for when, values in [*rises.items(), *falls.items()]:
+            if len(values) != len(ENERGY_SLEWS):
+                raise LibertyError(f"{name}: state {when} of {arc['related_pin']} has {len(values)} energies "
+                                   f"for {len(ENERGY_SLEWS)} slews")
+        for entry in arc["rise"]["state_energy"]:
+            lines += ["      internal_power () {",
+                      f'        related_pin : "{arc["related_pin"]}";',
+                      f'        when : "{entry["when"]}";']
+            for kind, values in (("rise_power", entry["energy"]), ("fall_power", falls[entry["when"]])):
+                lines += [f"        {kind} ({POWER_TEMPLATE}) {{",
+                          f'          index_1 ("{numbers(ENERGY_SLEWS)}");',
+                          f'          values ("{numbers(values)}");',
+                          "        }"]
+            lines.append("      }")
     lines.append("    }")
 
     for pin in figures["inputs"]:
@@ -169,9 +186,7 @@ library ({name}) {{
   }}
   power_lut_template ({POWER_TEMPLATE}) {{
     variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("{slews}");
-    index_2 ("{loads}");
+    index_1 ("{numbers(ENERGY_SLEWS)}");
   }}
 """
 
@@ -203,6 +218,10 @@ def join(corner, cells, root=Path(".")):
         except OSError:
             raise LibertyError(f"{path} is missing: run `tunedgatecells views {name}` first") from None
         figures = read_figures(root / "build" / "views" / "char" / corner / f"{name}.json")
+        for other in sorted((root / "build" / "views" / "char").glob(f"*/{name}.json")):
+            if read_figures(other)["netlist_sha256"] != figures["netlist_sha256"]:
+                raise LibertyError(f"{other} and the {corner} figures of {name} come from different netlists: "
+                                   f"characterise every corner again")
         if corner_figures is None:
             corner_figures = figures["corner"]
         elif figures["corner"] != corner_figures:

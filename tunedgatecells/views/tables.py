@@ -23,7 +23,10 @@ class Table:
     values: tuple
 
     def at(self, slew, load):
-        """Bilinear interpolation, linear extrapolation beyond the index."""
+        """Bilinear interpolation, linear extrapolation beyond the index; a table of slews alone ignores the load."""
+        if not self.loads:
+            row, row_share = bracket(self.slews, slew)
+            return self.values[0][row] * (1 - row_share) + self.values[0][row + 1] * row_share
         row, row_share = bracket(self.slews, slew)
         column, column_share = bracket(self.loads, load)
 
@@ -61,11 +64,16 @@ def read_table(group, where):
     index_1 = group.attribute("index_1")
     index_2 = group.attribute("index_2")
     values = group.attribute("values")
-    if index_1 is None or index_2 is None or values is None:
-        raise TableError(f"{where}: {group.kind} lacks index_1, index_2 or values")
-    slews, loads, flat = floats(index_1, where), floats(index_2, where), floats(values, where)
-    if len(flat) != len(slews) * len(loads):
-        raise TableError(f"{where}: {group.kind} has {len(flat)} values for a {len(slews)} x {len(loads)} index")
+    if index_1 is None or values is None:
+        raise TableError(f"{where}: {group.kind} lacks index_1 or values")
+    slews, flat = floats(index_1, where), floats(values, where)
+    loads = floats(index_2, where) if index_2 is not None else ()
+    if len(flat) != len(slews) * max(1, len(loads)):
+        raise TableError(f"{where}: {group.kind} has {len(flat)} values for a {len(slews)} x {len(loads) or 1} index")
+    if not loads:
+        if len(slews) < 2 or any(later <= earlier for earlier, later in zip(slews, slews[1:])):
+            raise TableError(f"{where}: {group.kind} index_1 does not rise strictly")
+        return Table(slews, (), (flat,))
     for name, index in (("index_1", slews), ("index_2", loads)):
         if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
             raise TableError(f"{where}: {group.kind} {name} does not rise strictly")

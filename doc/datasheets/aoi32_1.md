@@ -35,13 +35,13 @@ Our figures come from `tunedgatecells views` on the netlist that `signoff extrac
 | typ | fall slew (ps) | 229 (A3) | 168 (A2) | 180 (A1) | -7 % |
 | typ | mean input capacitance (fF) | 3.2 | 3.2 | 2.95 | +8 % |
 | typ | mean leakage (pW) | 139 | 144 | 158 | -9 % |
-| typ | internal energy per transition (fJ) | 5.39 | 6.51 | 5.63 | +16 % |
+| typ | internal energy per transition (fJ) | 4.92 | 6.02 | 5.63 | +7 % |
 | slow | rise delay (ps) | 347 (A3) | 518 (A2) | 529 (A2) | -2 % |
 | slow | rise slew (ps) | 360 (A3) | 560 (C1) | 549 (B2) | +2 % |
 | slow | fall delay (ps) | 368 (A3) | 276 (A2) | 291 (A2) | -5 % |
 | slow | fall slew (ps) | 378 (A1) | 277 (B2) | 288 (A1) | -4 % |
 | slow | mean input capacitance (fF) | 3.07 | 3.08 | 2.76 | +12 % |
 | slow | mean leakage (pW) | 497 | 546 | 594 | -8 % |
-| slow | internal energy per transition (fJ) | 4.39 | 5.31 | 4.58 | +16 % |
+| slow | internal energy per transition (fJ) | 3.94 | 4.94 | 4.58 | +8 % |
 
-The pin named beside a delay or slew is the input of the slowest arc. Internal energy is the mean over the arcs of the rise and fall entries, without the load's CV². Leakage is the mean over every input state.
+The pin named beside a delay or slew is the input of the slowest arc. Internal energy is the mean over the inputs, and over each input's side states, of the rise and fall entries, without the load's CV². Ours is read from the Liberty's tables, which are taken at the smallest load. Leakage is the mean over every input state.
