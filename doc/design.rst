@@ -109,6 +109,8 @@ Four figures that signoff does not simulate again, or that we want to hold more 
      - the kit's Liberty at the same point
      - 25 %, or a factor of 1.35 for leakage and energy
 
+Characterisation is the longest step of CI, and ``make views`` prints its cost at every run. In the clean-clone CI run on 2 cores of the change that added the third probe, aoi32_1 took 873 transients at each corner, 1.50 times the plan's count for its arcs and states, at 0.176 core-seconds each. The extra share comes from the third probe and from the second grid of every arc whose probes pick different states. Extrapolated to the 11 cells at both corners, with leakage and kit runs, that is 31.3 minutes on 2 cores against the plan's 18, which would bring the whole of CI to about 54 of its 60 minutes. The grid and the corners stay as the specification gives them.
+
 Noise margins
 -------------
 

@@ -154,9 +154,7 @@ def deck(task: Task) -> str:
     lines.append(f"CL {output} 0 {first_point.load:g}p")
 
     edge_in = "rise" if task.rising else "fall"
-    edge_out = "fall" if cell.sense(task.pin) == "negative" else "rise"
-    if edge_in == "fall":
-        edge_out = "rise" if edge_out == "fall" else "fall"
+    edge_out = "rise" if output_level(task) else "fall"
     start, end = (SLEW_LOW, SLEW_HIGH) if edge_out == "rise" else (SLEW_HIGH, SLEW_LOW)
     control = [".control", "set num_threads=1"]
     for index, (state, point) in enumerate(task.cases):

@@ -3,12 +3,11 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from tunedgatecells import expr
 from tunedgatecells.expr import InputError
-from tunedgatecells.views import characterise
+from tunedgatecells.views import characterise, states
 
 LIBRARY = "tunedgatecells"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -55,12 +54,10 @@ def area_of(lef):
 
 
 def liberty_function(name, root):
-    source = Path(root) / "cells" / f"{name}.toml"
     try:
-        expression = tomllib.loads(source.read_text())["expression"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise LibertyError(f"cannot read the expression of {name} from {source}: {error}") from None
-    gate = expr.parse_gate(expression)
+        gate = expr.parse_gate(states.expression_of(name, root))
+    except InputError as error:
+        raise LibertyError(str(error)) from None
     return "!" + render(gate.pull_down_tree)
 
 

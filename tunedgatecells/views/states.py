@@ -44,13 +44,16 @@ def when(state, order):
     return "&".join(terms) if terms else "1"
 
 
-def own_cell(name, root=Path(".")):
+def expression_of(name, root=Path(".")):
     source = Path(root) / "cells" / f"{name}.toml"
     try:
-        expression = tomllib.loads(source.read_text())["expression"]
+        return tomllib.loads(source.read_text())["expression"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise InputError(f"cannot read the expression of {name} from {source}: {error}") from None
-    gate = expr.parse_gate(expression)
+
+
+def own_cell(name, root=Path(".")):
+    gate = expr.parse_gate(expression_of(name, root))
     return CellLogic(name, gate.pins, expr.OUTPUT, gate.output_table)
 
 

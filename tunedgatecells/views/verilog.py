@@ -2,11 +2,10 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 from tunedgatecells import expr
-from tunedgatecells.views import tables
+from tunedgatecells.views import states, tables
 
 SPECIFY_POINT = (0.0966, 0.0234)
 
@@ -49,11 +48,7 @@ def model(name: str, expression: str, arcs=None) -> str:
 
 
 def write(name: str, root: Path = Path("."), liberty: Path | None = None) -> Path:
-    source = root / "cells" / f"{name}.toml"
-    try:
-        expression = tomllib.loads(source.read_text())["expression"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise expr.InputError(f"cannot read the expression of {name} from {source}: {error}") from None
+    expression = states.expression_of(name, root)
     arcs = tables.arcs(liberty, name, expr.OUTPUT) if liberty is not None else None
     target = root / "build" / "views" / "verilog" / f"{name}.v"
     target.parent.mkdir(parents=True, exist_ok=True)
