@@ -10,6 +10,8 @@ LCLAYOUT_VENV := .venv-lclayout
 PY := $(VENV)/bin/python
 TOOL := $(PY) -m tunedgatecells
 CONFIG := signoff/tunedgatecells.toml
+LCLAYOUT_CONFIG := signoff/lclayout.toml
+LCLAYOUT_CELLS := aoi32_1
 
 export PYTHONHASHSEED := 0
 export PYTHONPATH := $(CURDIR)
@@ -32,11 +34,11 @@ timed = start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || statu
 	printf 'step %-9s %3d s (%s min)\n' $(1) $$seconds $$(awk "BEGIN {printf \"%.1f\", $$seconds / 60}") | tee -a build/steps.txt; \
 	exit $$status
 
-.PHONY: all setup tools library cells networks pins extract views benches test pytest signoff pending accept clean
+.PHONY: all setup tools library cells networks pins lclayout extract views benches test pytest signoff pending accept clean
 
 all: library cells networks pins extract views benches
 
-TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch
+TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch openroad
 
 setup: tools $(VENV)/.done $(LCLAYOUT_VENV)/.done
 
@@ -45,6 +47,7 @@ tools:
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; \
 	done
 	@[ -d "$$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+	@[ -f "$$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl" ] || { echo "setup: FLOW_HOME does not hold platforms/ihp-sg13g2"; exit 1; }
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -64,8 +67,15 @@ cells: $(CELLS:%=build/layout/%.gds)
 build/net/%.cdl: cells/%.toml $(NETWORK_SOURCES) | $(VENV)/.done
 	$(TOOL) net --name $* || [ $$? -eq 1 ]
 
-build/layout/%.gds: build/net/%.cdl $(LAYOUT_SOURCES) | $(VENV)/.done
+build/layout/%.gds: build/net/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) | $(VENV)/.done $(LCLAYOUT_VENV)/.done
 	$(TOOL) layout $*
+
+# lclayout's cells in the template, signed off by a configuration of their own
+lclayout: $(LCLAYOUT_CELLS:%=build/lclayout/%.gds)
+	signoff run $(LCLAYOUT_CONFIG) --only drc,lvs,abutment,lef,original
+
+build/lclayout/%.gds: build/net/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) | $(VENV)/.done $(LCLAYOUT_VENV)/.done
+	$(TOOL) layout $* --generator lclayout --out build/lclayout
 
 networks: $(CELLS:%=build/net/%.cdl)
 	$(PY) -m tunedgatecells.misses $(CELLS)
@@ -114,6 +124,7 @@ test:
 	@$(call timed,cells)
 	@$(call timed,networks)
 	@$(call timed,pins)
+	@$(call timed,lclayout)
 	@$(call timed,extract)
 	@$(call timed,views)
 	@$(call timed,benches)

@@ -21,49 +21,156 @@ For aoi32_1 = !(a1*a2*a3 + b1*b2) the pull-down is the series chain A1-A2-A3 in 
 
    * - figure
      - aoi32_1
+     - oai32_1
+     - aoi222_1
    * - transistors
      - 10
+     - 10
+     - 12
    * - pull-down stack
      - 3
+     - 2
+     - 2
    * - pull-up stack
      - 2
+     - 3
+     - 3
+
+For oai32_1 = !((a1+a2+a3)*(b1+b2)) the pull-down is A1||A2||A3 in series with B1||B2, and the pull-up is the chain A1-A2-A3 in parallel with the chain B1-B2. For aoi222_1 = !(a1*a2 + b1*b2 + c1*c2) the pull-down is three chains of two in parallel, and the pull-up is A1||A2, B1||B2 and C1||C2 in series.
 
 Layout
 ------
 
-The placer-router draws one NMOS row and one PMOS row in the template of the specification. Every input has one NMOS and one PMOS device on a shared vertical gate. The gate order is the first in which both rows follow an unbroken Euler path, so each row is one strip of diffusion. A diffusion region that joins two devices of a series chain gets no contact. Every other region gets one contact.
+The placer-router draws one NMOS row and one PMOS row in the template of the specification. Every input has one NMOS and one PMOS device on a shared vertical gate. For each gate order the placer turns every device both ways and keeps, for each row, the turnings with the fewest diffusion breaks. Where two neighbouring devices in a row share no terminal, the row breaks: each side ends in a contacted region of its own, and the two gates stand 1.02 µm apart, two contacted row ends and the Act.b space. A row breaks only there, and the other row may run on unbroken. A diffusion region that joins two devices of a series chain gets no contact. Every other region gets one contact.
 
-The template leaves one horizontal track between the diffusions, so the input pins do not sit on contacts in that channel. Each input is instead a vertical Metal1 strip, 0.21 µm wide, centred on its own Metal2 track and crossing the rows at y = 1.26, 1.68 and 2.10 µm. The gate's poly contact sits under the strip at y = 1.68 µm. Contacted gates have a pitch of 0.51 µm and Metal2 tracks one of 0.48 µm, so each gate drifts 0.03 µm against its track. We allow a gate up to 0.14 µm off its track. The poly pad then still reaches the gate, and the contact can move 0.025 µm within the strip to keep pads 0.18 µm apart. Where the drift runs out, the placer skips a track and widens the gap between two gates. The output Y takes a free track and runs as a strip from the NMOS contacts to the PMOS contacts.
+The template leaves one horizontal track between the diffusions, so the input pins do not sit on contacts in that channel. Each input is instead a vertical Metal1 strip, 0.21 µm wide, centred on its own Metal2 track and crossing the rows at y = 1.26, 1.68 and 2.10 µm. The gate's poly contact sits under the strip at y = 1.68 µm. Contacted gates have a pitch of 0.51 µm and Metal2 tracks one of 0.48 µm, so each gate drifts 0.03 µm against its track. We allow a gate up to 0.14 µm off its track. The poly pad then still reaches the gate, and the contact can move 0.025 µm within the strip to keep pads 0.18 µm apart. Where the drift runs out, the placer skips a track and widens the gap between two gates. The output Y takes a free track and runs as a strip from the NMOS contacts to the PMOS contacts, and further down or up where a Y wire in an outer lane ends on it.
 
-Diffusion contacts and their Metal1 stay below y = 0.935 µm in the NMOS and above y = 2.425 µm in the PMOS, which keeps the pin rows free. The PMOS side has two horizontal Metal1 lanes. The inner lane is level with the low contacts and the outer lane lies between the contacts and the VDD rail. The NMOS side has room for one lane only. Rail contacts drop straight to their rail. Where an inner lane passes under a VDD contact, that contact moves up. A net is routed along the lanes, changing lane at its own contacts, so that no lane crosses another net's vertical Metal1. The placer tries gate orders, track choices and lane choices in a fixed order, narrowest cell first. It keeps the first layout that passes its own spacing check of Metal1 nets and gate poly against the kit's M1.b and Gat.b values. The kit's DRC deck is the real judge.
+Diffusion contacts and their Metal1 stay below y = 0.935 µm in the NMOS and above y = 2.425 µm in the PMOS, which keeps the pin rows free. The PMOS side has two horizontal Metal1 lanes. The inner lane is level with the low contacts and the outer lane lies between the contacts and the VDD rail. Rail contacts drop straight to their rail. Where an inner lane passes under a VDD contact, that contact moves up. A net is routed along the lanes, changing lane at its own contacts, so that no lane crosses another net's vertical Metal1.
 
-For aoi32_1 the gate order is A3 A2 A1 B1 B2 and the cell is 7 sites (3.36 µm) wide. The NMOS row is VSS, two chain nodes, Y, one chain node and VSS. The PMOS row is VDD, P, VDD, P, Y and P, where P is the node between the A and B groups. P runs in the inner lane from its first to its second contact, under the middle VDD contact, and in the outer lane from its second to its third, over the Y contact. Gates A3 to B1 sit on tracks 1 to 4, Y on track 5 and B2 on track 6. The gap between B1 and B2 is wider than the contacted pitch, and the PMOS Y contact sits in it, on the Y track.
+Below y = 0.935 µm the NMOS side has room for one lane only, and a row in which two nets alternate contacts (Y and the node under the A group in oai32_1) cannot be routed in one lane. A row that two nets interleave can only be wired on one Metal1 layer with a lane between the contacts and the rail, and that lane misses the M1.e space to the rail by 5 nm while the contacts stay under y = 0.935 µm. The placer therefore has a second NMOS mode, which gives up the lowest pin row. The input strips then start at y = 1.535 µm and cross only the rows at 1.68 and 2.10 µm, two access points each. The NMOS side then mirrors the PMOS side: an outer lane at y = 0.44 to 0.65 µm, 0.22 µm above the rail, with low contacts that touch it, and an inner lane at y = 1.07 to 1.33 µm, level with high contacts. A VSS contact moves down where an inner lane passes over it.
 
-The placer-router has four limits today, and each keeps a cell of the statement of work in signoff/pending. It draws no diffusion break, so the two rows of a cell must share an Euler path (aoi222_1, oai221_1 and br5oi_1 do not). It has one Metal1 lane on the NMOS side, which cannot route a row in which two nets alternate contacts (oai32_1, oai33_1). It draws one device per input in each row, so neither two fingers (aoi32_2) nor a repeated literal (sp5oi_1) can be placed. It refuses a gate net that is not an input, because it draws no internal inverter. A fault that removes a device therefore stops in layout instead of reaching LVS, which matters for the bridge-arc and T3 faults.
-
-Pin access
-----------
-
-An access point is a crossing of a Metal2 track and a horizontal track at which the Metal1 of the technology LEF's default Via1, in either orientation, lies inside the pin's Metal1. ``layout`` counts them and writes build/layout/N.pins.json, and ``make pins`` counts them again on every built GDS and fails when a signal pin has fewer than 2. The table shows aoi32_1 as ``layout`` counted it in ``make test`` (build/layout/aoi32_1.pins.json).
+The placer tries gate orders, track choices and lane choices in a fixed order: narrowest cell first, then one NMOS lane before two, then fewest breaks. It keeps the first layout that passes its own check of Metal1 nets and gate poly against the kit's M1.b and Gat.b values, in which the Metal1 of every net must also be one piece. The kit's DRC deck is the real judge.
 
 .. list-table::
    :header-rows: 1
 
-   * - pin
-     - access points
-   * - A1, A2, A3, B1, B2
-     - 3 each, at y = 1.26, 1.68 and 2.10 µm
-   * - Y
+   * - cell
+     - gate order
+     - sites
+     - NMOS lanes
+     - diffusion breaks
+   * - aoi32_1
+     - A3 A2 A1 B1 B2
+     - 7
+     - 1
+     - none
+   * - oai32_1
+     - A1 A2 A3 B2 B1
+     - 7
+     - 2
+     - none
+   * - aoi222_1
+     - A1 A2 B2 B1 C1 C2
+     - 9
+     - 2
+     - PMOS, between B1 and C1
+
+For aoi32_1 the NMOS row is VSS, two chain nodes, Y, one chain node and VSS. The PMOS row is VDD, P, VDD, P, Y and P, where P is the node between the A and B groups. P runs in the inner lane from its first to its second contact, under the middle VDD contact, and in the outer lane from its second to its third, over the Y contact. Gates A3 to B1 sit on tracks 1 to 4, Y on track 5 and B2 on track 6. The gap between B1 and B2 is wider than the contacted pitch, and the PMOS Y contact sits in it, on the Y track.
+
+For oai32_1 the NMOS row is Y, N, Y, N, VSS and N, where N is the node between the A and B groups. Y joins its two contacts in the inner lane, over the first N contact, which sits low. N runs in the outer lane from its first contact to its second, under the second Y contact, and in the inner lane from its second to its third, over the VSS contact. The PMOS row is the chain from VDD through A1, A2 and A3 to Y, and then through B2 and B1 back to VDD, with no break.
+
+aoi222_1 is 9 sites (4.32 µm) wide. Its NMOS row runs unbroken through the three chains, as Y, VSS, Y and VSS. In the PMOS row each parallel pair begins and ends on the same node, so the A and B pairs join on their common node and the C pair, which has no node in common with the end of the B pair, starts a new strip. With every gate gap at the contacted pitch, six gates and the Y strip would take 8 sites. The break widens one gap from 0.51 to 1.02 µm, which pushes the last gate 0.51 µm further right, so the cell needs a ninth site. The Y strip sits in the break, on track 6.
+
+The placer-router still has three limits, and each keeps a cell of the statement of work in signoff/pending. It draws one device per input in each row, so neither two fingers (aoi32_2) nor a repeated literal (sp5oi_1) can be placed. It refuses a gate net that is not an input, because it draws no internal inverter. It needs a device of every input in both rows, so a fault that removes one device stops in layout instead of reaching LVS, which matters for the bridge-arc and T3 faults.
+
+Pin access
+----------
+
+An access point is a crossing of a Metal2 track and a horizontal track at which the Metal1 of the technology LEF's default Via1, in either orientation, lies inside the pin's Metal1. ``layout`` counts them and writes build/layout/N.pins.json, and ``make pins`` counts them again on every built GDS and fails when a signal pin has fewer than 2. The table shows the cells as ``layout`` counted them in ``make test`` (build/layout/N.pins.json).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - each input
+     - Y
+   * - aoi32_1
+     - 3, at y = 1.26, 1.68 and 2.10 µm
      - 5, at y = 0.84 to 2.52 µm
+   * - oai32_1
+     - 2, at y = 1.68 and 2.10 µm
+     - 4, at y = 1.26 to 2.52 µm
+   * - aoi222_1
+     - 2, at y = 1.68 and 2.10 µm
+     - 4, at y = 1.26 to 2.52 µm
 
 The same counter finds a signal pin with fewer than 2 points in 70 of the kit's 74 logic cells, which is why the template reserves the second pin row. A test compares the counter's result on the kit's a21oi_1 with a count worked out from the rectangles of the kit's LEF.
+
+We compared the counter once with the pin access of OpenROAD 26Q2 on the kit's a21oi_1, placed alone at the origin (tests/test_openroad_access.py, with benches/pins/openroad_access.tcl). OpenROAD also makes off-track points when on-track ones run short, so we count only its points that lie on a Metal2 track (x = k × 0.48 µm) and on a horizontal track (y = k × 0.42 µm), read from the database after ``pin_access``. The installed platform's make_tracks.tcl puts the Metal2 tracks 0.42 µm apart and the Metal1 tracks 0.48 µm apart, the other way round from the technology LEF, so none of OpenROAD's points lands on our crossings. With tracks at the LEF's pitches, A1, A2 and B1 agree point for point. On Y, OpenROAD also keeps (0.96, 0.84) and (0.96, 1.26), where the Metal1 pad of every Via1 overhangs the pin, because it asks only that pad and pin together break none of its rules. Both differences stay in the test as expected failures and in signoff/pending. The table gives the counts of the test run of ``make test`` (build/pins/openroad/).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin of sg13g2_a21oi_1
+     - ours
+     - OpenROAD on our crossings, LEF tracks
+     - OpenROAD in all, LEF tracks
+     - OpenROAD in all, platform tracks
+   * - A1
+     - 1
+     - 1
+     - 4
+     - 4
+   * - A2
+     - 1
+     - 1
+     - 32
+     - 6
+   * - B1
+     - 1
+     - 1
+     - 5
+     - 8
+   * - Y
+     - 2
+     - 4
+     - 4
+     - 5
 
 The LEF is written from the final GDS. Each pin's rectangles cover exactly the merged Metal1 touching its label, all other Metal1 is OBS, and the PIN statements follow the order of the .SUBCKT line, because the LVS port-order item holds the LEF to it.
 
 lclayout
 --------
 
-LibreCell's lclayout 0.0.18 runs on aoi32_1 with our technology file, which reads its rule values and layer numbers from the kit. Its runner gives lclayout a copy of the CDL in which the class names are nmos and pmos. lclayout only finishes aoi32_1 with its own LVS passing when it may route vertical jumpers on Metal2, off the block's 0.48 µm tracks. Its poly contacts sit in one row at the gate pitch, its diffusion contacts break the pin rows, and its input pads give zero or one on-grid access point. Post-processing can add the rails, taps and wells, but not the pin rows, so every cell uses the klayout generator. Each cell's generator is recorded in its cells/N.toml.
+LibreCell's lclayout 0.0.18 runs with our technology file, which reads its rule values and layer numbers from the kit. Its runner gives lclayout a copy of the CDL in which the class names are nmos and pmos. lclayout only finishes aoi32_1 with its own LVS passing when it may route vertical jumpers on Metal2, off the block's 0.48 µm tracks. The technology file keeps each diffusion row 0.48 µm from its rail's centre, so that the NFET gates keep pSD.j from the tap's pSD and the PFET gates keep pSD.i inside the template's pSD.
+
+lclayout_post.py puts lclayout's GDS into the template. It keeps lclayout's diffusion, poly, contacts, Metal1, Via1 and Metal2, and takes the outline, NWell, rails, taps, pSD and supply labels from the template as the placer-router draws them. The template's pSD overhangs the outline by less than pSD.c, so P+ diffusion nearer a side than the difference moves inwards, and the width is then padded up to the next site. Each signal's pin is the Metal1 under lclayout's label.
+
+``layout`` runs the generator named in cells/N.toml first. When the placer-router raises an error, or lclayout fails its own LVS, its routing or the post-processing, the other generator draws the cell, ``layout`` prints the reason, and build/layout/N.generator.json records which generator drew it. A netlist that cannot be read stops before either generator. ``layout N --generator lclayout --out build/lclayout`` runs lclayout alone, and signoff/lclayout.toml signs off its cells from that folder.
+
+``make lclayout`` builds aoi32_1 this way and runs drc, lvs, abutment, lef and original of that configuration. The LEF gives lclayout's Metal2 as OBS. For aoi32_1, lclayout draws the gates in the order B1 B2 A3 A2 A1 in 3.06 µm, which moves 5 nm to the right and fills 7 sites, as wide as the placer-router's cell. Y crosses from the NMOS to the PMOS row on one Metal2 jumper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signoff item
+     - lclayout's aoi32_1
+   * - drc, lvs with port order, abutment, lef, original
+     - pass
+
+The input pads are 0.30 µm squares in one row at the contacted gate pitch, and Y's Metal1 between its contacts is 0.16 µm high, so the Via1's 0.29 by 0.21 µm Metal1 fits on a track crossing only where a pad's centre lies within 0.045 µm of a Metal2 track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - access points
+   * - B1
+     - 1, at (0.48, 1.68) µm
+   * - A1, A2, A3, B2, Y
+     - 0
+
+No pin reaches the 2 access points that ``make pins`` asks for, so every cells/N.toml names the klayout generator, and a cell that falls back to lclayout is drawn but fails ``make pins``.
 
 Views
 -----

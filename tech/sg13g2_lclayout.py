@@ -70,6 +70,7 @@ def snap_up(value):
 TRACK_PITCH = 420
 TRACKS = 9
 RAIL_WIDTH = 440
+TAP_PSD_HALF_HEIGHT = 180
 SITE_NAME = "CoreSite"
 
 unit_cell_height = TRACKS * TRACK_PITCH
@@ -103,12 +104,15 @@ contact_pad_enclosure = max(
 
 # Diffusion offset from the rails
 # The lowest contact pad must clear the rail, and the gate end cap must clear a
-# contacted tap strip centred under the rail.
+# contacted tap strip centred under the rail. The template's pSD ends as far from
+# each rail as the tap's pSD, which the NFET gate must clear by pSD.j and which
+# must enclose the PFET gate by pSD.i.
 tap_half_height = rule("Cnt_a") // 2 + rule("Cnt_c")
 transistor_offset_y = snap_up(max(
     RAIL_WIDTH // 2 + rule("M1_b") + contact_pad_enclosure - rule("Cnt_c"),
     tap_half_height + rule("Gat_d") + rule("Gat_c"),
     tap_half_height + rule("Act_b"),
+    TAP_PSD_HALF_HEIGHT + max(rule("pSD_i"), rule("pSD_j")),
 ))
 
 # Routing layers

@@ -244,8 +244,10 @@ def test_a_figure_that_is_not_positive_disagrees(label, change):
 
 OWN, KIT = "build/views/char/typ/aoi32_1.json", "build/views/char/typ/sg13g2_a221oi_1.json"
 NET, PINS, LEF = "build/net/aoi32_1.json", "build/layout/aoi32_1.pins.json", "build/layout/aoi32_1.lef"
+DRAWN = "build/layout/aoi32_1.generator.json"
 INPUTS = {
     NET: '{"transistors": 10}',
+    DRAWN: '{"generator": "klayout", "configured": "klayout"}',
     PINS: '{"pins": {"A1": {"count": 3}, "Y": {"count": 5}}}',
     LEF: (CASES / "views_size.lef").read_text(),
 }
@@ -271,6 +273,9 @@ def without(name):
     (INPUTS | {OWN: POINT.read_text(), KIT: GARBLED}, datasheet.DatasheetError, "sg13g2_a221oi_1.json is garbled"),
     (without(NET), datasheet.DatasheetError, "net/aoi32_1.json is missing"),
     (without(PINS), datasheet.DatasheetError, "aoi32_1.pins.json is missing"),
+    (without(DRAWN), datasheet.DatasheetError, "aoi32_1.generator.json is missing"),
+    (INPUTS | {DRAWN: GARBLED}, datasheet.DatasheetError, "aoi32_1.generator.json is garbled"),
+    (INPUTS | {DRAWN: '{"generator": "klayout"}'}, datasheet.DatasheetError, "names no generator and configured"),
     (without(LEF), LibertyError, "aoi32_1.lef is missing"),
 ])
 def test_write_without_an_input_fails(tmp_path, files, error, message):
@@ -324,3 +329,11 @@ def test_write_refuses_a_kit_bench_that_disagrees_with_the_kit_liberty(tmp_path,
         with pytest.raises(datasheet.DatasheetError, match="disagrees with the kit's Liberty on sg13g2_a221oi_1: typ rise delay"):
             datasheet.write("aoi32_1", ["typ"], root)
         assert not (root / "build" / "views" / "datasheets").exists()
+
+
+@pytest.mark.parametrize("record, drawn_by", [
+    ({"generator": "klayout", "configured": "klayout"}, "klayout"),
+    ({"generator": "lclayout", "configured": "klayout"}, "lclayout generator, standing in for the klayout"),
+])
+def test_page_names_the_generator_that_drew_the_cell(record, drawn_by):
+    assert datasheet.drawn_by({"drawn": record}) == drawn_by

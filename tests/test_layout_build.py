@@ -113,7 +113,6 @@ def test_build_does_not_depend_on_hash_seed(built, tmp_path):
 # refusals
 
 @pytest.mark.parametrize("generator, message", [
-    ("lclayout", "does not yet post-process"),
     ("nogenerator", "unknown generator 'nogenerator'"),
 ])
 def test_generator_is_refused(tmp_path, generator, message):

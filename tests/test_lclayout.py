@@ -1,11 +1,17 @@
 import json
+import os
+import re
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from tunedgatecells.layout import lclayout_runner
+from tunedgatecells.layout import (
+    build, draw, gdsread, lclayout_post, lclayout_runner, pin_access, placer, template,
+)
+from tunedgatecells.layout.gdsread import LayoutError
 from tunedgatecells.layout.lclayout_runner import (
     CdlError,
     lvs_verdict,
@@ -17,6 +23,14 @@ from tunedgatecells.layout.lclayout_runner import (
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 AOI32 = CASES / "aoi32_1.cdl"
+INVERTER = CASES / "placer_internal_inverter.cdl"
+PORTS = ["Y", "A1", "A2", "A3", "B1", "B2", "VDD", "VSS"]
+SOURCE = """expression = "{expression}"
+style = "sp"
+drive = 1
+generator = "{generator}"
+kit_cell = "sg13g2_a21oi_1"
+"""
 LCLAYOUT_PYTHON = ROOT / ".venv-lclayout" / "bin" / "python"
 
 LOADER = """
@@ -130,25 +144,32 @@ def test_unfinished_routing_counts_one_past_finished():
 
 
 # Runner
+# Each lclayout run of aoi32_1 takes about 20 s, so the runner's run and the one
+# inside the forced build below are compared with each other.
 
-def test_run_lays_out_aoi32_1(tmp_path):
-    result = lclayout_runner.run("aoi32_1", AOI32, tmp_path)
+@pytest.fixture(scope="module")
+def aoi32_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("run")
+    return folder, lclayout_runner.run("aoi32_1", AOI32, folder)
+
+
+def test_run_lays_out_aoi32_1(aoi32_run):
+    folder, result = aoi32_run
 
     assert result.passed, result.reason
-    assert result.gds == tmp_path / "aoi32_1.gds"
+    assert result.gds == folder / "aoi32_1.gds"
     assert result.log.is_file()
     assert result.cdl.read_text().count(" nmos ") == 5
 
 
-def test_run_repeats_its_geometry(tmp_path):
-    first = lclayout_runner.run("aoi32_1", AOI32, tmp_path / "first")
-    second = lclayout_runner.run("aoi32_1", AOI32, tmp_path / "second")
-    assert first.passed and second.passed, first.reason + second.reason
+def test_run_repeats_its_geometry(aoi32_run, forced):
+    first = aoi32_run[1]
+    assert first.passed, first.reason
 
     layouts = []
-    for result in (first, second):
+    for gds in (first.gds, forced["out"] / build.LCLAYOUT_RUN / "aoi32_1.gds"):
         layout = db.Layout()
-        layout.read(str(result.gds))
+        layout.read(str(gds))
         layouts.append(layout)
     infos = [{layout.get_info(index).to_s() for index in layout.layer_indexes()} for layout in layouts]
     assert infos[0] == infos[1]
@@ -210,3 +231,329 @@ def test_run_ignores_stale_gds(tmp_path):
 
     assert not result.passed
     assert not (tmp_path / "aoi32_1.gds").exists()
+
+
+# Generator choice
+
+def project(root, name="aoi32_1", netlist=AOI32, generator="klayout"):
+    (root / "cells").mkdir(parents=True)
+    (root / "cells" / f"{name}.toml").write_text(SOURCE.format(expression="!(a*b)", generator=generator))
+    (root / "build" / "net").mkdir(parents=True)
+    (root / "build" / "net" / f"{name}.cdl").write_text(Path(netlist).read_text())
+    return root
+
+
+def written(root, name="aoi32_1", out="build/layout"):
+    return build.outputs(name, root / out)
+
+
+def without_lclayout(monkeypatch, tmp_path):
+    monkeypatch.setattr(lclayout_runner, "LCLAYOUT", tmp_path / "missing" / "lclayout")
+
+
+@pytest.fixture(scope="module")
+def forced(tmp_path_factory):
+    root = project(tmp_path_factory.mktemp("forced"))
+    summary = build.build("aoi32_1", root, generator="lclayout", out=Path("build/lclayout"))
+    return {"root": root, "out": root / "build" / "lclayout", "summary": summary}
+
+
+def test_klayout_refusal_falls_back_to_lclayout(tmp_path, capsys):
+    with pytest.raises(LayoutError, match="internal inverters"):
+        draw.first_clean(placer.plans(INVERTER, "x_1"))
+    root = project(tmp_path, "x_1", INVERTER)
+
+    summary = build.build("x_1", root)
+
+    assert summary["generator"] == "lclayout"
+    assert "klayout: " in summary["fallback_reason"] and "internal inverters" in summary["fallback_reason"]
+    assert "layout x_1: klayout failed, trying lclayout: " in capsys.readouterr().out
+    record = json.loads(written(root, "x_1")["generator"].read_text())
+    assert record == {"cell": "x_1", "generator": "lclayout", "configured": "klayout", "forced": False,
+                      "fallback_reason": summary["fallback_reason"]}
+    for path in written(root, "x_1").values():
+        assert path.stat().st_size > 0, path
+    assert summary["gates"] == sorted(summary["gates"], key=lambda pin: pin_x(written(root, "x_1")["gds"], pin))
+
+
+def pin_x(gds, pin):
+    return {label.name: label.x for label in gdsread.read_cell(gds).labels}[pin]
+
+
+def test_lclayout_falls_back_to_klayout(tmp_path, monkeypatch, capsys):
+    without_lclayout(monkeypatch, tmp_path)
+    root = project(tmp_path / "project", generator="lclayout")
+
+    summary = build.build("aoi32_1", root)
+
+    assert summary["generator"] == "klayout"
+    assert "lclayout not found" in summary["fallback_reason"]
+    assert "layout aoi32_1: lclayout failed, trying klayout: " in capsys.readouterr().out
+    assert json.loads(written(root)["generator"].read_text())["generator"] == "klayout"
+
+
+def test_both_generators_failing_leave_no_output(tmp_path, monkeypatch):
+    without_lclayout(monkeypatch, tmp_path)
+    root = project(tmp_path / "project", "x_1", INVERTER)
+
+    with pytest.raises(LayoutError, match="klayout: .*internal inverters.*; lclayout: .*lclayout not found"):
+        build.build("x_1", root)
+    assert not any(path.exists() for path in written(root, "x_1").values())
+
+
+def test_unreadable_netlist_stops_before_any_generator(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(lclayout_runner, "run", lambda *arguments: pytest.fail("lclayout ran"))
+    root = project(tmp_path, netlist=CASES / "placer_unclosed.cdl")
+
+    with pytest.raises(LayoutError, match="no .ENDS"):
+        build.build("aoi32_1", root)
+    assert "trying" not in capsys.readouterr().out
+
+
+def test_forced_generator_does_not_fall_back(tmp_path, monkeypatch):
+    without_lclayout(monkeypatch, tmp_path)
+    root = project(tmp_path / "project")
+
+    with pytest.raises(LayoutError, match="lclayout not found"):
+        build.build("aoi32_1", root, generator="lclayout")
+    assert not any(path.exists() for path in written(root).values())
+
+
+def test_unknown_forced_generator_is_refused(tmp_path):
+    root = project(tmp_path)
+    with pytest.raises(LayoutError, match="unknown generator 'nogenerator'"):
+        build.build("aoi32_1", root, generator="nogenerator")
+
+
+def garbled_run(tmp_path, content):
+    gds = tmp_path / "run" / "aoi32_1.gds"
+    gds.parent.mkdir()
+    if content is not None:
+        gds.write_bytes(content)
+
+    def run(name, cdl, out):
+        return lclayout_runner.LclayoutResult(name=name, cdl=cdl, gds=gds, log=gds.with_suffix(".log"),
+                                              exit_code=0, wrote_gds=True, lvs_passed=True)
+    return run
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "lclayout wrote no GDS"),
+    (b"not a stream file", "cannot read lclayout's GDS"),
+])
+def test_unusable_lclayout_gds_fails_clearly(tmp_path, monkeypatch, content, message):
+    monkeypatch.setattr(lclayout_runner, "run", garbled_run(tmp_path, content))
+    root = project(tmp_path / "project")
+
+    with pytest.raises(LayoutError, match=message):
+        build.build("aoi32_1", root, generator="lclayout")
+    assert not any(path.exists() for path in written(root).values())
+
+
+def test_unusable_lclayout_gds_falls_back_to_klayout(tmp_path, monkeypatch):
+    monkeypatch.setattr(lclayout_runner, "run", garbled_run(tmp_path, b"not a stream file"))
+    root = project(tmp_path / "project", generator="lclayout")
+
+    summary = build.build("aoi32_1", root)
+
+    assert summary["generator"] == "klayout"
+    assert "cannot read lclayout's GDS" in summary["fallback_reason"]
+
+
+def test_main_names_the_fallback(tmp_path, monkeypatch, capsys):
+    without_lclayout(monkeypatch, tmp_path)
+    root = project(tmp_path / "project", generator="lclayout")
+    monkeypatch.chdir(root)
+
+    assert build.main("aoi32_1") == 0
+    assert "layout aoi32_1: klayout (fallback), " in capsys.readouterr().out
+
+
+def test_module_entry_takes_generator_and_folder(tmp_path):
+    root = project(tmp_path)
+    environment = {**os.environ, "PYTHONHASHSEED": "0", "PYTHONPATH": str(ROOT)}
+    command = [sys.executable, "-m", "tunedgatecells.layout.build", "aoi32_1", "--generator", "klayout",
+               "--out", "build/other"]
+
+    result = subprocess.run(command, cwd=root, env=environment, capture_output=True, text=True, timeout=120)
+
+    assert result.returncode == 0, result.stderr
+    assert written(root, out="build/other")["gds"].is_file()
+    assert not (root / "build" / "layout").exists()
+
+
+# Post-processing of a small drawn source
+
+def source_cell(path, width, p_plus_margin=105, height=template.HEIGHT, name="cell_1", extra=()):
+    """A cell shaped like lclayout's output: outline, P+ diffusion, one labelled pad."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+
+    def put(layer, box):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
+
+    put(gdsread.layer("prBoundary.boundary"), (0, 0, width, height))
+    if p_plus_margin is not None:
+        for layer in ("Activ.drawing", "pSD.drawing"):
+            put(gdsread.layer(layer), (p_plus_margin, 2180, width - p_plus_margin, 3300))
+    put(gdsread.layer("Metal1.drawing"), (200, 1530, 500, 1830))
+    cell.shapes(layout.layer(*gdsread.layer("Metal1.text"))).insert(db.Text("A", db.Trans(350, 1680)))
+    for layer, item in extra:
+        shapes = cell.shapes(layout.layer(*layer))
+        shapes.insert(item)
+    layout.write(str(path))
+    return path
+
+
+def read_back(path, layer_name):
+    layout = db.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(*gdsread.layer(layer_name))
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+@pytest.mark.parametrize("width, sites", [(1, 1), (480, 1), (481, 2), (960, 2), (961, 3)])
+def test_sites_round_up_to_the_grid(width, sites):
+    assert template.sites_for(width) == sites
+
+
+@pytest.mark.parametrize("width", [0, -480])
+def test_sites_refuse_an_empty_width(width):
+    with pytest.raises(LayoutError, match="not positive"):
+        template.sites_for(width)
+
+
+@pytest.mark.parametrize("width, margin, sites, shift", [
+    (960, None, 2, 0),
+    (961, None, 3, 0),
+    (950, 105, 2, 5),
+    (955, 105, 3, 5),
+    (960, 110, 2, 0),
+])
+def test_width_is_padded_to_the_site_grid(tmp_path, width, margin, sites, shift):
+    source = source_cell(tmp_path / "source.gds", width, margin)
+
+    placed = lclayout_post.place(source, tmp_path / "placed.gds", "cell_1")
+
+    assert (placed.sites, placed.shift, placed.source_width) == (sites, shift, width)
+    assert read_back(tmp_path / "placed.gds", "prBoundary.boundary").bbox() == db.Box(
+        0, 0, sites * template.SITE, template.HEIGHT)
+    assert pin_x(tmp_path / "placed.gds", "A") == 350 + shift
+
+
+def test_p_plus_keeps_its_psd_enclosure_on_both_sides(tmp_path):
+    source = source_cell(tmp_path / "source.gds", 950, 105)
+    lclayout_post.place(source, tmp_path / "placed.gds", "cell_1")
+
+    p_plus = read_back(tmp_path / "placed.gds", "Activ.drawing") & db.Region(db.Box(0, 2000, 10000, 3400))
+    psd = read_back(tmp_path / "placed.gds", "pSD.drawing")
+    enclosure = template.kit_rules().psd_enclosure
+    assert p_plus.bbox() == db.Box(110, 2180, 850, 3300)
+    assert (p_plus.sized(enclosure) - psd).is_empty()
+    assert not (p_plus.sized(enclosure + 5) - psd).is_empty()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "lclayout wrote no GDS"),
+    ("garbled", "cannot read lclayout's GDS"),
+    ("other_cell", "has no cell cell_1"),
+    ("no_outline", "prBoundary is not one rectangle"),
+    ("short", "the template's height"),
+    ("label_off_metal", "label B at \\(600, 600\\) is on no Metal1"),
+    ("repeated_label", "labelled A more than once"),
+    ("metal2_label", "ports must be on Metal1"),
+    ("unknown_layer", "layer 99/0 is not one the post-processing knows"),
+    ("wide_well", "NWell reaches outside the template's NWell"),
+])
+def test_unusable_source_is_refused(tmp_path, case, message):
+    source = tmp_path / "source.gds"
+    text = gdsread.layer("Metal1.text")
+    if case == "garbled":
+        source.write_bytes(b"\x00\x06\x00\x02garbled")
+    elif case == "other_cell":
+        source_cell(source, 960, name="cell_2")
+    elif case == "no_outline":
+        source_cell(source, 960)
+        layout = db.Layout()
+        layout.read(str(source))
+        layout.clear_layer(layout.find_layer(*gdsread.layer("prBoundary.boundary")))
+        layout.write(str(source))
+    elif case == "short":
+        source_cell(source, 960, height=template.HEIGHT - 420)
+    elif case == "label_off_metal":
+        source_cell(source, 960, extra=[(text, db.Text("B", db.Trans(600, 600)))])
+    elif case == "repeated_label":
+        source_cell(source, 960, extra=[(text, db.Text("A", db.Trans(300, 1600)))])
+    elif case == "metal2_label":
+        source_cell(source, 960, extra=[(gdsread.layer("Metal2.text"), db.Text("A", db.Trans(350, 1680)))])
+    elif case == "unknown_layer":
+        source_cell(source, 960, extra=[((99, 0), db.Box(0, 0, 100, 100))])
+    elif case == "wide_well":
+        source_cell(source, 960, extra=[(gdsread.layer("NWell.drawing"), db.Box(0, 1000, 960, 3780))])
+
+    with pytest.raises(LayoutError, match=message):
+        lclayout_post.place(source, tmp_path / "placed.gds", "cell_1")
+    assert not (tmp_path / "placed.gds").exists()
+
+
+# Post-processed aoi32_1
+
+def test_forced_aoi32_1_is_recorded_as_lclayout(forced):
+    summary = forced["summary"]
+    record = json.loads(written(forced["root"], out="build/lclayout")["generator"].read_text())
+
+    assert summary["generator"] == "lclayout" and summary["fallback_reason"] is None
+    assert record == {"cell": "aoi32_1", "generator": "lclayout", "configured": "klayout", "forced": True,
+                      "fallback_reason": None}
+    assert sorted(summary["gates"]) == ["A1", "A2", "A3", "B1", "B2"]
+    assert not (forced["root"] / "build" / "layout").exists()
+
+
+def test_aoi32_1_holds_the_template(forced):
+    gds = forced["out"] / "aoi32_1.gds"
+    sites = forced["summary"]["sites"]
+    frame = draw.Drawing(placer.Plan(gates=[], rows={}, sites=sites))
+    frame.template()
+
+    assert sites == 7
+    assert read_back(gds, "prBoundary.boundary").bbox() == db.Box(0, 0, sites * template.SITE, template.HEIGHT)
+    assert (read_back(gds, "NWell.drawing") ^ frame.shapes["nwell"]).is_empty()
+    for key, layer in (("metal", "Metal1.drawing"), ("active", "Activ.drawing"), ("contact", "Cont.drawing"),
+                       ("psd", "pSD.drawing"), ("pin", "Metal1.pin")):
+        assert (frame.shapes[key] - read_back(gds, layer)).is_empty(), layer
+    labels = {(label.name, label.x, label.y) for label in gdsread.read_cell(gds, "aoi32_1").labels}
+    assert {("VSS", sites * template.SITE // 2, 0), ("VDD", sites * template.SITE // 2, template.HEIGHT)} <= labels
+    assert sorted(name for name, x, y in labels) == sorted(PORTS)
+
+
+def test_aoi32_1_keeps_lclayout_geometry(forced):
+    raw = forced["out"] / build.LCLAYOUT_RUN / "aoi32_1.gds"
+    gds = forced["out"] / "aoi32_1.gds"
+    shift = pin_x(gds, "A1") - pin_x(raw, "A1")
+
+    assert 0 <= shift < template.SITE
+    for layer in ("GatPoly.drawing", "Via1.drawing", "Metal2.drawing"):
+        assert (read_back(raw, layer).moved(shift, 0) ^ read_back(gds, layer)).is_empty(), layer
+    assert (read_back(raw, "Metal1.drawing").moved(shift, 0) - read_back(gds, "Metal1.drawing")).is_empty()
+
+
+def test_aoi32_1_pins_cover_their_labelled_metal(forced):
+    gds = forced["out"] / "aoi32_1.gds"
+    cell = gdsread.read_cell(gds, "aoi32_1")
+    pins = read_back(gds, "Metal1.pin")
+    for name, region in cell.pin_regions().items():
+        if name not in gdsread.SUPPLIES:
+            assert (region - pins).is_empty(), name
+
+
+def test_aoi32_1_lef_and_pin_report(forced):
+    paths = written(forced["root"], out="build/lclayout")
+    text = paths["lef"].read_text()
+    record = json.loads(paths["pins"].read_text())
+
+    assert re.findall(r"^\s*PIN\s+(\S+)", text, re.M) == PORTS
+    assert re.search(r"^\s*SIZE 3.36 BY 3.78 ;", text, re.M)
+    counts = pin_access.count(paths["gds"], "aoi32_1")
+    assert {pin: entry["count"] for pin, entry in record["pins"].items()} == {
+        pin: len(points) for pin, points in counts.items()}

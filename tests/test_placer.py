@@ -2,6 +2,7 @@ import copy
 import itertools
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from tunedgatecells.layout import draw, placer, template
@@ -71,7 +72,7 @@ def test_no_chain_when_order_breaks_the_row():
     assert placer.chains(aoi32_devices("n"), ["A1", "B1", "A2", "A3", "B2"]) == []
 
 
-def test_candidate_rows_are_euler_paths_in_both_rows():
+def test_candidate_rows_follow_every_device():
     devices = aoi32_devices()
     rows = list(placer.candidate_rows(devices, PORTS))
     assert rows
@@ -79,32 +80,127 @@ def test_candidate_rows_are_euler_paths_in_both_rows():
     for order, pair in rows:
         for kind, row in pair.items():
             by_gate = {device.gate: device for device in devices if device.kind == kind}
-            assert len(row.nets) == len(order) + 1
-            for gate, left, right in zip(order, row.nets, row.nets[1:]):
+            for index, gate in enumerate(order):
+                left = next(region.net for region in row.regions if region.right == index)
+                right = next(region.net for region in row.regions if region.left == index)
                 assert {left, right} == {by_gate[gate].drain, by_gate[gate].source}
 
 
-def test_candidate_rows_keep_a_and_b_groups_together():
+def test_unbroken_rows_come_first():
+    breaks = [sum(len(row.breaks) for row in pair.values())
+              for order, pair in placer.candidate_rows(aoi32_devices(), PORTS)]
+    assert breaks[0] == 0
+    assert breaks == sorted(breaks)
+
+
+def test_unbroken_rows_keep_a_and_b_groups_together():
     # The NMOS row of aoi32_1 is a closed loop through VSS, so a group may wrap around the row ends.
     for order, pair in placer.candidate_rows(aoi32_devices(), PORTS):
+        if any(row.breaks for row in pair.values()):
+            continue
         groups = [gate[0] for gate in order]
         changes = sum(first != second for first, second in zip(groups, groups[1:] + groups[:1]))
         assert changes == 2, order
 
 
-def test_no_common_euler_path_is_refused():
-    with pytest.raises(LayoutError, match="diffusion breaks"):
-        next(placer.plans(CASES / "placer_aoi222_1.cdl", "aoi222_1"))
+def test_common_euler_path_has_no_break():
+    plan = first_plan()
+    assert plan.breaks == 0
+    assert all(region.left is not None or region.right == 0 for row in plan.rows.values() for region in row.regions)
 
 
-def test_internal_inverter_is_refused():
-    with pytest.raises(LayoutError, match="net3 is not an input port"):
-        next(placer.plans(CASES / "placer_internal_inverter.cdl", "x_1"))
+def aoi222_drawing():
+    return draw.first_clean(placer.plans(CASES / "placer_aoi222_1.cdl", "aoi222_1"))
 
 
-def test_unroutable_rows_name_the_lanes():
+@pytest.fixture(scope="module")
+def aoi222():
+    return aoi222_drawing()
+
+
+def test_no_common_euler_path_breaks_one_row_once(aoi222):
+    plan = aoi222.plan
+    assert plan.rows["n"].breaks == []
+    assert len(plan.rows["p"].breaks) == 1
+
+
+def test_break_sits_between_the_b_and_c_pairs(aoi222):
+    plan = aoi222.plan
+    index = plan.rows["p"].breaks[0]
+    assert {plan.gates[index - 1][0], plan.gates[index][0]} == {"B", "C"}
+    ending, starting = plan.rows["p"].between(index)
+    assert (ending.net, starting.net) == ("net4", "Y")
+    assert ending.contact and starting.contact
+
+
+def test_no_orientation_of_that_order_avoids_the_break(aoi222):
+    _, devices = placer.read_cdl(CASES / "placer_aoi222_1.cdl", "aoi222_1")
+    options = placer.row_options([device for device in devices if device.kind == "p"], aoi222.plan.gates)
+    assert options
+    assert {len(row.breaks) for row in options} == {1}
+
+
+@pytest.mark.parametrize(
+    "ends, nets, breaks",
+    [
+        ([("VSS", "n1"), ("n1", "Y"), ("Y", "VSS")], ["VSS", "n1", "Y", "VSS"], []),
+        ([("VSS", "n1"), ("n1", "Y"), ("n2", "VSS")], ["VSS", "n1", "Y", "n2", "VSS"], [2]),
+        ([("VSS", "n1"), ("n2", "Y"), ("Y", "VSS")], ["VSS", "n1", "n2", "Y", "VSS"], [1]),
+    ],
+)
+def test_break_goes_where_neighbours_differ(ends, nets, breaks):
+    row = placer.Row("n", placer.regions_of("n", ends))
+    assert row.nets == nets
+    assert row.breaks == breaks
+
+
+def test_break_splits_the_pmos_diffusion_only(aoi222):
+    rules = template.kit_rules()
+    active = aoi222.shapes["active"].merged()
+    nmos = active & db.Region(db.Box(-10**6, template.NMOS_ACTIVE[0], 10**6, template.NMOS_ACTIVE[1]))
+    pmos = active & db.Region(db.Box(-10**6, template.PMOS_ACTIVE[0], 10**6, template.PMOS_ACTIVE[1]))
+    assert nmos.count() == 1
+    assert pmos.count() == 2
+    assert pmos.space_check(rules.active_space).is_empty()
+
+    index = aoi222.plan.rows["p"].breaks[0]
+    gap = aoi222.plan.centres[index] - aoi222.plan.centres[index - 1]
+    assert gap >= 2 * placer.end_reach(rules) + rules.active_space
+
+
+def test_break_costs_one_site(aoi222):
+    assert aoi222.plan.sites == 6 + 3
+
+
+def test_one_nmos_lane_cannot_route_oai32(monkeypatch):
+    monkeypatch.setattr(placer, "NMOS_LANE_CHOICES", (1,))
     with pytest.raises(LayoutError, match="none routes on the Metal1 lanes"):
-        next(placer.plans(CASES / "placer_oai32_1.cdl", "oai32_1"))
+        next(placer.plans(CASES / "placer_oai32_1.cdl", "oai32_1", max_extra_sites=1))
+
+
+def test_two_nmos_lanes_route_oai32():
+    drawing = draw.first_clean(placer.plans(CASES / "placer_oai32_1.cdl", "oai32_1"))
+    assert drawing.plan.nmos_lanes == 2
+    assert drawing.plan.sites == 5 + 2
+    assert {lane for _, lane, _, _ in drawing.plan.lanes["n"]} == {"inner", "outer"}
+    assert drawing.check() == []
+
+
+def test_two_nmos_lanes_leave_the_middle_and_upper_pin_rows():
+    strip = template.geometry(2).pin_strip
+    rules = template.kit_rules()
+    assert strip[0] > template.PIN_ROW - template.ROW_PITCH
+    assert strip[0] <= template.PIN_ROW - rules.contact // 2
+    assert template.geometry(2).levels["n"]["inner"][1] + rules.metal_space <= strip[0]
+
+
+def test_nmos_lane_count_is_one_or_two():
+    with pytest.raises(LayoutError, match="one or two"):
+        template.geometry(3)
+
+
+def test_one_site_is_left_for_aoi32_at_one_lane():
+    assert first_plan().nmos_lanes == 1
 
 
 def test_contacts_stay_on_the_grid():
@@ -153,9 +249,28 @@ def test_gates_keep_the_kit_spacing():
     plan = first_plan()
     rules = template.kit_rules()
     for index, (left, right) in enumerate(zip(plan.centres, plan.centres[1:]), 1):
-        shared = plan.rows["n"].contacts[index] or plan.rows["p"].contacts[index]
-        least = rules.gate_pitch if shared else rules.gate_length + rules.poly_space
+        contacted = any(region.contact for row in plan.rows.values() for region in row.between(index))
+        least = rules.gate_pitch if contacted else rules.gate_length + rules.poly_space
         assert right - left >= least
+
+
+@pytest.mark.parametrize("past, sites", [(-5, 7), (0, 7), (5, 8)])
+def test_width_just_past_a_site_boundary_rounds_up(past, sites):
+    rules = template.kit_rules()
+    edge = 7 * template.SITE - placer.side_margin(rules) + past
+    assert placer.sites_for(edge, rules) == sites
+
+
+def test_placement_refuses_a_row_one_grid_step_too_wide():
+    plan = first_plan()
+    rules = template.kit_rules()
+    gate_tracks = [plan.tracks[gate] for gate in plan.gates]
+    edge = plan.centres[-1] + placer.end_reach(rules)
+    slack = plan.sites * template.SITE - placer.side_margin(rules) - edge
+    moved = placer.Plan(list(plan.gates), plan.rows)
+    assert placer.place(moved, plan.sites, gate_tracks, plan.tracks[placer.OUTPUT], rules)
+    assert placer.sites_for(edge + slack, rules) == plan.sites
+    assert placer.sites_for(edge + slack + placer.GRID, rules) == plan.sites + 1
 
 
 # spacing self-check
@@ -268,3 +383,32 @@ def test_first_clean_does_not_look_past_limit():
 def test_first_clean_with_no_candidates_fails():
     with pytest.raises(LayoutError, match="none of 0 routed placements"):
         draw.first_clean(iter([]), limit=2)
+
+
+# opens
+
+@pytest.fixture(scope="module")
+def oai32():
+    return draw.first_clean(placer.plans(CASES / "placer_oai32_1.cdl", "oai32_1"))
+
+
+def test_every_net_is_one_piece_of_metal(oai32):
+    pieces = {net: region.merged().count() for net, region in oai32.metal.items()}
+    assert set(pieces.values()) == {1}
+
+
+def test_missing_lane_wire_is_an_open(oai32):
+    plan = copy.deepcopy(oai32.plan)
+    plan.lanes["n"] = [wire for wire in plan.lanes["n"] if wire[:2] != ("net1", "outer")]
+    assert "Metal1 of net1 is in 2 pieces" in draw.draw(plan).check()
+
+
+def test_output_strip_reaches_an_outer_lane_that_ends_on_it(oai32):
+    plan = copy.deepcopy(oai32.plan)
+    output_x = plan.tracks[placer.OUTPUT] * template.SITE
+    plan.lanes["n"] = [(net, "outer", left, right) if net == placer.OUTPUT and output_x in (left, right)
+                       else (net, lane, left, right) for net, lane, left, right in plan.lanes["n"]]
+    drawing = draw.draw(plan)
+    strip = drawing.metal[placer.OUTPUT].merged()
+    assert strip.bbox().bottom == template.geometry(2).levels["n"]["outer"][0]
+    assert not any(problem.startswith("Metal1 of Y is in") for problem in drawing.check())

@@ -176,7 +176,7 @@ def command_check(arguments):
 def command_layout(arguments):
     from tunedgatecells.layout import build
 
-    return build.main(arguments.name)
+    return build.main(arguments.name, generator=arguments.generator, out=arguments.out)
 
 
 def command_views(arguments):
@@ -237,6 +237,9 @@ def parser():
 
     layout = commands.add_parser("layout", help="lay out a cell from build/net/NAME.cdl")
     layout.add_argument("name")
+    layout.add_argument("--generator", choices=("klayout", "lclayout"),
+                        help="draw with this generator only, without falling back to the other")
+    layout.add_argument("--out", type=Path, help="output folder (default: build/layout)")
     layout.set_defaults(handler=command_layout)
 
     views = commands.add_parser("views", help="characterise a cell and write its views")

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from tunedgatecells.layout import gdsread, template
 from tunedgatecells.layout.gdsread import LayoutError
-from tunedgatecells.layout.placer import CONTACT_SHIFT, GRID, OUTPUT, SUPPLY, Plan
+from tunedgatecells.layout.placer import CONTACT_SHIFT, GRID, OUTPUT, SUPPLY, Plan, end_reach
 
 LAYERS = {
     "active": "Activ.drawing",
@@ -23,7 +23,7 @@ class Drawing:
     def __init__(self, plan: Plan):
         self.plan = plan
         self.rules = template.kit_rules()
-        self.geometry = template.geometry()
+        self.geometry = template.geometry(plan.nmos_lanes)
         self.shapes = {key: db.Region() for key in LAYERS}
         self.metal = {}
         self.poly = {}
@@ -74,12 +74,16 @@ class Drawing:
         self.box("psd", -overhang, template.PMOS_PSD[0], width + overhang, template.PMOS_PSD[1])
 
     def rows(self):
-        rules = self.rules
-        reach = rules.gate_length // 2 + rules.contact_to_gate + rules.contact + rules.contact_in_active
-        left = self.plan.centres[0] - reach
-        right = self.plan.centres[-1] + reach
-        self.box("active", left, template.NMOS_ACTIVE[0], right, template.NMOS_ACTIVE[1])
-        self.box("active", left, template.PMOS_ACTIVE[0], right, template.PMOS_ACTIVE[1])
+        reach = end_reach(self.rules)
+        for kind, (bottom, top) in (("n", template.NMOS_ACTIVE), ("p", template.PMOS_ACTIVE)):
+            first = None
+            for region in self.plan.rows[kind].regions:
+                if region.left is None:
+                    first = region.right
+                if region.right is None:
+                    left = self.plan.centres[first] - reach
+                    right = self.plan.centres[region.left] + reach
+                    self.box("active", left, bottom, right, top)
 
     def gates(self):
         rules = self.rules
@@ -107,47 +111,51 @@ class Drawing:
         output_x = plan.tracks[OUTPUT] * template.SITE
         levels_of = self.geometry.levels
         strip_half = self.geometry.pin_half_width
-        nmos_inner = levels_of["n"]["inner"]
-        pmos_inner = levels_of["p"]["inner"]
 
-        # output strip
-        self.box("metal", output_x - strip_half, nmos_inner[0], output_x + strip_half, pmos_inner[1], OUTPUT)
-        self.box("pin", output_x - strip_half, nmos_inner[0], output_x + strip_half, pmos_inner[1])
+        # output strip, down or up to every lane that ends on it
+        bottom, top = levels_of["n"]["inner"][0], levels_of["p"]["inner"][1]
+        for kind in plan.rows:
+            for net, lane, left, right in plan.lanes[kind]:
+                if net == OUTPUT and output_x in (left, right):
+                    bottom = min(bottom, levels_of[kind][lane][0])
+                    top = max(top, levels_of[kind][lane][1])
+        self.box("metal", output_x - strip_half, bottom, output_x + strip_half, top, OUTPUT)
+        self.box("pin", output_x - strip_half, bottom, output_x + strip_half, top)
         self.labels.append((OUTPUT, output_x, template.PIN_ROW))
 
         for kind, row in plan.rows.items():
             levels = levels_of[kind]
             wires = plan.lanes[kind]
+            two_lanes = len(plan.lane_names(kind)) == 2
             for net, lane, left, right in wires:
-                bottom, top = levels[lane]
-                self.box("metal", left - half, bottom, right + half, top, net)
+                lane_bottom, lane_top = levels[lane]
+                self.box("metal", left - half, lane_bottom, right + half, lane_top, net)
 
-            for position, net in enumerate(row.nets):
-                if not row.contacts[position]:
+            for position, region in enumerate(row.regions):
+                if not region.contact:
                     continue
+                net = region.net
                 x = plan.contact_x[(kind, position)]
                 used = {lane for other, lane, left, right in wires if other == net and x in (left, right)}
-                if kind == "n":
-                    contact = levels["low_contact"]
+                if not two_lanes:
+                    contact = levels["inner_contact"]
                     spans = [levels["inner"]]
-                    if net == SUPPLY[kind]:
-                        spans.append((-template.RAIL_WIDTH // 2, levels["inner"][1]))
                 else:
                     crossed = any(other != net and lane == "inner" and left < x < right
                                   for other, lane, left, right in wires)
-                    low = net == OUTPUT or "inner" in used or (net == SUPPLY[kind] and not crossed)
-                    contact = levels["low_contact"] if low else levels["high_contact"]
+                    inner = net == OUTPUT or "inner" in used or (net == SUPPLY[kind] and not crossed)
+                    contact = levels["inner_contact"] if inner else levels["outer_contact"]
                     spans = [(contact[0] - rules.metal_endcap, contact[1] + rules.metal_endcap)]
                     spans += [levels[lane] for lane in used]
-                    if net == SUPPLY[kind]:
-                        spans.append((contact[0], template.HEIGHT))
-                bottom = min(span[0] for span in spans)
-                top = max(span[1] for span in spans)
-                self.box("metal", x - half, bottom, x + half, top, net)
+                if net == SUPPLY[kind]:
+                    spans.append((-template.RAIL_WIDTH // 2, contact[1]) if kind == "n" else (contact[0], template.HEIGHT))
+                span_bottom = min(span[0] for span in spans)
+                span_top = max(span[1] for span in spans)
+                self.box("metal", x - half, span_bottom, x + half, span_top, net)
                 self.contact(x, contact[0])
 
     def check(self):
-        """Grid, spacing and shorts of Metal1 nets and gate poly before the kit's deck sees them."""
+        """Grid, spacing, shorts and opens of Metal1 nets, and spacing of gate poly, before the kit's deck sees them."""
         problems = []
         for key, region in sorted(self.shapes.items()):
             for polygon in region.each():
@@ -164,6 +172,11 @@ class Drawing:
                         problems.append(f"{key} of {first} touches {second}")
                     elif not merged[first].separation_check(merged[second], space).is_empty():
                         problems.append(f"{key} of {first} is closer than {space} nm to {second}")
+            if key == "Metal1":
+                for name in names:
+                    pieces = merged[name].count()
+                    if pieces > 1:
+                        problems.append(f"Metal1 of {name} is in {pieces} pieces")
             union = db.Region()
             for name in names:
                 union += merged[name]

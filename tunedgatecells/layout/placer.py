@@ -1,4 +1,4 @@
-"""klayout.db placer-router: one NMOS row and one PMOS row on Euler paths."""
+"""klayout.db placer-router: one NMOS row and one PMOS row on Euler paths, broken where they must be."""
 
 import itertools
 from dataclasses import dataclass, field
@@ -13,6 +13,7 @@ OUTPUT = "Y"
 CONTACT_SHIFT = 25
 TRACK_REACH = 140
 GRID = 5
+NMOS_LANE_CHOICES = (1, 2)
 
 
 @dataclass(frozen=True)
@@ -65,17 +66,41 @@ def read_cdl(path, cell_name: str) -> tuple[list[str], list[Device]]:
     return ports, devices
 
 
+@dataclass(frozen=True)
+class Region:
+    """One diffusion region: its net and the gates on its left and right (None at a row end or break)."""
+
+    net: str
+    left: int | None
+    right: int | None
+    contact: bool = False
+
+
 @dataclass
 class Row:
     kind: str
-    nets: list[str]
-    contacts: list[bool] = field(default_factory=list)
+    regions: list[Region]
+
+    @property
+    def nets(self) -> list[str]:
+        return [region.net for region in self.regions]
+
+    @property
+    def breaks(self) -> list[int]:
+        """Gate indices that start a new strip of diffusion after a break."""
+        return [region.right for region in self.regions if region.left is None and region.right not in (None, 0)]
+
+    def between(self, index: int) -> list[Region]:
+        """Regions beside the gap between gate index - 1 and gate index."""
+        return [region for region in self.regions
+                if region.right == index or (region.left == index - 1 and region.right is None)]
 
 
 @dataclass
 class Plan:
     gates: list[str]
     rows: dict[str, Row]
+    nmos_lanes: int = 1
     sites: int = 0
     tracks: dict[str, int] = field(default_factory=dict)
     centres: list[int] = field(default_factory=list)
@@ -86,38 +111,62 @@ class Plan:
     def width(self) -> int:
         return self.sites * template.SITE
 
+    @property
+    def breaks(self) -> int:
+        return sum(len(row.breaks) for row in self.rows.values())
+
+    def lane_names(self, kind: str) -> tuple[str, ...]:
+        return ("inner", "outer") if kind == "p" or self.nmos_lanes == 2 else ("inner",)
+
+
+def regions_of(kind: str, ends: list[tuple[str, str]]) -> list[Region]:
+    """Diffusion regions of a row whose devices have these (left, right) terminals, breaking where they differ."""
+    regions = [Region(ends[0][0], None, 0)]
+    for index in range(1, len(ends)):
+        if ends[index - 1][1] == ends[index][0]:
+            regions.append(Region(ends[index][0], index - 1, index))
+        else:
+            regions += [Region(ends[index - 1][1], index - 1, None), Region(ends[index][0], None, index)]
+    regions.append(Region(ends[-1][1], len(ends) - 1, None))
+    nets = [region.net for region in regions]
+    return [Region(region.net, region.left, region.right,
+                   region.net in (SUPPLY[kind], OUTPUT) or nets.count(region.net) > 1)
+            for region in regions]
+
+
+def row_options(devices: list[Device], order: list[str]) -> list[Row]:
+    """Every orientation of a row's devices in the given gate order with the fewest breaks."""
+    by_gate = {device.gate: device for device in devices}
+    kind = devices[0].kind
+    found, fewest = [], [len(order)]
+
+    def walk(ends, breaks):
+        if breaks > fewest[0]:
+            return
+        index = len(ends)
+        if index == len(order):
+            if breaks < fewest[0]:
+                found.clear()
+                fewest[0] = breaks
+            regions = regions_of(kind, ends)
+            if all(other.regions != regions for other in found):
+                found.append(Row(kind, regions))
+            return
+        device = by_gate[order[index]]
+        for left, right in ((device.drain, device.source), (device.source, device.drain)):
+            walk(ends + [(left, right)], breaks + (index > 0 and ends[-1][1] != left))
+
+    walk([], 0)
+    return found
+
 
 def chains(devices: list[Device], order: list[str]) -> list[list[str]]:
     """Node sequences of one row that take the gates in the given order without a break."""
-    by_gate = {device.gate: device for device in devices}
-    found = []
-
-    def walk(index, nodes):
-        if index == len(order):
-            found.append(nodes)
-            return
-        device = by_gate[order[index]]
-        ends = (device.drain, device.source)
-        for first, second in (ends, ends[::-1]):
-            if index == 0 or nodes[-1] == first:
-                walk(index + 1, (nodes if index else [first]) + [second])
-                if device.drain == device.source:
-                    break
-
-    walk(0, [])
-    unique = []
-    for nodes in found:
-        if nodes not in unique:
-            unique.append(nodes)
-    return unique
-
-
-def contacted(kind: str, nets: list[str]) -> list[bool]:
-    return [net in (SUPPLY[kind], OUTPUT) or nets.count(net) > 1 for net in nets]
+    return [row.nets for row in row_options(devices, order) if not row.breaks]
 
 
 def candidate_rows(devices: list[Device], ports: list[str]):
-    """Gate orders with a common Euler path in both rows, in a fixed order."""
+    """Gate orders with their row pairs, fewest diffusion breaks first, then in a fixed order."""
     gates = sorted({device.gate for device in devices})
     inputs = set(ports) - {OUTPUT, *SUPPLY.values()}
     for gate in gates:
@@ -128,36 +177,65 @@ def candidate_rows(devices: list[Device], ports: list[str]):
         names = sorted(d.gate for d in per_kind[kind])
         if names != gates:
             raise LayoutError(f"this generator needs exactly one {kind.upper()}MOS device per input, found {names}")
+
+    found = []
     for order in itertools.permutations(gates):
         order = list(order)
-        for nmos in chains(per_kind["n"], order):
-            for pmos in chains(per_kind["p"], order):
-                yield order, {
-                    "n": Row("n", nmos, contacted("n", nmos)),
-                    "p": Row("p", pmos, contacted("p", pmos)),
-                }
+        for nmos in row_options(per_kind["n"], order):
+            for pmos in row_options(per_kind["p"], order):
+                found.append((len(nmos.breaks) + len(pmos.breaks), order, {"n": nmos, "p": pmos}))
+    found.sort(key=lambda entry: entry[0])
+    for _, order, pair in found:
+        yield order, pair
+
+
+def end_reach(rules: template.Rules) -> int:
+    """Diffusion from a gate centre to the end of a contacted row end."""
+    return rules.gate_length // 2 + rules.contact_to_gate + rules.contact + rules.contact_in_active
+
+
+def side_margin(rules: template.Rules) -> int:
+    return max(rules.active_space // 2, rules.psd_enclosure - template.PSD_OVERHANG)
+
+
+def sites_for(right_edge: int, rules: template.Rules) -> int:
+    """Sites needed for a cell whose rightmost diffusion ends at right_edge."""
+    return template.sites_for(right_edge + side_margin(rules))
+
+
+def least_gap(plan: Plan, index: int, rules: template.Rules) -> int:
+    """Least distance between the centres of gate index - 1 and gate index."""
+    gap = rules.gate_length + rules.poly_space
+    for row in plan.rows.values():
+        beside = row.between(index)
+        if len(beside) == 2:
+            gap = max(gap, 2 * end_reach(rules) + rules.active_space)
+        elif beside[0].contact:
+            gap = max(gap, rules.gate_pitch)
+    return gap
+
+
+def least_sites(plan: Plan, rules: template.Rules) -> int:
+    """Sites that the rows need with every gate at its least distance, whatever the tracks."""
+    right = side_margin(rules) + end_reach(rules)
+    right += sum(least_gap(plan, index, rules) for index in range(1, len(plan.gates)))
+    return sites_for(right + end_reach(rules), rules)
 
 
 def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rules: template.Rules) -> bool:
-    """Gate centres near their tracks; False when the row does not fit."""
-    half_gate = rules.gate_length // 2
-    end_reach = half_gate + rules.contact_to_gate + rules.contact + rules.contact_in_active
-    margin = max(rules.active_space // 2, rules.psd_enclosure - template.PSD_OVERHANG)
-    width = sites * template.SITE
-
+    """Gate centres near their tracks; False when the rows do not fit."""
+    reach_end = end_reach(rules)
     centres = []
     for index, track in enumerate(gate_tracks):
         x = track * template.SITE
         if index == 0:
-            centre = max(x - TRACK_REACH, margin + end_reach)
+            centre = max(x - TRACK_REACH, side_margin(rules) + reach_end)
         else:
-            shared = plan.rows["n"].contacts[index] or plan.rows["p"].contacts[index]
-            pitch = rules.gate_pitch if shared else rules.gate_length + rules.poly_space
-            centre = max(centres[-1] + pitch, x - TRACK_REACH)
+            centre = max(centres[-1] + least_gap(plan, index, rules), x - TRACK_REACH)
         if centre > x + TRACK_REACH:
             return False
         centres.append(centre)
-    if centres[-1] + end_reach > width - margin:
+    if sites_for(centres[-1] + reach_end, rules) > sites:
         return False
 
     plan.sites = sites
@@ -166,31 +244,37 @@ def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rul
     plan.tracks[OUTPUT] = output_track
     output_x = output_track * template.SITE
 
-    reach = half_gate + rules.contact_to_gate + rules.contact // 2
+    reach = rules.gate_length // 2 + rules.contact_to_gate + rules.contact // 2
     plan.contact_x = {}
     for kind, row in plan.rows.items():
-        for position, net in enumerate(row.nets):
-            if not row.contacts[position]:
+        for position, region in enumerate(row.regions):
+            if not region.contact:
                 continue
-            low = centres[position - 1] + reach if position else centres[0] - reach
-            high = centres[position] - reach if position < len(centres) else centres[-1] + reach
+            low = centres[region.left] + reach if region.left is not None else centres[region.right] - reach
+            high = centres[region.right] - reach if region.right is not None else centres[region.left] + reach
             if low > high:
                 return False
-            target = output_x if net == OUTPUT else (low + high) // 2 // GRID * GRID
+            target = output_x if region.net == OUTPUT else (low + high) // 2 // GRID * GRID
             plan.contact_x[(kind, position)] = min(max(target, low), high)
     return True
+
+
+def contacts_of(plan: Plan, kind: str) -> list[tuple[str, int]]:
+    row = plan.rows[kind]
+    return [(region.net, plan.contact_x[(kind, position)])
+            for position, region in enumerate(row.regions) if region.contact]
 
 
 def route(plan: Plan) -> bool:
     """Lanes for every multi-contact net; False when two nets collide."""
     plan.lanes = {}
     output_x = plan.tracks[OUTPUT] * template.SITE
-    for kind, row in plan.rows.items():
-        lanes = ("inner", "outer") if kind == "p" else ("inner",)
+    for kind in plan.rows:
+        lanes = plan.lane_names(kind)
         points = {}
-        for position, net in enumerate(row.nets):
-            if row.contacts[position] and net != SUPPLY[kind]:
-                points.setdefault(net, []).append(plan.contact_x[(kind, position)])
+        for net, x in contacts_of(plan, kind):
+            if net != SUPPLY[kind]:
+                points.setdefault(net, []).append(x)
         if OUTPUT in points:
             points[OUTPUT].append(output_x)
         segments = []
@@ -213,13 +297,11 @@ def route(plan: Plan) -> bool:
 
 
 def _lanes_clash(plan: Plan, kind: str, wires) -> bool:
-    row = plan.rows[kind]
-    bars = [(row.nets[position], plan.contact_x[(kind, position)])
-            for position in range(len(row.nets)) if row.contacts[position]]
-    bars.append((OUTPUT, plan.tracks[OUTPUT] * template.SITE))
+    bars = contacts_of(plan, kind) + [(OUTPUT, plan.tracks[OUTPUT] * template.SITE)]
+    lanes = plan.lane_names(kind)
     for net, lane, left, right in wires:
         for other, x in bars:
-            if other != net and left < x < right and lane in bar_levels(kind, other, x, wires):
+            if other != net and left < x < right and lane in bar_levels(kind, other, x, wires, lanes):
                 return True
     for (net_a, lane_a, left_a, right_a), (net_b, lane_b, left_b, right_b) in itertools.combinations(wires, 2):
         if net_a != net_b and lane_a == lane_b and left_a <= right_b and left_b <= right_a:
@@ -227,9 +309,9 @@ def _lanes_clash(plan: Plan, kind: str, wires) -> bool:
     return False
 
 
-def bar_levels(kind: str, net: str, x: int, wires) -> set[str]:
+def bar_levels(kind: str, net: str, x: int, wires, lanes=("inner", "outer")) -> set[str]:
     """Lanes that the vertical Metal1 at one contact blocks for other nets."""
-    if kind == "n":
+    if len(lanes) == 1:
         return {"inner"}
     if net == SUPPLY[kind]:
         return {"outer"}
@@ -238,28 +320,29 @@ def bar_levels(kind: str, net: str, x: int, wires) -> set[str]:
 
 
 def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
-    """Every placed and routed plan, narrowest first."""
+    """Every placed and routed plan, narrowest first, then with one NMOS lane before two."""
     ports, devices = read_cdl(cdl_path, cell_name)
     rules = template.kit_rules()
     rows = list(candidate_rows(devices, ports))
-    if not rows:
-        raise LayoutError(f"{cell_name}: no gate order has a common Euler path; diffusion breaks are not drawn yet")
     inputs = len(rows[0][0])
     placed = routed = 0
     for sites in range(inputs + 2, inputs + 2 + max_extra_sites + 1):
         tracks = list(range(1, sites))
-        for order, row_pair in rows:
-            for gate_tracks in itertools.combinations(tracks, inputs):
-                for output_track in tracks:
-                    if output_track in gate_tracks:
-                        continue
-                    plan = Plan(list(order), row_pair)
-                    if not place(plan, sites, list(gate_tracks), output_track, rules):
-                        continue
-                    placed += 1
-                    if route(plan):
-                        routed += 1
-                        yield plan
+        for nmos_lanes in NMOS_LANE_CHOICES:
+            for order, row_pair in rows:
+                if least_sites(Plan(list(order), row_pair), rules) > sites:
+                    continue
+                for gate_tracks in itertools.combinations(tracks, inputs):
+                    for output_track in tracks:
+                        if output_track in gate_tracks:
+                            continue
+                        plan = Plan(list(order), row_pair, nmos_lanes)
+                        if not place(plan, sites, list(gate_tracks), output_track, rules):
+                            continue
+                        placed += 1
+                        if route(plan):
+                            routed += 1
+                            yield plan
     if not routed:
         raise LayoutError(f"{cell_name}: {placed} placements up to {inputs + 2 + max_extra_sites} sites, "
-                          "and none routes on the Metal1 lanes (the NMOS side has one lane)")
+                          "and none routes on the Metal1 lanes")

@@ -26,6 +26,13 @@ PMOS_METAL_BOTTOM = 2425
 PIN_ROW = 1680
 
 
+def sites_for(width: int) -> int:
+    """Whole sites that hold a cell WIDTH nanometres wide."""
+    if width <= 0:
+        raise gdsread.LayoutError(f"cell width {width} nm is not positive")
+    return -(-width // SITE)
+
+
 def rules_path():
     return gdsread.kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
@@ -107,9 +114,12 @@ class Geometry:
 
 
 @cache
-def geometry() -> Geometry:
+def geometry(nmos_lanes: int = 1) -> Geometry:
+    """With two NMOS lanes the contacts rise into the lowest pin row, so the input strips start at the middle one."""
     from tunedgatecells.layout import pin_access
 
+    if nmos_lanes not in (1, 2):
+        raise gdsread.LayoutError(f"the NMOS side has one or two Metal1 lanes, not {nmos_lanes}")
     rules = kit_rules()
     left, bottom, right, top = (round(value * 1000) for value in pin_access.read_access_rule().enclosure)
     long_half = max(right - left, top - bottom) // 2
@@ -123,17 +133,38 @@ def geometry() -> Geometry:
     pmos = {
         "inner": pmos_inner,
         "outer": pmos_outer,
-        "low_contact": (pmos_inner[0] + rules.metal_endcap, pmos_inner[1] - rules.metal_endcap),
-        "high_contact": (pmos_outer[0] - rules.contact, pmos_outer[0]),
+        "inner_contact": (pmos_inner[0] + rules.metal_endcap, pmos_inner[1] - rules.metal_endcap),
+        "outer_contact": (pmos_outer[0] - rules.contact, pmos_outer[0]),
     }
-    nmos_inner = (NMOS_METAL_TOP - contact_metal, NMOS_METAL_TOP)
-    nmos = {"inner": nmos_inner, "low_contact": (nmos_inner[0] + rules.metal_endcap, nmos_inner[1] - rules.metal_endcap)}
+
+    strip_top = PIN_ROW + ROW_PITCH + long_half
+    if nmos_lanes == 1:
+        nmos_inner = (NMOS_METAL_TOP - contact_metal, NMOS_METAL_TOP)
+        nmos = {"inner": nmos_inner,
+                "inner_contact": (nmos_inner[0] + rules.metal_endcap, nmos_inner[1] - rules.metal_endcap)}
+        strip_bottom = PIN_ROW - ROW_PITCH - long_half
+    else:
+        # NMOS: outer lane over the VSS rail, inner lane level with the high contacts
+        outer_bottom = RAIL_WIDTH // 2 + rules.metal_wide_space
+        nmos_outer = (outer_bottom, outer_bottom + 2 * short_half)
+        outer_contact = (NMOS_ACTIVE[0] + rules.contact_in_active, NMOS_ACTIVE[0] + rules.contact_in_active + rules.contact)
+        inner_bottom = outer_contact[1] + rules.metal_endcap + rules.metal_space
+        nmos_inner = (inner_bottom, inner_bottom + contact_metal)
+        nmos = {
+            "inner": nmos_inner,
+            "outer": nmos_outer,
+            "inner_contact": (nmos_inner[0] + rules.metal_endcap, nmos_inner[1] - rules.metal_endcap),
+            "outer_contact": outer_contact,
+        }
+        strip_bottom = PIN_ROW - long_half
+        if nmos_inner[1] + rules.metal_space > strip_bottom or nmos["inner_contact"][1] + rules.contact_in_active > NMOS_ACTIVE[1]:
+            raise gdsread.LayoutError("two NMOS lanes do not fit under the middle pin row")
 
     # pin strips cross the rows beside the channel track
     pad_half = rules.contact // 2 + rules.contact_in_poly
     return Geometry(
         levels={"p": pmos, "n": nmos},
-        pin_strip=(PIN_ROW - ROW_PITCH - long_half, PIN_ROW + ROW_PITCH + long_half),
+        pin_strip=(strip_bottom, strip_top),
         pin_half_width=short_half,
         poly_pad=(PIN_ROW - pad_half, PIN_ROW + pad_half),
         poly_contact=(PIN_ROW - rules.contact // 2, PIN_ROW + rules.contact // 2),

@@ -135,6 +135,13 @@ def number(value, digits=3):
     return f"{value:.{digits}g}"
 
 
+def drawn_by(source):
+    record = source["drawn"]
+    if record["generator"] == record["configured"]:
+        return record["generator"]
+    return f"{record['generator']} generator, standing in for the {record['configured']}"
+
+
 def page(name, source, network, pins, area, own, kit_bench, kit_liberty_figures, kit_extra):
     """Markdown text of the datasheet; own and kit_bench map corner names to figures."""
     kit_name = source["kit_cell"]
@@ -144,7 +151,7 @@ def page(name, source, network, pins, area, own, kit_bench, kit_liberty_figures,
         f"# {name}",
         "",
         f"{name} computes Y = {source['expression'].upper()} in one static CMOS stage, "
-        f"style {source['style']}, drive {source['drive']}, drawn by the {source['generator']} generator. "
+        f"style {source['style']}, drive {source['drive']}, drawn by the {drawn_by(source)} generator. "
         f"It is compared with {kit_name}, the kit's inverting _1 cell nearest in input count and then in transistor count "
         f"({kit_extra['inputs']} inputs and {kit_extra['transistors']} transistors, against {len(own[corners[0]]['inputs'])} "
         f"and {network['transistors']}), which `tunedgatecells net` chose when it created cells/{name}.toml.",
@@ -248,6 +255,10 @@ def write(name, corner_names, root=Path(".")):
         raise DatasheetError(f"{source_path} names no kit_cell to compare with")
     kit_name = source["kit_cell"]
     network = read_json(root / "build" / "net" / f"{name}.json", "run `tunedgatecells net` first")
+    drawn = read_json(root / "build" / "layout" / f"{name}.generator.json", "run `tunedgatecells layout` first")
+    if not all(isinstance(drawn.get(key), str) for key in ("generator", "configured")):
+        raise DatasheetError(f"build/layout/{name}.generator.json names no generator and configured generator")
+    source = {**source, "drawn": drawn}
     pins = {pin: entry["count"] for pin, entry in
             read_json(root / "build" / "layout" / f"{name}.pins.json", "run `tunedgatecells layout` first")["pins"].items()}
     area = area_of(root / "build" / "layout" / f"{name}.lef")

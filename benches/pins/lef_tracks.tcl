@@ -1,0 +1,2 @@
+# tracks at the technology LEF pitch of each layer
+make_tracks

@@ -8,14 +8,14 @@ tunedgatecells layout aoi32_1
 tunedgatecells views aoi32_1 --corners typ,slow
 ```
 
-`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. The `block` command is not built yet.
+`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. The `block` command is not built yet.
 
 ## Commands
 
 | command | does |
 | --- | --- |
 | `make` | the main job: rebuilds every cell's network, layout, extraction, Liberty, Verilog model and datasheet from cells/, and the noise bench |
-| `make test` | the tests: set-up, the build above, pytest and `signoff run signoff/tunedgatecells.toml`, with each step's time |
+| `make test` | the tests: set-up, the build above, lclayout's aoi32_1 through `signoff run signoff/lclayout.toml --only drc,lvs,abutment,lef,original`, pytest and `signoff run signoff/tunedgatecells.toml`, with each step's time |
 | `make accept` | copies the built CDL, LEF, Liberty, Verilog, datasheets and noise bench to their committed places after a build (never in CI) |
 
 Only a run of `signoff run signoff/tunedgatecells.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the list in signoff/pending, which also names every cell, fault and part that is not built yet.
@@ -31,6 +31,7 @@ The project needs these on the machine:
 | ngspice | characterisation, and the tests' second simulations |
 | KLayout, Magic, Netgen | called by `signoff` |
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog model |
+| OpenROAD (`openroad`) and OpenROAD-flow-scripts under `$FLOW_HOME` | the test that compares our pin-access count with OpenROAD's on kit a21oi_1 |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | rule values, layers, models and the kit's cells |
 
 `make setup` installs the Python packages from PyPI into .venv (the package with klayout, and pytest and NumPy for the tests) and into .venv-lclayout (lclayout 0.0.18). lclayout crashes in notch filling under klayout 0.30, so its environment has klayout 0.28.17.post1, the last 0.28 release that PyPI serves for Python 3.11. lclayout needs `setarch` (util-linux) to run with a fixed address layout, because its placer iterates over sets whose order otherwise changes between runs.
