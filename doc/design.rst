@@ -47,9 +47,11 @@ The template leaves one horizontal track between the diffusions, so the input pi
 
 Diffusion contacts and their Metal1 stay below y = 0.935 µm in the NMOS and above y = 2.425 µm in the PMOS, which keeps the pin rows free. The PMOS side has two horizontal Metal1 lanes. The inner lane is level with the low contacts and the outer lane lies between the contacts and the VDD rail. Rail contacts drop straight to their rail. Where an inner lane passes under a VDD contact, that contact moves up. A net is routed along the lanes, changing lane at its own contacts, so that no lane crosses another net's vertical Metal1.
 
-Below y = 0.935 µm the NMOS side has room for one lane only, and a row in which two nets alternate contacts (Y and the node under the A group in oai32_1) cannot be routed in one lane. A row that two nets interleave can only be wired on one Metal1 layer with a lane between the contacts and the rail, and that lane misses the M1.e space to the rail by 5 nm while the contacts stay under y = 0.935 µm. The placer therefore has a second NMOS mode, which gives up the lowest pin row. The input strips then start at y = 1.535 µm and cross only the rows at 1.68 and 2.10 µm, two access points each. The NMOS side then mirrors the PMOS side: an outer lane at y = 0.44 to 0.65 µm, 0.22 µm above the rail, with low contacts that touch it, and an inner lane at y = 1.07 to 1.33 µm, level with high contacts. A VSS contact moves down where an inner lane passes over it.
+Below y = 0.935 µm the NMOS side has room for one lane only, and a row in which two nets alternate contacts (Y and the node under the A group in oai32_1) cannot be routed in one lane. One of the two nets must then pass between the other's contacts and the VSS rail. A lane there that runs beside the rail for more than 1 µm needs the 0.22 µm of M1.e from it and then misses the contact above by 5 nm. A lane that dips closer to the rail for shorter runs would pass the kit's deck, but the placer does not draw one. It has a second NMOS mode instead, which gives up the lowest pin row. The input strips then start at y = 1.535 µm and cross only the rows at 1.68 and 2.10 µm, two access points each. The NMOS side then mirrors the PMOS side: an outer lane at y = 0.44 to 0.65 µm, 0.22 µm above the rail, with low contacts that touch it, and an inner lane at y = 1.07 to 1.33 µm, level with high contacts. A VSS contact moves down where an inner lane passes over it.
 
-The placer tries gate orders, track choices and lane choices in a fixed order: narrowest cell first, then one NMOS lane before two, then fewest breaks. It keeps the first layout that passes its own check of Metal1 nets and gate poly against the kit's M1.b and Gat.b values, in which the Metal1 of every net must also be one piece. The kit's DRC deck is the real judge.
+The placer tries gate orders, track choices and lane choices in a fixed order: narrowest cell first, then one NMOS lane before two, then fewest breaks. The fewest breaks of each gate order come from one pass along the row, and a group of orders is listed only when its breaks can fit the width being tried. The search is bounded by counts. It stops with an error after 100,000 listed gate orders and turnings or 1,000,000 tried gate placements, which lets the other generator take the cell. It keeps the first layout that passes its own check of Metal1 nets and gate poly against the kit's M1.b and Gat.b values, in which the Metal1 of every net must also be one piece and every uncontacted region must be a series node. The kit's DRC deck is the real judge.
+
+We placed the sp networks of the 104 read-once AND/OR shapes of 3 to 6 inputs that the review listed, in a scratch sweep of this change that is not kept in the repository. 103 placed, in at most 6.1 CPU-seconds each, at inputs + 2 sites (49 shapes), + 3 (46) or + 4 (8), and all 103 passed signoff's drc, lvs, abutment and lef in a configuration of their own. The 104th, !(a*((b*c)+(d*(e+f)))), needs 4 breaks and 11 sites and stops at the placement limit after 30 seconds. Of the 7- and 8-input shapes we tried, the sp forms of !(a1*a2+b1*b2+c1*c2+d1), !(a1*a2*a3*a4+b1*b2*b3), nand7 and nand8 place in under 4 seconds, and !(a1*a2+b1*b2+c1*c2+d1*d2) stops at the candidate limit.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +83,7 @@ For oai32_1 the NMOS row is Y, N, Y, N, VSS and N, where N is the node between t
 
 aoi222_1 is 9 sites (4.32 µm) wide. Its NMOS row runs unbroken through the three chains, as Y, VSS, Y and VSS. In the PMOS row each parallel pair begins and ends on the same node, so the A and B pairs join on their common node and the C pair, which has no node in common with the end of the B pair, starts a new strip. With every gate gap at the contacted pitch, six gates and the Y strip would take 8 sites. The break widens one gap from 0.51 to 1.02 µm, which pushes the last gate 0.51 µm further right, so the cell needs a ninth site. The Y strip sits in the break, on track 6.
 
-The placer-router still has three limits, and each keeps a cell of the statement of work in signoff/pending. It draws one device per input in each row, so neither two fingers (aoi32_2) nor a repeated literal (sp5oi_1) can be placed. It refuses a gate net that is not an input, because it draws no internal inverter. It needs a device of every input in both rows, so a fault that removes one device stops in layout instead of reaching LVS, which matters for the bridge-arc and T3 faults.
+The placer-router still has three limits, and each keeps a cell of the statement of work in signoff/pending. It draws one device per input in each row, so neither two fingers (aoi32_2) nor a repeated literal (sp5oi_1) can be placed. It refuses a gate net that is not an input, because it draws no internal inverter. It needs a device of every input in both rows. A network that breaks one of these rules falls back to lclayout, so a fault that removes one device reaches LVS only if lclayout can draw the damaged cell, which matters for the bridge-arc and T3 faults.
 
 Pin access
 ----------
@@ -144,7 +146,7 @@ lclayout
 
 LibreCell's lclayout 0.0.18 runs with our technology file, which reads its rule values and layer numbers from the kit. Its runner gives lclayout a copy of the CDL in which the class names are nmos and pmos. lclayout only finishes aoi32_1 with its own LVS passing when it may route vertical jumpers on Metal2, off the block's 0.48 µm tracks. The technology file keeps each diffusion row 0.48 µm from its rail's centre, so that the NFET gates keep pSD.j from the tap's pSD and the PFET gates keep pSD.i inside the template's pSD.
 
-lclayout_post.py puts lclayout's GDS into the template. It keeps lclayout's diffusion, poly, contacts, Metal1, Via1 and Metal2, and takes the outline, NWell, rails, taps, pSD and supply labels from the template as the placer-router draws them. The template's pSD overhangs the outline by less than pSD.c, so P+ diffusion nearer a side than the difference moves inwards, and the width is then padded up to the next site. Each signal's pin is the Metal1 under lclayout's label.
+lclayout_post.py puts lclayout's GDS into the template. It keeps lclayout's diffusion, pSD, poly, contacts, Metal1, Via1 and Metal2, adds the template's rails, taps and pSD as the placer-router draws them, and replaces lclayout's outline, NWell, pins and labels with the template's. Diffusion without a gate outside the template's taps, such as a well tap of lclayout's own under the PMOS pSD, is refused. The template's pSD overhangs the outline by less than pSD.c, so P+ diffusion nearer a side than the difference moves inwards, and the width is then padded up to the next site. Each signal's pin is the Metal1 under lclayout's label.
 
 ``layout`` runs the generator named in cells/N.toml first. When the placer-router raises an error, or lclayout fails its own LVS, its routing or the post-processing, the other generator draws the cell, ``layout`` prints the reason, and build/layout/N.generator.json records which generator drew it. A netlist that cannot be read stops before either generator. ``layout N --generator lclayout --out build/lclayout`` runs lclayout alone, and signoff/lclayout.toml signs off its cells from that folder.
 
@@ -216,7 +218,29 @@ Four figures that signoff does not simulate again, or that we want to hold more 
      - the kit's Liberty at the same point
      - 25 %, or a factor of 1.35 for leakage and energy
 
-Characterisation is the longest step of CI, and ``make views`` prints its cost at every run. In the clean-clone CI run on 2 cores of the change that added the third probe, aoi32_1 took 873 transients at each corner, 1.50 times the plan's count for its arcs and states, at 0.176 core-seconds each. The extra share comes from the third probe and from the second grid of every arc whose probes pick different states. Extrapolated to the 11 cells at both corners, with leakage and kit runs, that is 31.3 minutes on 2 cores against the plan's 18, which would bring the whole of CI to about 54 of its 60 minutes. The grid and the corners stay as the specification gives them.
+Characterisation is the longest step of CI, and ``make views`` prints its cost at every run. The table gives the clean-clone CI run on 2 cores of the change that added oai32_1 and aoi222_1, in which the views step took 8.8 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - transients at typ and slow
+     - the plan's count at each corner
+     - core-seconds at typ and slow
+   * - aoi32_1
+     - 873 and 873
+     - 582
+     - 140.5 and 151.6
+   * - oai32_1
+     - 726 and 726
+     - 582
+     - 127.2 and 124.9
+   * - aoi222_1
+     - 1206 and 1108
+     - 804
+     - 225.1 and 196.5
+
+Together the three cells ran 1.40 times the plan's count, at 0.175 core-seconds a transient. The extra share comes from the third probe and from the second grid of every arc whose probes pick different states. Extrapolated to the 11 cells at both corners, with leakage and kit runs, that is 28.9 minutes on 2 cores against the plan's 18. The whole of that CI run took 16 minutes, so the 8 cells still to come would bring it to about 37 minutes before their share of pytest and sign-off. The grid and the corners stay as the specification gives them.
 
 Noise margins
 -------------

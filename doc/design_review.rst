@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,48 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - low
      - the text now describes the probes and the energy as built
      - reading of doc/design.rst and doc/spec.rst
+   * - 31
+     - the search had no count limit: !(a*((b*c)+(d*(e+f)))) took 146 s and 7,230,325 placements, and 8-input shapes such as !(a1*a2+b1*b2+c1*c2+d1*d2) did not finish after 22 CPU-minutes and 10.7 GB
+     - medium
+     - the fewest breaks of an order come from one pass along the row, a group of orders is listed only when its breaks fit the width being tried, gate centres are placed once for every output track, and 100,000 listed orders and turnings or 1,000,000 gate placements stop the search with an error, so the other generator can take the cell; the two shapes named are now refused at those limits
+     - test_placement_limit_is_counted_not_timed, test_candidate_limit_is_counted, test_fewest_breaks_matches_every_turning, test_tier_bound_never_exceeds_a_placement
+   * - 32
+     - aoi32_1 without its B2 PMOS device fell back to lclayout, whose own well tap ended up under the template's PMOS pSD, and ``layout`` exited 0 with a cell that fails Act.d, pSD.c and Act.b
+     - medium
+     - the post-processing refuses diffusion without a gate outside the template's taps; that cell now stops in layout with the reasons of both generators
+     - test_unusable_source_is_refused[loose_tap]
+   * - 33
+     - design.rst said that a fault removing a device stops in layout, which the fallback no longer guarantees, and that lclayout's pSD and taps came from the template only
+     - low
+     - the text and the pending rows of the bridge-arc and T3 faults describe the fallback as built
+     - reading of doc/design.rst and signoff/pending
+   * - 34
+     - oai32_1's plan with the contact of one Y region removed passed the placer's own check and the kit's DRC, and only signoff's LVS failed it
+     - low
+     - the placer's check reports every uncontacted region that is not a series node
+     - test_region_without_its_contact_is_reported
+   * - 35
+     - the test of a Y wire in an outer lane drew a plan in which Y touched net1 and only looked for an open
+     - low
+     - the test reroutes a plan of y_outer_1 without a clash and requires an empty check
+     - test_output_strip_reaches_an_outer_lane_that_ends_on_it
+   * - 36
+     - the lane router ignores the width of the Y strip, so four 5- and 6-input shapes drew 19 to 21 routed plans that touch Y before a clean one
+     - low
+     - none; the placer's check rejects them, and drawings are counted against first_clean's limit of 5,000
+     - the review's scratch runs of those shapes
+   * - 37
+     - design.rst gave the 5 nm miss against M1.e as the reason for the second NMOS mode, but M1.e applies only to parallel runs over 1 µm, and a lane that dips closer to the rail for a shorter run passes the kit's deck
+     - low
+     - the reason is stated with that condition; the dipping lane is not drawn
+     - the reviewer's DRC runs of a straight and a dipping lane
+   * - 38
+     - the pending row of oai221_1 put its break in the PMOS row, where the placer puts it in the NMOS row
+     - low
+     - the row is corrected
+     - reading of signoff/pending
+   * - 39
+     - !(a*((b*c)+(d*(e+f)))) needs inputs + 5 sites, one short of the widest the placer tries
+     - low
+     - none now; the placement limit stops that shape first, and design.rst names it
+     - the sweep of read-once shapes named in design.rst

@@ -397,6 +397,7 @@ def source_cell(path, width, p_plus_margin=105, height=template.HEIGHT, name="ce
     if p_plus_margin is not None:
         for layer in ("Activ.drawing", "pSD.drawing"):
             put(gdsread.layer(layer), (p_plus_margin, 2180, width - p_plus_margin, 3300))
+        put(gdsread.layer("GatPoly.drawing"), (width // 2 - 65, 2000, width // 2 + 65, 3480))
     put(gdsread.layer("Metal1.drawing"), (200, 1530, 500, 1830))
     cell.shapes(layout.layer(*gdsread.layer("Metal1.text"))).insert(db.Text("A", db.Trans(350, 1680)))
     for layer, item in extra:
@@ -465,12 +466,15 @@ def test_p_plus_keeps_its_psd_enclosure_on_both_sides(tmp_path):
     ("metal2_label", "ports must be on Metal1"),
     ("unknown_layer", "layer 99/0 is not one the post-processing knows"),
     ("wide_well", "NWell reaches outside the template's NWell"),
+    ("loose_tap", "diffusion without a gate at \\(2655,3340;2955,3600\\)"),
 ])
 def test_unusable_source_is_refused(tmp_path, case, message):
     source = tmp_path / "source.gds"
     text = gdsread.layer("Metal1.text")
     if case == "garbled":
         source.write_bytes(b"\x00\x06\x00\x02garbled")
+    elif case == "loose_tap":
+        source_cell(source, 3360, extra=[(gdsread.layer("Activ.drawing"), db.Box(2655, 3340, 2955, 3600))])
     elif case == "other_cell":
         source_cell(source, 960, name="cell_2")
     elif case == "no_outline":

@@ -403,12 +403,114 @@ def test_missing_lane_wire_is_an_open(oai32):
     assert "Metal1 of net1 is in 2 pieces" in draw.draw(plan).check()
 
 
-def test_output_strip_reaches_an_outer_lane_that_ends_on_it(oai32):
-    plan = copy.deepcopy(oai32.plan)
+def y_outer(plan):
+    """A copy of a plan with its lanes rerouted so that a Y wire in an outer lane ends on the output strip."""
     output_x = plan.tracks[placer.OUTPUT] * template.SITE
-    plan.lanes["n"] = [(net, "outer", left, right) if net == placer.OUTPUT and output_x in (left, right)
-                       else (net, lane, left, right) for net, lane, left, right in plan.lanes["n"]]
-    drawing = draw.draw(plan)
+    for kind in plan.rows:
+        lanes = plan.lane_names(kind)
+        segments = [(net, left, right) for net, lane, left, right in plan.lanes[kind]]
+        for choice in itertools.product(lanes, repeat=len(segments)):
+            wires = [(net, lane, left, right) for (net, left, right), lane in zip(segments, choice)]
+            ends_on_strip = any(net == placer.OUTPUT and lane == "outer" and output_x in (left, right)
+                                for net, lane, left, right in wires)
+            if ends_on_strip and not placer._lanes_clash(plan, kind, wires):
+                rerouted = copy.deepcopy(plan)
+                rerouted.lanes[kind] = wires
+                return rerouted, kind
+    return None, None
+
+
+def test_output_strip_reaches_an_outer_lane_that_ends_on_it():
+    for plan in placer.plans(CASES / "placer_y_outer.cdl", "y_outer_1"):
+        rerouted, kind = y_outer(plan)
+        if rerouted is not None and not draw.draw(rerouted).check():
+            break
+    else:
+        pytest.fail("no plan of y_outer_1 takes a Y wire in an outer lane")
+    drawing = draw.draw(rerouted)
     strip = drawing.metal[placer.OUTPUT].merged()
-    assert strip.bbox().bottom == template.geometry(2).levels["n"]["outer"][0]
-    assert not any(problem.startswith("Metal1 of Y is in") for problem in drawing.check())
+    outer = template.geometry(rerouted.nmos_lanes).levels[kind]["outer"]
+    assert strip.bbox().bottom <= outer[0] or strip.bbox().top >= outer[1]
+    assert drawing.check() == []
+
+
+def test_region_without_its_contact_is_reported(oai32):
+    plan = copy.deepcopy(oai32.plan)
+    position = next(index for index, region in enumerate(plan.rows["n"].regions)
+                    if region.net == placer.OUTPUT and region.left is not None)
+    region = plan.rows["n"].regions[position]
+    plan.rows["n"].regions[position] = placer.Region(region.net, region.left, region.right, False)
+    plan.contact_x.pop(("n", position))
+    plan.lanes["n"] = [wire for wire in plan.lanes["n"]
+                       if oai32.plan.contact_x[("n", position)] not in wire[2:] or wire[0] != placer.OUTPUT]
+    assert "NMOS region of Y has no contact" in draw.draw(plan).check()
+
+
+def test_series_node_needs_no_contact():
+    drawing = clean_drawing()
+    assert not any(not region.contact for region in drawing.plan.rows["n"].regions
+                   if region.net == placer.SUPPLY["n"])
+    assert any(not region.contact for region in drawing.plan.rows["n"].regions)
+    assert drawing.check() == []
+
+
+# search limits
+
+def placements_to_first_plan(path, cell, monkeypatch):
+    calls = []
+    original = placer.gate_centres
+
+    def counted_centres(*arguments):
+        calls.append(1)
+        return original(*arguments)
+
+    monkeypatch.setattr(placer, "gate_centres", counted_centres)
+    next(placer.plans(path, cell))
+    monkeypatch.setattr(placer, "gate_centres", original)
+    return len(calls)
+
+
+def test_placement_limit_is_counted_not_timed(monkeypatch):
+    needed = placements_to_first_plan(AOI32, "aoi32_1", monkeypatch)
+    monkeypatch.setattr(placer, "PLACEMENT_LIMIT", needed)
+    assert next(placer.plans(AOI32, "aoi32_1")).sites == 7
+    monkeypatch.setattr(placer, "PLACEMENT_LIMIT", needed - 1)
+    with pytest.raises(LayoutError, match=f"stopped after {needed - 1} gate placements"):
+        next(placer.plans(AOI32, "aoi32_1"))
+
+
+def test_candidate_limit_is_counted(monkeypatch):
+    _, devices = placer.read_cdl(AOI32, "aoi32_1")
+    tiers = placer.break_tiers(devices, PORTS)
+    unbroken = len(list(placer.tier_rows(devices, tiers[0])))
+    monkeypatch.setattr(placer, "CANDIDATE_LIMIT", unbroken)
+    assert next(placer.plans(AOI32, "aoi32_1")).breaks == 0
+    monkeypatch.setattr(placer, "CANDIDATE_LIMIT", unbroken - 1)
+    with pytest.raises(LayoutError, match=f"more than {unbroken - 1} gate orders and turnings"):
+        next(placer.plans(AOI32, "aoi32_1"))
+
+
+def brute_fewest_breaks(devices, order):
+    return min(len(row.breaks) for row in (
+        placer.Row(devices[0].kind, placer.regions_of(devices[0].kind, [
+            (device.source, device.drain) if flip else (device.drain, device.source)
+            for device, flip in zip([next(d for d in devices if d.gate == gate) for gate in order], flips)]))
+        for flips in itertools.product((False, True), repeat=len(order))))
+
+
+@pytest.mark.parametrize("path, cell", [(AOI32, "aoi32_1"), (CASES / "placer_aoi222_1.cdl", "aoi222_1")])
+def test_fewest_breaks_matches_every_turning(path, cell):
+    _, devices = placer.read_cdl(path, cell)
+    gates = sorted({device.gate for device in devices})
+    for kind in "np":
+        row = [device for device in devices if device.kind == kind]
+        for order in itertools.islice(itertools.permutations(gates), 0, None, 7):
+            assert placer.fewest_breaks(row, list(order)) == brute_fewest_breaks(row, list(order))
+
+
+def test_tier_bound_never_exceeds_a_placement():
+    rules = template.kit_rules()
+    _, devices = placer.read_cdl(CASES / "placer_aoi222_1.cdl", "aoi222_1")
+    for breaks, orders in placer.break_tiers(devices, placer.read_cdl(CASES / "placer_aoi222_1.cdl", "aoi222_1")[0]).items():
+        for order, pair in itertools.islice(placer.tier_rows(devices, orders), 50):
+            assert placer.tier_sites(6, breaks, rules) <= placer.least_sites(placer.Plan(order, pair), rules)

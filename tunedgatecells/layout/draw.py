@@ -155,8 +155,14 @@ class Drawing:
                 self.contact(x, contact[0])
 
     def check(self):
-        """Grid, spacing, shorts and opens of Metal1 nets, and spacing of gate poly, before the kit's deck sees them."""
+        """Grid, spacing, shorts and opens of Metal1 nets, spacing of gate poly and uncontacted regions, before the kit's deck sees them."""
         problems = []
+        for kind, row in self.plan.rows.items():
+            nets = row.nets
+            for region in row.regions:
+                series = nets.count(region.net) == 1 and region.left is not None and region.right is not None
+                if not region.contact and (not series or region.net in (SUPPLY[kind], OUTPUT)):
+                    problems.append(f"{kind.upper()}MOS region of {region.net} has no contact")
         for key, region in sorted(self.shapes.items()):
             for polygon in region.each():
                 if any(point.x % GRID or point.y % GRID for point in polygon.each_point_hull()):

@@ -127,6 +127,12 @@ def place(gds_in, gds_out, name: str) -> Placed:
     labels += [(label, x, y) for label, x, y in frame.labels]
 
     shapes = {key: moved(layer) for key, layer in KEPT.items()}
+
+    # lclayout's own well taps would sit under the wrong implant; the template has its own
+    loose = shapes["active"].merged().not_interacting(shapes["poly"]) - frame.shapes["active"]
+    if not loose.is_empty():
+        place = loose.bbox().moved(-shift, 0)
+        raise LayoutError(f"{path}: lclayout drew diffusion without a gate at {place}, outside the template's taps")
     for key in ("active", "psd", "poly", "contact", "metal"):
         shapes[key] = (shapes[key] + frame.shapes[key]).merged()
     shapes["nwell"] = frame.shapes["nwell"].merged()

@@ -14,6 +14,8 @@ CONTACT_SHIFT = 25
 TRACK_REACH = 140
 GRID = 5
 NMOS_LANE_CHOICES = (1, 2)
+CANDIDATE_LIMIT = 100_000
+PLACEMENT_LIMIT = 1_000_000
 
 
 @dataclass(frozen=True)
@@ -134,20 +136,32 @@ def regions_of(kind: str, ends: list[tuple[str, str]]) -> list[Region]:
             for region in regions]
 
 
+def fewest_breaks(devices: list[Device], order: list[str]) -> int:
+    """Fewest diffusion breaks of a row in the given gate order, over every turning of its devices."""
+    by_gate = {device.gate: device for device in devices}
+    costs = {}
+    for index, gate in enumerate(order):
+        device = by_gate[gate]
+        turned = {}
+        for left, right in ((device.drain, device.source), (device.source, device.drain)):
+            cost = 0 if index == 0 else min(value + (net != left) for net, value in costs.items())
+            turned[right] = min(cost, turned.get(right, cost))
+        costs = turned
+    return min(costs.values())
+
+
 def row_options(devices: list[Device], order: list[str]) -> list[Row]:
-    """Every orientation of a row's devices in the given gate order with the fewest breaks."""
+    """Every turning of a row's devices in the given gate order with the fewest breaks."""
     by_gate = {device.gate: device for device in devices}
     kind = devices[0].kind
-    found, fewest = [], [len(order)]
+    fewest = fewest_breaks(devices, order)
+    found = []
 
     def walk(ends, breaks):
-        if breaks > fewest[0]:
+        if breaks > fewest:
             return
         index = len(ends)
         if index == len(order):
-            if breaks < fewest[0]:
-                found.clear()
-                fewest[0] = breaks
             regions = regions_of(kind, ends)
             if all(other.regions != regions for other in found):
                 found.append(Row(kind, regions))
@@ -165,8 +179,8 @@ def chains(devices: list[Device], order: list[str]) -> list[list[str]]:
     return [row.nets for row in row_options(devices, order) if not row.breaks]
 
 
-def candidate_rows(devices: list[Device], ports: list[str]):
-    """Gate orders with their row pairs, fewest diffusion breaks first, then in a fixed order."""
+def checked_kinds(devices: list[Device], ports: list[str]) -> dict[str, list[Device]]:
+    """Devices of each row, after checking that every input has one NMOS and one PMOS device."""
     gates = sorted({device.gate for device in devices})
     inputs = set(ports) - {OUTPUT, *SUPPLY.values()}
     for gate in gates:
@@ -177,16 +191,33 @@ def candidate_rows(devices: list[Device], ports: list[str]):
         names = sorted(d.gate for d in per_kind[kind])
         if names != gates:
             raise LayoutError(f"this generator needs exactly one {kind.upper()}MOS device per input, found {names}")
+    return per_kind
 
-    found = []
+
+def break_tiers(devices: list[Device], ports: list[str]) -> dict[int, list[list[str]]]:
+    """Gate orders by the fewest diffusion breaks that their two rows need together."""
+    per_kind = checked_kinds(devices, ports)
+    gates = sorted({device.gate for device in devices})
+    tiers = {}
     for order in itertools.permutations(gates):
-        order = list(order)
+        total = fewest_breaks(per_kind["n"], order) + fewest_breaks(per_kind["p"], order)
+        tiers.setdefault(total, []).append(list(order))
+    return dict(sorted(tiers.items()))
+
+
+def tier_rows(devices: list[Device], orders: list[list[str]]):
+    """Row pairs of the given gate orders, with the fewest breaks in each row."""
+    per_kind = {kind: [d for d in devices if d.kind == kind] for kind in "np"}
+    for order in orders:
         for nmos in row_options(per_kind["n"], order):
             for pmos in row_options(per_kind["p"], order):
-                found.append((len(nmos.breaks) + len(pmos.breaks), order, {"n": nmos, "p": pmos}))
-    found.sort(key=lambda entry: entry[0])
-    for _, order, pair in found:
-        yield order, pair
+                yield order, {"n": nmos, "p": pmos}
+
+
+def candidate_rows(devices: list[Device], ports: list[str]):
+    """Gate orders with their row pairs, fewest diffusion breaks first, then in a fixed order."""
+    for orders in break_tiers(devices, ports).values():
+        yield from tier_rows(devices, orders)
 
 
 def end_reach(rules: template.Rules) -> int:
@@ -215,6 +246,14 @@ def least_gap(plan: Plan, index: int, rules: template.Rules) -> int:
     return gap
 
 
+def tier_sites(inputs: int, breaks: int, rules: template.Rules) -> int:
+    """Sites that any placement with this many breaks needs, with breaks of both rows sharing gaps."""
+    tight = rules.gate_length + rules.poly_space
+    broken = 2 * end_reach(rules) + rules.active_space
+    right = side_margin(rules) + 2 * end_reach(rules) + (inputs - 1) * tight + (breaks + 1) // 2 * (broken - tight)
+    return sites_for(right, rules)
+
+
 def least_sites(plan: Plan, rules: template.Rules) -> int:
     """Sites that the rows need with every gate at its least distance, whatever the tracks."""
     right = side_margin(rules) + end_reach(rules)
@@ -222,8 +261,8 @@ def least_sites(plan: Plan, rules: template.Rules) -> int:
     return sites_for(right + end_reach(rules), rules)
 
 
-def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rules: template.Rules) -> bool:
-    """Gate centres near their tracks; False when the rows do not fit."""
+def gate_centres(plan: Plan, gate_tracks: list[int], rules: template.Rules) -> list[int] | None:
+    """Gate centres as far left as spacing allows, each within reach of its track; None when one is not."""
     reach_end = end_reach(rules)
     centres = []
     for index, track in enumerate(gate_tracks):
@@ -233,13 +272,19 @@ def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rul
         else:
             centre = max(centres[-1] + least_gap(plan, index, rules), x - TRACK_REACH)
         if centre > x + TRACK_REACH:
-            return False
+            return None
         centres.append(centre)
-    if sites_for(centres[-1] + reach_end, rules) > sites:
+    return centres
+
+
+def settle(plan: Plan, sites: int, gate_tracks: list[int], centres: list[int], output_track: int,
+           rules: template.Rules) -> bool:
+    """Width, tracks and contact places of placed gates; False when the rows do not fit."""
+    if sites_for(centres[-1] + end_reach(rules), rules) > sites:
         return False
 
     plan.sites = sites
-    plan.centres = centres
+    plan.centres = list(centres)
     plan.tracks = {gate: track for gate, track in zip(plan.gates, gate_tracks)}
     plan.tracks[OUTPUT] = output_track
     output_x = output_track * template.SITE
@@ -257,6 +302,12 @@ def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rul
             target = output_x if region.net == OUTPUT else (low + high) // 2 // GRID * GRID
             plan.contact_x[(kind, position)] = min(max(target, low), high)
     return True
+
+
+def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rules: template.Rules) -> bool:
+    """Gate centres near their tracks and contacts between them; False when the rows do not fit."""
+    centres = gate_centres(plan, gate_tracks, rules)
+    return centres is not None and settle(plan, sites, gate_tracks, centres, output_track, rules)
 
 
 def contacts_of(plan: Plan, kind: str) -> list[tuple[str, int]]:
@@ -320,29 +371,54 @@ def bar_levels(kind: str, net: str, x: int, wires, lanes=("inner", "outer")) -> 
 
 
 def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
-    """Every placed and routed plan, narrowest first, then with one NMOS lane before two."""
+    """Every placed and routed plan, narrowest first, then with one NMOS lane before two, then fewest breaks."""
     ports, devices = read_cdl(cdl_path, cell_name)
     rules = template.kit_rules()
-    rows = list(candidate_rows(devices, ports))
-    inputs = len(rows[0][0])
-    placed = routed = 0
+    tiers = break_tiers(devices, ports)
+    inputs = len({device.gate for device in devices})
+    listed, kept = {}, 0
+
+    def candidates(breaks):
+        nonlocal kept
+        if breaks not in listed:
+            listed[breaks] = []
+            for order, row_pair in tier_rows(devices, tiers[breaks]):
+                kept += 1
+                if kept > CANDIDATE_LIMIT:
+                    raise LayoutError(f"{cell_name}: more than {CANDIDATE_LIMIT} gate orders and turnings with up to "
+                                      f"{breaks} diffusion breaks; the placer tries them all and does not take "
+                                      "a network this large")
+                listed[breaks].append((order, row_pair, least_sites(Plan(order, row_pair), rules)))
+        return listed[breaks]
+
+    placements = placed = routed = 0
     for sites in range(inputs + 2, inputs + 2 + max_extra_sites + 1):
         tracks = list(range(1, sites))
         for nmos_lanes in NMOS_LANE_CHOICES:
-            for order, row_pair in rows:
-                if least_sites(Plan(list(order), row_pair), rules) > sites:
+            for breaks in tiers:
+                if tier_sites(inputs, breaks, rules) > sites:
                     continue
-                for gate_tracks in itertools.combinations(tracks, inputs):
-                    for output_track in tracks:
-                        if output_track in gate_tracks:
+                for order, row_pair, least in candidates(breaks):
+                    if least > sites:
+                        continue
+                    for gate_tracks in itertools.combinations(tracks, inputs):
+                        placements += 1
+                        if placements > PLACEMENT_LIMIT:
+                            raise LayoutError(f"{cell_name}: stopped after {PLACEMENT_LIMIT} gate placements up to "
+                                              f"{sites} sites, {routed} of them routed")
+                        centres = gate_centres(Plan(order, row_pair), list(gate_tracks), rules)
+                        if centres is None:
                             continue
-                        plan = Plan(list(order), row_pair, nmos_lanes)
-                        if not place(plan, sites, list(gate_tracks), output_track, rules):
-                            continue
-                        placed += 1
-                        if route(plan):
-                            routed += 1
-                            yield plan
+                        for output_track in tracks:
+                            if output_track in gate_tracks:
+                                continue
+                            plan = Plan(list(order), row_pair, nmos_lanes)
+                            if not settle(plan, sites, list(gate_tracks), centres, output_track, rules):
+                                continue
+                            placed += 1
+                            if route(plan):
+                                routed += 1
+                                yield plan
     if not routed:
         raise LayoutError(f"{cell_name}: {placed} placements up to {inputs + 2 + max_extra_sites} sites, "
                           "and none routes on the Metal1 lanes")
