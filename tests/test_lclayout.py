@@ -369,13 +369,13 @@ def test_main_names_the_fallback(tmp_path, monkeypatch, capsys):
     assert "layout aoi32_1: klayout (fallback), " in capsys.readouterr().out
 
 
-def test_module_entry_takes_generator_and_folder(tmp_path):
+def test_layout_command_takes_generator_and_folder(tmp_path):
     root = project(tmp_path)
     environment = {**os.environ, "PYTHONHASHSEED": "0", "PYTHONPATH": str(ROOT)}
-    command = [sys.executable, "-m", "tunedgatecells.layout.build", "aoi32_1", "--generator", "klayout",
+    command = [sys.executable, "-m", "tunedgatecells", "layout", "aoi32_1", "--generator", "klayout",
                "--out", "build/other"]
 
-    result = subprocess.run(command, cwd=root, env=environment, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(command, cwd=root, env=environment, capture_output=True, text=True)
 
     assert result.returncode == 0, result.stderr
     assert written(root, out="build/other")["gds"].is_file()

@@ -63,13 +63,13 @@ def test_read_cdl_rejects_missing_ends():
 # Euler paths
 
 def test_chain_in_series_order():
-    assert placer.chains(aoi32_devices("n"), ["A3", "A2", "A1", "B1", "B2"]) == [
+    assert [row.nets for row in placer.row_options(aoi32_devices("n"), ["A3", "A2", "A1", "B1", "B2"])] == [
         ["VSS", "net2", "net1", "Y", "net3", "VSS"]
     ]
 
 
 def test_no_chain_when_order_breaks_the_row():
-    assert placer.chains(aoi32_devices("n"), ["A1", "B1", "A2", "A3", "B2"]) == []
+    assert all(row.breaks for row in placer.row_options(aoi32_devices("n"), ["A1", "B1", "A2", "A3", "B2"]))
 
 
 def test_candidate_rows_follow_every_device():

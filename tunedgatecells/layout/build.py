@@ -1,6 +1,5 @@
 """`tunedgatecells layout N`: GDS, LEF and pin-access report of one cell."""
 
-import argparse
 import json
 import os
 import sys
@@ -123,11 +122,3 @@ def main(name: str, generator: str | None = None, out: Path | None = None) -> in
     print(pin_access.table(summary["pins"]))
     return 0
 
-
-if __name__ == "__main__":
-    parser = argparse.ArgumentParser(prog="python -m tunedgatecells.layout.build")
-    parser.add_argument("name")
-    parser.add_argument("--generator", choices=GENERATORS, help="draw with this generator only, without fallback")
-    parser.add_argument("--out", type=Path, help="output folder (default: build/layout)")
-    arguments = parser.parse_args()
-    sys.exit(main(arguments.name, arguments.generator, arguments.out))

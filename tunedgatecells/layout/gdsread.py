@@ -1,10 +1,10 @@
-"""Outline, Metal1 and labels of one cell in a GDS file."""
+"""Outline, Metal1, Metal2 and labels of one cell in a GDS file."""
 
 import functools
 import os
 import re
 import xml.etree.ElementTree as ElementTree
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -68,6 +68,7 @@ class CellLayout:
     boundary: db.Box
     metal1: db.Region
     labels: list[Label]
+    metal2: db.Region = field(default_factory=db.Region)
 
     def to_dbu(self, microns: float) -> int:
         units = microns / self.dbu
@@ -137,6 +138,8 @@ def read_cell(gds_path, cell_name: str | None = None) -> CellLayout:
 
     drawing = shapes("Metal1.drawing")
     metal1 = db.Region(drawing).merged() if drawing is not None else db.Region()
+    upper = shapes("Metal2.drawing")
+    metal2 = db.Region(upper).merged() if upper is not None else db.Region()
 
     text = shapes("Metal1.text")
     labels = []
@@ -148,4 +151,4 @@ def read_cell(gds_path, cell_name: str | None = None) -> CellLayout:
             labels.append(Label(name, item.x, item.y))
     labels.sort(key=lambda label: (label.name, label.x, label.y))
 
-    return CellLayout(cell.name, layout.dbu, boundary.bbox(), metal1, labels)
+    return CellLayout(cell.name, layout.dbu, boundary.bbox(), metal1, labels, metal2)

@@ -99,8 +99,7 @@ def _rect_lines(boxes: list[db.Box], dbu: float, indent: str) -> list[str]:
     ]
 
 
-def lef_text(cell: gdsread.CellLayout, ports: list[tuple[str, str]], source_name: str,
-             metal2: db.Region | None = None) -> str:
+def lef_text(cell: gdsread.CellLayout, ports: list[tuple[str, str]], source_name: str) -> str:
     if cell.boundary.left != 0 or cell.boundary.bottom != 0:
         raise LayoutError(f"{cell.name}: prBoundary does not start at the origin")
 
@@ -144,7 +143,7 @@ def lef_text(cell: gdsread.CellLayout, ports: list[tuple[str, str]], source_name
     for region in regions.values():
         pins += region
     obstruction = rectangles(cell.metal1 - pins, name)
-    upper = rectangles(metal2, name) if metal2 is not None else []
+    upper = rectangles(cell.metal2, name)
     if obstruction or upper:
         lines.append("  OBS")
         if obstruction:
@@ -157,18 +156,8 @@ def lef_text(cell: gdsread.CellLayout, ports: list[tuple[str, str]], source_name
     return "\n".join(lines)
 
 
-def metal2_of(gds_path, cell_name: str) -> db.Region:
-    """Merged Metal2 of a cell, such as lclayout's jumpers."""
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    index = layout.find_layer(*gdsread.layer("Metal2.drawing"))
-    if index is None:
-        return db.Region()
-    return db.Region(layout.cell(cell_name).begin_shapes_rec(index)).merged()
-
-
 def write_lef(gds_path, cdl_path, lef_path, cell_name: str) -> None:
     cell = gdsread.read_cell(gds_path, cell_name)
     ports = read_ports(cdl_path, cell_name)
-    text = lef_text(cell, ports, Path(gds_path).name, metal2_of(gds_path, cell_name))
+    text = lef_text(cell, ports, Path(gds_path).name)
     Path(lef_path).write_text(text)

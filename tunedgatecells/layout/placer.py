@@ -174,11 +174,6 @@ def row_options(devices: list[Device], order: list[str]) -> list[Row]:
     return found
 
 
-def chains(devices: list[Device], order: list[str]) -> list[list[str]]:
-    """Node sequences of one row that take the gates in the given order without a break."""
-    return [row.nets for row in row_options(devices, order) if not row.breaks]
-
-
 def checked_kinds(devices: list[Device], ports: list[str]) -> dict[str, list[Device]]:
     """Devices of each row, after checking that every input has one NMOS and one PMOS device."""
     gates = sorted({device.gate for device in devices})
