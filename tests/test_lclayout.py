@@ -561,3 +561,18 @@ def test_aoi32_1_lef_and_pin_report(forced):
     counts = pin_access.count(paths["gds"], "aoi32_1")
     assert {pin: entry["count"] for pin, entry in record["pins"].items()} == {
         pin: len(points) for pin, points in counts.items()}
+
+
+def test_loose_diffusion_inside_the_template_tap_is_kept(tmp_path):
+    source = source_cell(tmp_path / "source.gds", 3360,
+                         extra=[(gdsread.layer("Activ.drawing"), db.Box(2655, 3640, 2955, 3920))])
+    lclayout_post.place(source, tmp_path / "placed.gds", "cell_1")
+    assert not read_back(tmp_path / "placed.gds", "Activ.drawing").is_empty()
+
+
+def test_loose_diffusion_one_step_below_the_template_tap_is_refused(tmp_path):
+    bottom = template.HEIGHT - template.TAP_HALF_HEIGHT - placer.GRID
+    source = source_cell(tmp_path / "source.gds", 3360,
+                         extra=[(gdsread.layer("Activ.drawing"), db.Box(2655, bottom, 2955, 3920))])
+    with pytest.raises(LayoutError, match="diffusion without a gate"):
+        lclayout_post.place(source, tmp_path / "placed.gds", "cell_1")
