@@ -43,13 +43,39 @@ Layout
 
 The placer-router draws one NMOS row and one PMOS row in the template of the specification. Every input has one NMOS and one PMOS device on a shared vertical gate. For each gate order the placer turns every device both ways and keeps, for each row, the turnings with the fewest diffusion breaks. Where two neighbouring devices in a row share no terminal, the row breaks: each side ends in a contacted region of its own, and the two gates stand 1.02 µm apart, two contacted row ends and the Act.b space. A row breaks only there, and the other row may run on unbroken. A diffusion region that joins two devices of a series chain gets no contact. Every other region gets one contact.
 
-The template leaves one horizontal track between the diffusions, so the input pins do not sit on contacts in that channel. Each input is instead a vertical Metal1 strip, 0.21 µm wide, centred on its own Metal2 track and crossing the rows at y = 1.26, 1.68 and 2.10 µm. The gate's poly contact sits under the strip at y = 1.68 µm. Contacted gates have a pitch of 0.51 µm and Metal2 tracks one of 0.48 µm, so each gate drifts 0.03 µm against its track. We allow a gate up to 0.14 µm off its track. The poly pad then still reaches the gate, and the contact can move 0.025 µm within the strip to keep pads 0.18 µm apart. Where the drift runs out, the placer skips a track and widens the gap between two gates. The output Y takes a free track and runs as a strip from the NMOS contacts to the PMOS contacts, and further down or up where a Y wire in an outer lane ends on it.
+The template leaves one horizontal track between the diffusions, so the input pins do not sit on contacts in that channel. Each input is instead a vertical Metal1 strip, 0.21 µm wide, centred on its own Metal2 track and crossing the rows at y = 1.26, 1.68 and 2.10 µm. The gate's poly contact sits under the strip at y = 1.68 µm. Contacted gates have a pitch of 0.51 µm and Metal2 tracks one of 0.48 µm, so each gate drifts 0.03 µm against its track. The placer first keeps every gate within 0.14 µm of its track, with its poly contact inside the strip and so at most 0.025 µm off the track. Each gate goes as far left as the diffusion rules allow and as keeps its poly, pad included, 0.18 µm (Gat.b) from that of the gate before it. If no layout of the width being tried passes that way, the placer tries the same width again with stretched gates. A gate may then lie further right of its track, and Gat.b may push its poly contact up to 0.075 µm right of the track. A pushed contact gets a Metal1 patch of its own, on the pin, and 0.075 µm keeps that patch 0.18 µm from the Metal1 of a Via1 on the next track in either orientation. Where stretching runs out too, the placer skips a track and widens the gap between two gates. The output Y takes a free track and runs as a strip from the NMOS contacts to the PMOS contacts, and further down or up where a Y wire in an outer lane ends on it.
 
 Diffusion contacts and their Metal1 stay below y = 0.935 µm in the NMOS and above y = 2.425 µm in the PMOS, which keeps the pin rows free. The PMOS side has two horizontal Metal1 lanes. The inner lane is level with the low contacts and the outer lane lies between the contacts and the VDD rail. Rail contacts drop straight to their rail. Where an inner lane passes under a VDD contact, that contact moves up. A net is routed along the lanes, changing lane at its own contacts, so that no lane crosses another net's vertical Metal1.
 
 Below y = 0.935 µm the NMOS side has room for one lane only, and a row in which two nets alternate contacts (Y and the node under the A group in oai32_1) cannot be routed in one lane. One of the two nets must then pass between the other's contacts and the VSS rail. A lane there that runs beside the rail for more than 1 µm needs the 0.22 µm of M1.e from it and then misses the contact above by 5 nm. A lane that dips closer to the rail for shorter runs would pass the kit's deck, but the placer does not draw one. It has a second NMOS mode instead, which gives up the lowest pin row. The input strips then start at y = 1.535 µm and cross only the rows at 1.68 and 2.10 µm, two access points each. The NMOS side then mirrors the PMOS side: an outer lane at y = 0.44 to 0.65 µm, 0.22 µm above the rail, with low contacts that touch it, and an inner lane at y = 1.07 to 1.33 µm, level with high contacts. A VSS contact moves down where an inner lane passes over it.
 
-The placer tries gate orders, track choices and lane choices in a fixed order: narrowest cell first, then one NMOS lane before two, then fewest breaks. The fewest breaks of each gate order come from one pass along the row, and a group of orders is listed only when its breaks can fit the width being tried. The search is bounded by counts. It stops with an error after 100,000 listed gate orders and turnings or 1,000,000 tried gate placements, which lets the other generator take the cell. It keeps the first layout that passes its own check of Metal1 nets and gate poly against the kit's M1.b and Gat.b values, in which the Metal1 of every net must also be one piece and every uncontacted region must be a series node. The kit's DRC deck is the real judge.
+The placer tries gate orders, track choices and lane choices in a fixed order: narrowest cell first, then one NMOS lane before two, then gates near their tracks before stretched ones, then fewest breaks. The fewest breaks of each gate order come from one pass along the row, and a group of orders is listed only when its breaks can fit the width being tried. The search is bounded by counts. It stops with an error after 100,000 listed gate orders and turnings or 1,000,000 tried gate placements, which lets the other generator take the cell. It keeps the first layout that passes its own check of Metal1 nets and gate poly against the kit's M1.b and Gat.b values, in which the Metal1 of every net must also be one piece and every uncontacted region must be a series node. The kit's DRC deck is the real judge.
+
+An AOI with a one-input group has Y at both ends of its NMOS row, around the VSS contact of the single device, so it needs the second NMOS lane. Its PMOS row alternates VDD and the node under the larger group, so every gap has the contacted pitch. In !(a1*a2*a3*a4 + b1) the five gates drift 0.035, 0.065, 0.095, 0.125 and 0.155 µm right of tracks 1 to 5. B1 is then past the reach of an unstretched gate, and with its contact inside the strip its pad would come 0.015 µm too close to that of A4. Without stretched gates the placer skipped a track and drew this shape in 8 sites. B1 is now stretched, with its contact 0.04 µm right of its track, and the cell fills 7 sites, inputs + 2, like the kit's a21oi_1 and a22oi_1. The placer tests draw three such shapes, none of them a library cell. The table gives their widths from those tests. The two larger also passed signoff's drc, lvs, abutment and lef in a scratch configuration of this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - function
+     - inputs
+     - sites
+     - NMOS lanes
+     - stretched gates
+   * - !(a1*a2 + b1)
+     - 3
+     - 5
+     - 2
+     - none
+   * - !(a1*a2*a3 + b1)
+     - 4
+     - 6
+     - 2
+     - none
+   * - !(a1*a2*a3*a4 + b1)
+     - 5
+     - 7
+     - 2
+     - B1
 
 We placed the sp networks of the 104 read-once AND/OR shapes of 3 to 6 inputs that the review listed, in a scratch sweep of this change that is not kept in the repository. 103 placed, in at most 6.1 CPU-seconds each, at inputs + 2 sites (49 shapes), + 3 (46) or + 4 (8), and all 103 passed signoff's drc, lvs, abutment and lef in a configuration of their own. The 104th, !(a*((b*c)+(d*(e+f)))), needs 4 breaks and 11 sites and stops at the placement limit after 30 seconds. Of the 7- and 8-input shapes we tried, the sp forms of !(a1*a2+b1*b2+c1*c2+d1), !(a1*a2*a3*a4+b1*b2*b3), nand7 and nand8 place in under 4 seconds, and !(a1*a2+b1*b2+c1*c2+d1*d2) stops at the candidate limit.
 

@@ -1,12 +1,15 @@
 import copy
+import dataclasses
 import itertools
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from tunedgatecells.layout import draw, placer, template
+from tunedgatecells import expr, network
+from tunedgatecells.layout import draw, pin_access, placer, template
 from tunedgatecells.layout.gdsread import LayoutError
+from tunedgatecells.styles import sp
 
 CASES = Path(__file__).parent / "cases"
 AOI32 = CASES / "aoi32_1.cdl"
@@ -514,3 +517,102 @@ def test_tier_bound_never_exceeds_a_placement():
     for breaks, orders in placer.break_tiers(devices, placer.read_cdl(CASES / "placer_aoi222_1.cdl", "aoi222_1")[0]).items():
         for order, pair in itertools.islice(placer.tier_rows(devices, orders), 50):
             assert placer.tier_sites(6, breaks, rules) <= placer.least_sites(placer.Plan(order, pair), rules)
+
+
+# one-input groups and stretched gates
+
+ONE_INPUT_GROUPS = [("width_a31", 4), ("width_a41", 5)]
+
+
+def one_input_drawing(cell):
+    return draw.first_clean(placer.plans(CASES / f"{cell}.cdl", cell))
+
+
+@pytest.fixture(scope="module")
+def a41():
+    return one_input_drawing("width_a41")
+
+
+@pytest.mark.parametrize("cell, inputs", ONE_INPUT_GROUPS)
+def test_one_input_group_fits_in_inputs_plus_two_sites(cell, inputs, tmp_path):
+    drawing = one_input_drawing(cell)
+    assert drawing.plan.sites <= inputs + 2
+    gds = tmp_path / f"{cell}.gds"
+    drawing.write(gds, cell)
+    assert pin_access.check(pin_access.count(gds, cell)) == []
+
+
+def test_kit_shaped_three_input_network_fits_in_five_sites(tmp_path):
+    built, _ = sp.build(expr.parse_gate("!(a1*a2 + b1)"), "width_a21")
+    path = tmp_path / "width_a21.cdl"
+    path.write_text(network.cdl(built, 1))
+    drawing = draw.first_clean(placer.plans(path, "width_a21"))
+    assert drawing.plan.sites <= 5
+
+
+def test_a41_needs_a_stretched_gate(a41):
+    plan = a41.plan
+    gate_tracks = [plan.tracks[gate] for gate in plan.gates]
+    rules = template.kit_rules()
+    assert placer.gate_centres(plan, gate_tracks, rules) is None
+    assert not placer.within_reach((plan.centres, plan.poly_x), gate_tracks, rules)
+
+
+def pushes(plan):
+    return [contact - plan.tracks[gate] * template.SITE for gate, contact in zip(plan.gates, plan.poly_x)]
+
+
+def test_pushed_contact_limit(a41, monkeypatch):
+    plan = a41.plan
+    gate_tracks = [plan.tracks[gate] for gate in plan.gates]
+    rules = template.kit_rules()
+    geometry = template.geometry(plan.nmos_lanes)
+    push = max(pushes(plan))
+    assert push > placer.on_strip(rules, geometry)
+    for shift, fits in ((push, True), (push - placer.GRID, False)):
+        narrowed = dataclasses.replace(geometry, poly_contact_shift=shift)
+        monkeypatch.setattr(template, "geometry", lambda lanes=1: narrowed)
+        assert (placer.gate_centres(plan, gate_tracks, rules, stretched=True) is not None) == fits
+
+
+def test_reach_limit_of_unstretched_gates(monkeypatch):
+    plan = first_plan()
+    gate_tracks = [plan.tracks[gate] for gate in plan.gates]
+    rules = template.kit_rules()
+    reach = max(centre - track * template.SITE for centre, track in zip(plan.centres, gate_tracks))
+    for limit, fits in ((reach, True), (reach - placer.GRID, False)):
+        monkeypatch.setattr(placer, "TRACK_REACH", limit)
+        assert (placer.gate_centres(plan, gate_tracks, rules) is not None) == fits
+
+
+def test_pushed_contact_has_metal_of_its_own(a41):
+    plan = a41.plan
+    geometry = template.geometry(plan.nmos_lanes)
+    half = template.kit_rules().contact // 2
+    pushed = [gate for gate, push in zip(plan.gates, pushes(plan)) if push > geometry.pin_half_width - half]
+    assert pushed
+    for gate in plan.gates:
+        track_x = plan.tracks[gate] * template.SITE
+        strip = db.Region(db.Box(track_x - geometry.pin_half_width, geometry.pin_strip[0],
+                                 track_x + geometry.pin_half_width, geometry.pin_strip[1]))
+        assert (a41.metal[gate].merged() - strip).is_empty() == (gate not in pushed)
+    assert a41.check() == []
+
+
+def two_gate_plan(contacted):
+    """Two devices per row, with the region between the gates contacted or a series node."""
+    rows = {}
+    for kind in "np":
+        rail = placer.SUPPLY[kind]
+        ends = [(rail, "Y"), ("Y", rail)] if contacted else [(placer.OUTPUT, "M"), ("M", rail)]
+        rows[kind] = placer.Row(kind, placer.regions_of(kind, ends))
+    return placer.Plan(["A", "B"], rows)
+
+
+@pytest.mark.parametrize("contacted, tracks, centres, contacts", [
+    (False, [1, 2], [515, 900], [505, 985]),
+    (False, [1, 3], [515, 1300], [505, 1415]),
+    (True, [1, 2], [515, 1025], [505, 985]),
+])
+def test_gate_centres_by_hand(contacted, tracks, centres, contacts):
+    assert placer.gate_centres(two_gate_plan(contacted), tracks, template.kit_rules()) == (centres, contacts)

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from tunedgatecells.layout import gdsread, template
 from tunedgatecells.layout.gdsread import LayoutError
-from tunedgatecells.layout.placer import CONTACT_SHIFT, GRID, OUTPUT, SUPPLY, Plan, end_reach
+from tunedgatecells.layout.placer import GRID, OUTPUT, SUPPLY, Plan, end_reach, gate_poly
 
 LAYERS = {
     "active": "Activ.drawing",
@@ -92,17 +92,20 @@ class Drawing:
         half = rules.gate_length // 2
         strip, strip_half = self.geometry.pin_strip, self.geometry.pin_half_width
         pad, poly_contact = self.geometry.poly_pad, self.geometry.poly_contact
-        pad_half = (pad[1] - pad[0]) // 2
-        for gate, centre in zip(self.plan.gates, self.plan.centres):
+        contact_half = rules.contact // 2
+        for gate, centre, contact_x in zip(self.plan.gates, self.plan.centres, self.plan.poly_x):
             track_x = self.plan.tracks[gate] * template.SITE
-            contact_x = track_x + max(-CONTACT_SHIFT, min(CONTACT_SHIFT, centre - track_x))
+            pad_left, pad_right = gate_poly(centre, contact_x, rules, self.geometry)
             self.box("poly", centre - half, bottom, centre + half, top, gate)
-            pad_left = min(contact_x - pad_half, centre - half)
-            pad_right = max(contact_x + pad_half, centre + half)
             self.box("poly", pad_left, pad[0], pad_right, pad[1], gate)
             self.contact(contact_x, poly_contact[0])
             self.box("metal", track_x - strip_half, strip[0], track_x + strip_half, strip[1], gate)
             self.box("pin", track_x - strip_half, strip[0], track_x + strip_half, strip[1])
+            if abs(contact_x - track_x) > strip_half - contact_half:
+                patch = (contact_x - contact_half, poly_contact[0] - rules.metal_endcap,
+                         contact_x + contact_half, poly_contact[1] + rules.metal_endcap)
+                self.box("metal", *patch, gate)
+                self.box("pin", *patch)
             self.labels.append((gate, track_x, template.PIN_ROW))
 
     def wiring(self):

@@ -10,9 +10,8 @@ from tunedgatecells.layout.gdsread import LayoutError
 SUPPLY = {"n": "VSS", "p": "VDD"}
 OUTPUT = "Y"
 
-CONTACT_SHIFT = 25
-TRACK_REACH = 140
 GRID = 5
+TRACK_REACH = 140
 NMOS_LANE_CHOICES = (1, 2)
 CANDIDATE_LIMIT = 100_000
 PLACEMENT_LIMIT = 1_000_000
@@ -106,6 +105,7 @@ class Plan:
     sites: int = 0
     tracks: dict[str, int] = field(default_factory=dict)
     centres: list[int] = field(default_factory=list)
+    poly_x: list[int] = field(default_factory=list)
     contact_x: dict[tuple[str, int], int] = field(default_factory=dict)
     lanes: dict[str, list] = field(default_factory=dict)
 
@@ -256,30 +256,63 @@ def least_sites(plan: Plan, rules: template.Rules) -> int:
     return sites_for(right + end_reach(rules), rules)
 
 
-def gate_centres(plan: Plan, gate_tracks: list[int], rules: template.Rules) -> list[int] | None:
-    """Gate centres as far left as spacing allows, each within reach of its track; None when one is not."""
-    reach_end = end_reach(rules)
-    centres = []
+def pad_half(geometry: template.Geometry) -> int:
+    return (geometry.poly_pad[1] - geometry.poly_pad[0]) // 2
+
+
+def on_strip(rules: template.Rules, geometry: template.Geometry) -> int:
+    """Farthest a poly contact sits from its track inside the pin strip."""
+    return geometry.pin_half_width - rules.contact // 2
+
+
+def gate_poly(centre: int, contact_x: int, rules: template.Rules, geometry: template.Geometry) -> tuple[int, int]:
+    """Left and right ends of a gate's poly at the height of its pad."""
+    half = rules.gate_length // 2
+    return min(contact_x - pad_half(geometry), centre - half), max(contact_x + pad_half(geometry), centre + half)
+
+
+def gate_centres(plan: Plan, gate_tracks: list[int], rules: template.Rules,
+                 stretched: bool = False) -> tuple[list[int], list[int]] | None:
+    """Gate centres as far left as spacing allows, each within TRACK_REACH of its track with its poly contact on the
+    pin strip; STRETCHED lifts the reach and lets poly spacing push a contact off the strip. None when one does not fit."""
+    geometry = template.geometry(plan.nmos_lanes)
+    inside = on_strip(rules, geometry)
+    shift = geometry.poly_contact_shift if stretched else inside
+    centres, contacts = [], []
+    poly_left = rules.poly_space // 2
     for index, track in enumerate(gate_tracks):
         x = track * template.SITE
-        if index == 0:
-            centre = max(x - TRACK_REACH, side_margin(rules) + reach_end)
-        else:
-            centre = max(centres[-1] + least_gap(plan, index, rules), x - TRACK_REACH)
-        if centre > x + TRACK_REACH:
+        start = side_margin(rules) + end_reach(rules) if index == 0 else centres[-1] + least_gap(plan, index, rules)
+        centre = max(start, x - TRACK_REACH, poly_left + rules.gate_length // 2)
+        contact = max(x + max(-inside, min(inside, centre - x)), poly_left + pad_half(geometry))
+        if contact > x + shift or not stretched and centre > x + TRACK_REACH:
             return None
         centres.append(centre)
-    return centres
+        contacts.append(contact)
+        poly_left = gate_poly(centre, contact, rules, geometry)[1] + rules.poly_space
+    return centres, contacts
 
 
-def settle(plan: Plan, sites: int, gate_tracks: list[int], centres: list[int], output_track: int,
+def within_reach(gates: tuple[list[int], list[int]], gate_tracks: list[int], rules: template.Rules) -> bool:
+    """Whether every gate is as near its track as an unstretched placement keeps it."""
+    inside = on_strip(rules, template.geometry())
+    return all(centre - track * template.SITE <= TRACK_REACH and contact - track * template.SITE <= inside
+               for centre, contact, track in zip(*gates, gate_tracks))
+
+
+def settle(plan: Plan, sites: int, gate_tracks: list[int], gates: tuple[list[int], list[int]], output_track: int,
            rules: template.Rules) -> bool:
     """Width, tracks and contact places of placed gates; False when the rows do not fit."""
+    centres, contacts = gates
     if sites_for(centres[-1] + end_reach(rules), rules) > sites:
+        return False
+    last_poly = gate_poly(centres[-1], contacts[-1], rules, template.geometry(plan.nmos_lanes))[1]
+    if last_poly + rules.poly_space // 2 > sites * template.SITE:
         return False
 
     plan.sites = sites
     plan.centres = list(centres)
+    plan.poly_x = list(contacts)
     plan.tracks = {gate: track for gate, track in zip(plan.gates, gate_tracks)}
     plan.tracks[OUTPUT] = output_track
     output_x = output_track * template.SITE
@@ -299,10 +332,11 @@ def settle(plan: Plan, sites: int, gate_tracks: list[int], centres: list[int], o
     return True
 
 
-def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rules: template.Rules) -> bool:
+def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rules: template.Rules,
+          stretched: bool = False) -> bool:
     """Gate centres near their tracks and contacts between them; False when the rows do not fit."""
-    centres = gate_centres(plan, gate_tracks, rules)
-    return centres is not None and settle(plan, sites, gate_tracks, centres, output_track, rules)
+    gates = gate_centres(plan, gate_tracks, rules, stretched)
+    return gates is not None and settle(plan, sites, gate_tracks, gates, output_track, rules)
 
 
 def contacts_of(plan: Plan, kind: str) -> list[tuple[str, int]]:
@@ -366,7 +400,8 @@ def bar_levels(kind: str, net: str, x: int, wires, lanes=("inner", "outer")) -> 
 
 
 def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
-    """Every placed and routed plan, narrowest first, then with one NMOS lane before two, then fewest breaks."""
+    """Every placed and routed plan, narrowest first, then with one NMOS lane before two, then with gates near their
+    tracks before stretched ones, then fewest breaks."""
     ports, devices = read_cdl(cdl_path, cell_name)
     rules = template.kit_rules()
     tiers = break_tiers(devices, ports)
@@ -389,7 +424,7 @@ def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
     placements = placed = routed = 0
     for sites in range(inputs + 2, inputs + 2 + max_extra_sites + 1):
         tracks = list(range(1, sites))
-        for nmos_lanes in NMOS_LANE_CHOICES:
+        for nmos_lanes, stretched in itertools.product(NMOS_LANE_CHOICES, (False, True)):
             for breaks in tiers:
                 if tier_sites(inputs, breaks, rules) > sites:
                     continue
@@ -401,14 +436,14 @@ def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
                         if placements > PLACEMENT_LIMIT:
                             raise LayoutError(f"{cell_name}: stopped after {PLACEMENT_LIMIT} gate placements up to "
                                               f"{sites} sites, {routed} of them routed")
-                        centres = gate_centres(Plan(order, row_pair), list(gate_tracks), rules)
-                        if centres is None:
+                        gates = gate_centres(Plan(order, row_pair, nmos_lanes), list(gate_tracks), rules, stretched)
+                        if gates is None or stretched and within_reach(gates, list(gate_tracks), rules):
                             continue
                         for output_track in tracks:
                             if output_track in gate_tracks:
                                 continue
                             plan = Plan(list(order), row_pair, nmos_lanes)
-                            if not settle(plan, sites, list(gate_tracks), centres, output_track, rules):
+                            if not settle(plan, sites, list(gate_tracks), gates, output_track, rules):
                                 continue
                             placed += 1
                             if route(plan):

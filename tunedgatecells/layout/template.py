@@ -111,6 +111,7 @@ class Geometry:
     pin_half_width: int
     poly_pad: tuple[int, int]
     poly_contact: tuple[int, int]
+    poly_contact_shift: int
 
 
 @cache
@@ -162,10 +163,13 @@ def geometry(nmos_lanes: int = 1) -> Geometry:
 
     # pin strips cross the rows beside the channel track
     pad_half = rules.contact // 2 + rules.contact_in_poly
+    # A poly contact pushed off its strip gets Metal1 of its own, spaced from a Via1 pad on the next track.
+    contact_shift = SITE - long_half - rules.metal_space - rules.contact // 2
     return Geometry(
         levels={"p": pmos, "n": nmos},
         pin_strip=(strip_bottom, strip_top),
         pin_half_width=short_half,
         poly_pad=(PIN_ROW - pad_half, PIN_ROW + pad_half),
         poly_contact=(PIN_ROW - rules.contact // 2, PIN_ROW + rules.contact // 2),
+        poly_contact_shift=contact_shift,
     )
