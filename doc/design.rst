@@ -77,7 +77,7 @@ An AOI with a one-input group has Y at both ends of its NMOS row, around the VSS
      - 2
      - B1
 
-We placed the sp networks of the 104 read-once AND/OR shapes of 3 to 6 inputs that the review listed, in a scratch sweep of this change that is not kept in the repository. 103 placed, in at most 6.1 CPU-seconds each, at inputs + 2 sites (49 shapes), + 3 (46) or + 4 (8), and all 103 passed signoff's drc, lvs, abutment and lef in a configuration of their own. The 104th, !(a*((b*c)+(d*(e+f)))), needs 4 breaks and 11 sites and stops at the placement limit after 30 seconds. Of the 7- and 8-input shapes we tried, the sp forms of !(a1*a2+b1*b2+c1*c2+d1), !(a1*a2*a3*a4+b1*b2*b3), nand7 and nand8 place in under 4 seconds, and !(a1*a2+b1*b2+c1*c2+d1*d2) stops at the candidate limit.
+We placed the sp networks of all 104 read-once AND/OR shapes of 3 to 6 inputs in a scratch sweep of this change that is not kept in the repository. All 104 placed, in at most 31 CPU-seconds each, at inputs + 2 sites (65 shapes), + 3 (35) or + 4 (4), and all 104 passed signoff's drc, lvs, abutment and lef in a configuration of their own. Against the placer without stretched gates, 22 shapes came out one site narrower, each with a stretched gate. !((a*b + c)*(d + e) + f), which stopped at the placement limit before, now places in 10 sites and is the slowest. Of the 7- and 8-input shapes we tried, the sp forms of !(a1*a2+b1*b2+c1*c2+d1), !(a1*a2*a3*a4+b1*b2*b3), nand7 and nand8 place in under 4 seconds, and !(a1*a2+b1*b2+c1*c2+d1*d2) stops at the candidate limit.
 
 .. list-table::
    :header-rows: 1
