@@ -554,7 +554,7 @@ def test_a41_needs_a_stretched_gate(a41):
     plan = a41.plan
     gate_tracks = [plan.tracks[gate] for gate in plan.gates]
     rules = template.kit_rules()
-    assert placer.gate_centres(plan, gate_tracks, rules) is None
+    assert placer.gate_centres(plan, gate_tracks, rules) == (plan.centres, plan.poly_x)
     assert not placer.within_reach((plan.centres, plan.poly_x), gate_tracks, rules)
 
 
@@ -572,7 +572,7 @@ def test_pushed_contact_limit(a41, monkeypatch):
     for shift, fits in ((push, True), (push - placer.GRID, False)):
         narrowed = dataclasses.replace(geometry, poly_contact_shift=shift)
         monkeypatch.setattr(template, "geometry", lambda lanes=1: narrowed)
-        assert (placer.gate_centres(plan, gate_tracks, rules, stretched=True) is not None) == fits
+        assert (placer.gate_centres(plan, gate_tracks, rules) is not None) == fits
 
 
 def test_reach_limit_of_unstretched_gates(monkeypatch):
@@ -582,14 +582,15 @@ def test_reach_limit_of_unstretched_gates(monkeypatch):
     reach = max(centre - track * template.SITE for centre, track in zip(plan.centres, gate_tracks))
     for limit, fits in ((reach, True), (reach - placer.GRID, False)):
         monkeypatch.setattr(placer, "TRACK_REACH", limit)
-        assert (placer.gate_centres(plan, gate_tracks, rules) is not None) == fits
+        gates = placer.gate_centres(plan, gate_tracks, rules)
+        assert gates is not None and placer.within_reach(gates, gate_tracks, rules) == fits
 
 
 def test_pushed_contact_has_metal_of_its_own(a41):
     plan = a41.plan
     geometry = template.geometry(plan.nmos_lanes)
-    half = template.kit_rules().contact // 2
-    pushed = [gate for gate, push in zip(plan.gates, pushes(plan)) if push > geometry.pin_half_width - half]
+    inside = placer.on_strip(template.kit_rules(), geometry)
+    pushed = [gate for gate, push in zip(plan.gates, pushes(plan)) if push > inside]
     assert pushed
     for gate in plan.gates:
         track_x = plan.tracks[gate] * template.SITE

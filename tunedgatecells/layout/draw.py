@@ -4,7 +4,7 @@ import klayout.db as db
 
 from tunedgatecells.layout import gdsread, template
 from tunedgatecells.layout.gdsread import LayoutError
-from tunedgatecells.layout.placer import GRID, OUTPUT, SUPPLY, Plan, end_reach, gate_poly
+from tunedgatecells.layout.placer import GRID, OUTPUT, SUPPLY, Plan, end_reach, gate_poly, on_strip
 
 LAYERS = {
     "active": "Activ.drawing",
@@ -101,7 +101,7 @@ class Drawing:
             self.contact(contact_x, poly_contact[0])
             self.box("metal", track_x - strip_half, strip[0], track_x + strip_half, strip[1], gate)
             self.box("pin", track_x - strip_half, strip[0], track_x + strip_half, strip[1])
-            if abs(contact_x - track_x) > strip_half - contact_half:
+            if abs(contact_x - track_x) > on_strip(rules, self.geometry):
                 patch = (contact_x - contact_half, poly_contact[0] - rules.metal_endcap,
                          contact_x + contact_half, poly_contact[1] + rules.metal_endcap)
                 self.box("metal", *patch, gate)

@@ -271,13 +271,11 @@ def gate_poly(centre: int, contact_x: int, rules: template.Rules, geometry: temp
     return min(contact_x - pad_half(geometry), centre - half), max(contact_x + pad_half(geometry), centre + half)
 
 
-def gate_centres(plan: Plan, gate_tracks: list[int], rules: template.Rules,
-                 stretched: bool = False) -> tuple[list[int], list[int]] | None:
-    """Gate centres as far left as spacing allows, each within TRACK_REACH of its track with its poly contact on the
-    pin strip; STRETCHED lifts the reach and lets poly spacing push a contact off the strip. None when one does not fit."""
+def gate_centres(plan: Plan, gate_tracks: list[int], rules: template.Rules) -> tuple[list[int], list[int]] | None:
+    """Gate centres as far left as spacing allows, and poly contacts on their strips unless poly spacing pushes them
+    off; None when a contact would go further than the template allows."""
     geometry = template.geometry(plan.nmos_lanes)
     inside = on_strip(rules, geometry)
-    shift = geometry.poly_contact_shift if stretched else inside
     centres, contacts = [], []
     poly_left = rules.poly_space // 2
     for index, track in enumerate(gate_tracks):
@@ -285,7 +283,7 @@ def gate_centres(plan: Plan, gate_tracks: list[int], rules: template.Rules,
         start = side_margin(rules) + end_reach(rules) if index == 0 else centres[-1] + least_gap(plan, index, rules)
         centre = max(start, x - TRACK_REACH, poly_left + rules.gate_length // 2)
         contact = max(x + max(-inside, min(inside, centre - x)), poly_left + pad_half(geometry))
-        if contact > x + shift or not stretched and centre > x + TRACK_REACH:
+        if contact > x + geometry.poly_contact_shift:
             return None
         centres.append(centre)
         contacts.append(contact)
@@ -294,7 +292,7 @@ def gate_centres(plan: Plan, gate_tracks: list[int], rules: template.Rules,
 
 
 def within_reach(gates: tuple[list[int], list[int]], gate_tracks: list[int], rules: template.Rules) -> bool:
-    """Whether every gate is as near its track as an unstretched placement keeps it."""
+    """Whether no gate is stretched: each within TRACK_REACH of its track, with its poly contact on the strip."""
     inside = on_strip(rules, template.geometry())
     return all(centre - track * template.SITE <= TRACK_REACH and contact - track * template.SITE <= inside
                for centre, contact, track in zip(*gates, gate_tracks))
@@ -332,10 +330,9 @@ def settle(plan: Plan, sites: int, gate_tracks: list[int], gates: tuple[list[int
     return True
 
 
-def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rules: template.Rules,
-          stretched: bool = False) -> bool:
+def place(plan: Plan, sites: int, gate_tracks: list[int], output_track: int, rules: template.Rules) -> bool:
     """Gate centres near their tracks and contacts between them; False when the rows do not fit."""
-    gates = gate_centres(plan, gate_tracks, rules, stretched)
+    gates = gate_centres(plan, gate_tracks, rules)
     return gates is not None and settle(plan, sites, gate_tracks, gates, output_track, rules)
 
 
@@ -436,8 +433,8 @@ def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
                         if placements > PLACEMENT_LIMIT:
                             raise LayoutError(f"{cell_name}: stopped after {PLACEMENT_LIMIT} gate placements up to "
                                               f"{sites} sites, {routed} of them routed")
-                        gates = gate_centres(Plan(order, row_pair, nmos_lanes), list(gate_tracks), rules, stretched)
-                        if gates is None or stretched and within_reach(gates, list(gate_tracks), rules):
+                        gates = gate_centres(Plan(order, row_pair, nmos_lanes), list(gate_tracks), rules)
+                        if gates is None or within_reach(gates, list(gate_tracks), rules) == stretched:
                             continue
                         for output_track in tracks:
                             if output_track in gate_tracks:
