@@ -74,8 +74,10 @@ build/layout/%.gds: build/net/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) | 
 lclayout: $(LCLAYOUT_CELLS:%=build/lclayout/%.gds)
 	signoff run $(LCLAYOUT_CONFIG) --only drc,lvs,abutment,lef,original
 
-build/lclayout/%.gds: build/net/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) | $(VENV)/.done $(LCLAYOUT_VENV)/.done
-	$(TOOL) layout $* --generator lclayout --out build/lclayout
+# A cell whose pins fail (status 1) goes on to sign-off only when signoff/pending lists its pins.
+build/lclayout/%.gds: build/net/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) tunedgatecells/pending.py | $(VENV)/.done $(LCLAYOUT_VENV)/.done
+	status=0; $(TOOL) layout $* --generator lclayout --out build/lclayout || status=$$?; \
+	$(PY) -m tunedgatecells.pending $* $$status
 
 networks: $(CELLS:%=build/net/%.cdl)
 	$(PY) -m tunedgatecells.misses $(CELLS)

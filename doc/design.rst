@@ -109,12 +109,12 @@ For oai32_1 the NMOS row is Y, N, Y, N, VSS and N, where N is the node between t
 
 aoi222_1 is 9 sites (4.32 µm) wide. Its NMOS row runs unbroken through the three chains, as Y, VSS, Y and VSS. In the PMOS row each parallel pair begins and ends on the same node, so the A and B pairs join on their common node and the C pair, which has no node in common with the end of the B pair, starts a new strip. With every gate gap at the contacted pitch, six gates and the Y strip would take 8 sites. The break widens one gap from 0.51 to 1.02 µm, which pushes the last gate 0.51 µm further right, so the cell needs a ninth site. The Y strip sits in the break, on track 6.
 
-The placer-router still has three limits, and each keeps a cell of the statement of work in signoff/pending. It draws one device per input in each row, so neither two fingers (aoi32_2) nor a repeated literal (sp5oi_1) can be placed. It refuses a gate net that is not an input, because it draws no internal inverter. It needs a device of every input in both rows. A network that breaks one of these rules falls back to lclayout, so a fault that removes one device reaches LVS only if lclayout can draw the damaged cell, which matters for the bridge-arc and T3 faults.
+The placer-router still has three limits, and each keeps a cell of the statement of work in signoff/pending. It draws one device per input in each row, so neither two fingers (aoi32_2) nor a repeated literal (sp5oi_1) can be placed. It refuses a gate net that is not an input, because it draws no internal inverter. It needs a device of every input in both rows. A network that breaks one of these rules falls back to lclayout, whose cells fail the pin-access spec, so ``layout`` refuses it. A fault that removes one device therefore reaches LVS only if the placer-router can draw the damaged cell, which matters for the bridge-arc and T3 faults.
 
 Pin access
 ----------
 
-An access point is a crossing of a Metal2 track and a horizontal track at which the Metal1 of the technology LEF's default Via1, in either orientation, lies inside the pin's Metal1. ``layout`` counts them and writes build/layout/N.pins.json, and ``make pins`` counts them again on every built GDS and fails when a signal pin has fewer than 2. The table shows the cells as ``layout`` counted them in ``make test`` (build/layout/N.pins.json).
+An access point is a crossing of a Metal2 track and a horizontal track at which the Metal1 of the technology LEF's default Via1, in either orientation, lies inside the pin's Metal1. ``layout`` counts them, writes build/layout/N.pins.json and refuses a cell in which a signal pin has fewer than 2, and ``make pins`` counts them again on every built GDS. The table shows the cells as ``layout`` counted them in ``make test`` (build/layout/N.pins.json).
 
 .. list-table::
    :header-rows: 1
@@ -172,11 +172,28 @@ lclayout
 
 LibreCell's lclayout 0.0.18 runs with our technology file, which reads its rule values and layer numbers from the kit. Its runner gives lclayout a copy of the CDL in which the class names are nmos and pmos. lclayout only finishes aoi32_1 with its own LVS passing when it may route vertical jumpers on Metal2, off the block's 0.48 µm tracks. The technology file keeps each diffusion row 0.48 µm from its rail's centre, so that the NFET gates keep pSD.j from the tap's pSD and the PFET gates keep pSD.i inside the template's pSD.
 
+lclayout's router keeps its spacing rules between routing nodes, with a node's Metal1 taken as a bare 0.16 µm wire, and between a node and fixed shapes on other layers only. Two of our values make up for that. Before them, ``layout sp5oi_1`` on main at aeff42d fell back to lclayout for sp5oi_1's sp network and exited 0, and a scratch sign-off of that cell (drc, lvs, abutment, lef, original) found ten M1.b errors, two M1.e errors and, in abutment, one M2.b error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - what lclayout misses
+     - what it drew in sp5oi_1
+     - what the technology file does
+   * - a wire or pad on the row next to a rail, which is Metal1 like the wire
+     - wires 0.12 µm and a Via1 pad 0.055 µm from the rails (M1.b, M1.e), and a Metal2 pad on the 3.36 µm row 0.13 µm from the pad of the next row's supply via (M2.b)
+     - the rows at 0.42 and 3.36 µm move to 0.55 µm from each rail's centre, which keeps M1.e to a wire, M1.b to a 0.30 µm pad and M2.b between Metal2 pads
+   * - a Via1 pad beside a contact pad of another net, both wider than the wire that lclayout assumes
+     - Via1 pads 0.125 to 0.145 µm from contact pads 0.42 or 0.44 µm away (M1.b)
+     - Via1 gets a wire width of 0.14 µm, which lclayout reads only for the spacing of a Via1 node, so that spacing grows from 0.405 µm to 0.475 µm, a Via1 pad's half width, M1.b and a contact pad's half width
+
+With these values lclayout still draws aoi32_1, and signoff/lclayout.toml passes drc, lvs, abutment, lef and original on it. sp5oi_1's sp network has only two placements in lclayout, and the router finds no routing for either in 200 iterations, nor in 800 in a scratch run, so lclayout no longer draws it. In scratch runs of lclayout with these values and the same scratch sign-off, oai32_1 and our internal-inverter test case passed all five checks, aoi222_1 failed to route as it did before, and !(a*b + b*c + c*a), which lclayout drew clean before, now stops on an assertion inside lclayout's router.
+
 lclayout_post.py puts lclayout's GDS into the template. It keeps lclayout's diffusion, pSD, poly, contacts, Metal1, Via1 and Metal2, adds the template's rails, taps and pSD as the placer-router draws them, and replaces lclayout's outline, NWell, pins and labels with the template's. Diffusion without a gate outside the template's taps, such as a well tap of lclayout's own under the PMOS pSD, is refused. The template's pSD overhangs the outline by less than pSD.c, so P+ diffusion nearer a side than the difference moves inwards, and the width is then padded up to the next site. Each signal's pin is the Metal1 under lclayout's label.
 
-``layout`` runs the generator named in cells/N.toml first. When the placer-router raises an error, or lclayout fails its own LVS, its routing or the post-processing, the other generator draws the cell, ``layout`` prints the reason, and build/layout/N.generator.json records which generator drew it. A netlist that cannot be read stops before either generator. ``layout N --generator lclayout --out build/lclayout`` runs lclayout alone, and signoff/lclayout.toml signs off its cells from that folder.
+``layout`` runs the generator named in cells/N.toml first. When the placer-router raises an error, lclayout fails its own LVS, its routing or the post-processing, or the cell that a generator drew has a signal pin with fewer than 2 access points, the other generator draws the cell and ``layout`` prints the reason. A drawing that fails the pin check is removed with its LEF and pin report. When no generator gives a cell that passes, nothing is left in build/layout, the command names every generator's reason and exits with status 1 if one of them drew the cell and 2 if none did. build/layout/N.generator.json records the generator that drew the kept cell, or none, and every reason. A netlist that cannot be read stops before either generator.
 
-``make lclayout`` builds aoi32_1 this way and runs drc, lvs, abutment, lef and original of that configuration. The LEF gives lclayout's Metal2 as OBS. For aoi32_1, lclayout draws the gates in the order B1 B2 A3 A2 A1 in 3.06 µm, which moves 5 nm to the right and fills 7 sites, as wide as the placer-router's cell. Y crosses from the NMOS to the PMOS row on one Metal2 jumper.
+``layout N --generator lclayout --out build/lclayout`` runs lclayout alone and keeps its cell in that folder even when the pins fail, with exit status 1, so signoff/lclayout.toml can sign off lclayout's cells from there. ``make lclayout`` builds aoi32_1 this way and runs drc, lvs, abutment, lef and original of that configuration. Its rule goes on past status 1 only for a cell whose pins have a ``library:generator:lclayout:pins:N`` row in signoff/pending, asks for the row to be removed when the pins pass, and stops on any other status. The LEF gives lclayout's Metal2 as OBS. For aoi32_1, lclayout draws the gates in the order B1 B2 A3 A2 A1 in 3.06 µm, which moves 5 nm to the right and fills 7 sites, as wide as the placer-router's cell. Y crosses from the NMOS to the PMOS row on one Metal2 jumper.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +215,7 @@ The input pads are 0.30 µm squares in one row at the contacted gate pitch, and 
    * - A1, A2, A3, B2, Y
      - 0
 
-No pin reaches the 2 access points that ``make pins`` asks for, so every cells/N.toml names the klayout generator, and a cell that falls back to lclayout is drawn but fails ``make pins``.
+No pin reaches 2 access points, so every cells/N.toml names the klayout generator, and ``layout`` refuses a cell that falls back to lclayout.
 
 Views
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - low
      - none now; the placement limit stops that shape first, and design.rst names it
      - the sweep of read-once shapes named in design.rst
+   * - 40
+     - ``layout sp5oi_1`` fell back to lclayout, printed a failing pin verdict (A, C, D, E and Y without an on-grid point) and exited 0, and the cell failed M1.b and M1.e in drc and M2.b in abutment, because lclayout spaces its routing only between routing nodes, each taken as a bare wire, and from fixed shapes on other layers
+     - high
+     - ``layout`` counts a drawing that fails the pin check as a failure of its generator, leaves nothing in build/layout when no generator passes, exits 1 when one drew the cell and 2 when none did, and records every reason in N.generator.json; the technology file moves the row next to each rail to 0.55 µm from its centre and gives Via1 a width of 0.14 µm for lclayout's spacing; ``make lclayout`` goes on past a pin failure only for a cell whose pins are listed in signoff/pending
+     - test_pin_at_the_limit_exits_zero, test_pin_one_below_the_limit_exits_one_and_leaves_nothing, test_pin_report_that_cannot_be_made_exits_two, test_garbled_pin_report_exits_two, test_fallback_names_both_generators_reasons, test_sp5oi_1_is_refused_with_both_reasons, test_rail_keepout_matches_hand_calculation, test_via1_spacing_covers_a_contact_pad, tests/test_pending.py; drc and abutment of signoff/lclayout.toml in CI

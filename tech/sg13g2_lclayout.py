@@ -86,7 +86,6 @@ routing_grid_pitch_x = unit_cell_width // 2
 routing_grid_pitch_y = TRACK_PITCH
 grid_offset_x = routing_grid_pitch_x
 grid_offset_y = 0
-grid_ys = [TRACK_PITCH * k for k in range(TRACKS + 1)]
 
 # Transistors
 transistor_channel_width_sizing = 1
@@ -101,6 +100,30 @@ contact_pad_enclosure = max(
     rule("M1_c1"),
     snap_up((math.sqrt(area_rule("M1_d")) - rule("Cnt_a")) / 2),
 )
+contact_pad_half = rule("Cnt_a") // 2 + contact_pad_enclosure
+via1_pad_half = rule("V1_a") // 2 + rule("V1_c1")
+
+# Routing rows
+# lclayout spaces new routing only from fixed shapes on other layers, so nothing
+# kept a wire or a pad on the row next to a rail clear of that rail, or of the
+# Metal2 pad of a supply via on it. That row moves out to the nearest height that
+# keeps M1.e, M1.b and M2.b, and the rail rows stay for the supply vias.
+metal2_pad_half = rule("V1_a") // 2 + rule("Vn_c1")
+rail_keepout = max(
+    RAIL_WIDTH // 2 + rule("M1_e") + rule("M1_a") // 2,
+    RAIL_WIDTH // 2 + rule("M1_b") + max(contact_pad_half, via1_pad_half),
+    rule("Mn_b") + 2 * metal2_pad_half,
+)
+
+
+def routing_rows(keepout, pitch=TRACK_PITCH, tracks=TRACKS):
+    """Track rows at least KEEPOUT from both rails, the two nearest heights that are, and the rails."""
+    height = pitch * tracks
+    inside = {pitch * k for k in range(tracks + 1) if keepout <= pitch * k <= height - keepout}
+    return sorted(inside | {0, keepout, height - keepout, height})
+
+
+grid_ys = routing_rows(rail_keepout)
 
 # Diffusion offset from the rails
 # The lowest contact pad must clear the rail, and the gate end cap must clear a
@@ -136,6 +159,12 @@ wire_width = {
     l_metal2: rule("Mn_a"),
 }
 wire_width_horizontal = dict(wire_width)
+
+# lclayout spaces a Via1 from a Metal1 node of another net as if that node held a
+# bare wire, so a Via1 pad came 0.125 um from a contact pad on the next row. It
+# reads the width of a cut layer for that spacing alone, so Via1 gets twice a
+# contact pad's excess over a wire.
+wire_width[l_via1] = 2 * (contact_pad_half - rule("M1_a") // 2)
 minimum_pin_width = rule("M1_a")
 
 via_size = {

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from tunedgatecells.layout import build, gdsread, pin_access, template
+from tunedgatecells.layout import build, gdsread, lclayout_runner, pin_access, template
 from tunedgatecells.layout.gdsread import LayoutError
 
 ROOT = Path(__file__).parent.parent
@@ -167,3 +167,111 @@ def test_main_reports_a_refusal(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert build.main("aoi32_1") == 2
     assert "unknown generator" in capsys.readouterr().err
+
+
+# pin verdict
+
+def without_lclayout(monkeypatch, tmp_path):
+    monkeypatch.setattr(lclayout_runner, "LCLAYOUT", tmp_path / "missing" / "lclayout")
+
+
+def trimmed_count(pin, keep):
+    """The real count with PIN cut to its first KEEP points."""
+    real = pin_access.count
+
+    def count(gds, name):
+        counts = real(gds, name)
+        assert len(counts[pin]) > keep
+        counts[pin] = counts[pin][:keep]
+        return counts
+    return count
+
+
+def record_of(root):
+    return json.loads((root / "build" / "layout" / "aoi32_1.generator.json").read_text())
+
+
+def test_pin_at_the_limit_exits_zero(tmp_path, monkeypatch):
+    without_lclayout(monkeypatch, tmp_path)
+    root = project(tmp_path / "project")
+    monkeypatch.chdir(root)
+    monkeypatch.setattr(pin_access, "count", trimmed_count("A1", 2))
+
+    assert build.main("aoi32_1") == 0
+    assert all(path.is_file() for path in outputs(root))
+    assert json.loads(outputs(root)[2].read_text())["pins"]["A1"]["count"] == 2
+    assert record_of(root) == {"cell": "aoi32_1", "configured": "klayout", "forced": False, "generator": "klayout",
+                               "fallback_reason": None, "pins": "PASS", "failures": []}
+
+
+def test_pin_one_below_the_limit_exits_one_and_leaves_nothing(tmp_path, monkeypatch, capsys):
+    without_lclayout(monkeypatch, tmp_path)
+    root = project(tmp_path / "project")
+    monkeypatch.chdir(root)
+    monkeypatch.setattr(pin_access, "count", trimmed_count("A1", 1))
+
+    assert build.main("aoi32_1") == build.PIN_FAILURE
+    assert not any(path.exists() for path in outputs(root))
+    reason = "klayout: pin access fails: A1 below 2 points, least A1 1"
+    record = record_of(root)
+    assert record["generator"] is None and record["pins"] is None
+    assert record["failures"][0] == reason and "lclayout not found" in record["failures"][1]
+    error = capsys.readouterr().err
+    assert "klayout drew the cell, but it is refused" in error and reason in error
+
+
+def test_forced_generator_into_build_layout_keeps_no_failing_cell(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    monkeypatch.setattr(pin_access, "count", trimmed_count("A1", 1))
+
+    with pytest.raises(build.PinAccessError, match="klayout: pin access fails: A1"):
+        build.build("aoi32_1", root, generator="klayout")
+    assert not any(path.exists() for path in outputs(root))
+
+
+def test_forced_generator_in_a_study_folder_keeps_the_failing_cell(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    monkeypatch.chdir(root)
+    monkeypatch.setattr(pin_access, "count", trimmed_count("A1", 1))
+
+    assert build.main("aoi32_1", generator="klayout", out=Path("build/study")) == build.PIN_FAILURE
+    folder = root / "build" / "study"
+    assert all((folder / path.name).is_file() for path in outputs(root))
+    record = json.loads((folder / "aoi32_1.generator.json").read_text())
+    assert (record["generator"], record["pins"]) == ("klayout", "FAIL")
+    assert not (root / "build" / "layout").exists()
+
+
+@pytest.mark.parametrize("technology_lef, message", [
+    ("missing.lef", "cannot read technology LEF"),
+    ("tech_no_default_via1.lef", "no DEFAULT via"),
+])
+def test_pin_report_that_cannot_be_made_exits_two(tmp_path, monkeypatch, technology_lef, message):
+    without_lclayout(monkeypatch, tmp_path)
+    root = project(tmp_path / "project")
+    monkeypatch.chdir(root)
+    monkeypatch.setattr(pin_access, "technology_lef_path", lambda: CASES / technology_lef)
+
+    assert build.main("aoi32_1") == build.ERROR
+    assert not any(path.exists() for path in outputs(root))
+    assert message in record_of(root)["failures"][0]
+
+
+def test_garbled_pin_report_exits_two(tmp_path, monkeypatch):
+    without_lclayout(monkeypatch, tmp_path)
+    root = project(tmp_path / "project")
+    monkeypatch.chdir(root)
+    monkeypatch.setattr(pin_access, "report", lambda name, counts: {"cell": name, "verdict": "PASS"})
+
+    assert build.main("aoi32_1") == build.ERROR
+    assert not any(path.exists() for path in outputs(root))
+    assert "the pin report is garbled" in record_of(root)["failures"][0]
+
+
+def test_refusal_before_any_generator_is_recorded(tmp_path, monkeypatch):
+    root = project(tmp_path, "nogenerator")
+    monkeypatch.chdir(root)
+
+    assert build.main("aoi32_1") == build.ERROR
+    record = record_of(root)
+    assert record["generator"] is None and "unknown generator 'nogenerator'" in record["failures"][0]

@@ -86,6 +86,55 @@ def test_loader_rejects_garbled_device_line(tmp_path):
     assert "four nodes" in loaded.stderr
 
 
+# Technology file
+
+TECH_VALUES = """
+import json, runpy, sys
+values = runpy.run_path(sys.argv[1])
+print(json.dumps({
+    "grid_ys": values["grid_ys"],
+    "rail_keepout": values["rail_keepout"],
+    "rows": {str(keepout): values["routing_rows"](keepout) for keepout in (420, 421, 550)},
+    "wire_width": values["wire_width"],
+    "via_size": values["via_size"],
+    "metal_space": values["min_spacing"][("metal1", "metal1")],
+    "via1_enclosure": values["minimum_enclosure"][("metal1", "via1")],
+}))
+"""
+
+
+@pytest.fixture(scope="module")
+def tech_values():
+    assert LCLAYOUT_PYTHON.is_file(), f"lclayout environment missing: {LCLAYOUT_PYTHON}"
+    result = subprocess.run([str(LCLAYOUT_PYTHON), "-c", TECH_VALUES, str(lclayout_runner.TECH_FILE)],
+                            capture_output=True, text=True, env={**os.environ, "PYTHONHASHSEED": "0"})
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
+def test_rail_keepout_matches_hand_calculation(tech_values):
+    # half the 0.44 um rail, M1.b 0.18 um, and half a 0.30 um contact pad
+    assert tech_values["rail_keepout"] == 220 + 180 + 150
+    assert tech_values["grid_ys"] == [0, 550, 840, 1260, 1680, 2100, 2520, 2940, 3230, 3780]
+
+
+def test_track_row_at_the_keepout_stays_and_one_past_it_moves(tech_values):
+    assert tech_values["rows"]["420"] == [0, 420, 840, 1260, 1680, 2100, 2520, 2940, 3360, 3780]
+    assert tech_values["rows"]["421"] == [0, 421, 840, 1260, 1680, 2100, 2520, 2940, 3359, 3780]
+    assert tech_values["rows"]["550"] == tech_values["grid_ys"]
+
+
+def test_via1_spacing_covers_a_contact_pad(tech_values):
+    # lclayout's margin between a Via1 node and a Metal1 node of another net
+    widths = tech_values["wire_width"]
+    via_to_metal = tech_values["metal_space"] + tech_values["via_size"]["via1"] // 2 + tech_values["via1_enclosure"]
+    margin = widths["via1"] // 2 + widths["metal1"] // 2 + via_to_metal
+    assert margin == 475
+    # half a 0.29 um Via1 pad, M1.b 0.18 um, half a 0.30 um contact pad
+    assert margin == 145 + 180 + 150
+    assert margin - widths["via1"] // 2 == 405
+
+
 # Renamed copy
 
 def test_copy_differs_only_in_class_names(tmp_path):
@@ -144,7 +193,7 @@ def test_unfinished_routing_counts_one_past_finished():
 
 
 # Runner
-# Each lclayout run of aoi32_1 takes about 20 s, so the runner's run and the one
+# Each lclayout run of aoi32_1 takes about 10 s, so the runner's run and the one
 # inside the forced build below are compared with each other.
 
 @pytest.fixture(scope="module")
@@ -258,22 +307,27 @@ def forced(tmp_path_factory):
     return {"root": root, "out": root / "build" / "lclayout", "summary": summary}
 
 
-def test_klayout_refusal_falls_back_to_lclayout(tmp_path, capsys):
+def test_fallback_names_both_generators_reasons(tmp_path, capsys):
     with pytest.raises(LayoutError, match="internal inverters"):
         draw.first_clean(placer.plans(INVERTER, "x_1"))
     root = project(tmp_path, "x_1", INVERTER)
 
-    summary = build.build("x_1", root)
+    with pytest.raises(build.PinAccessError) as refused:
+        build.build("x_1", root)
 
-    assert summary["generator"] == "lclayout"
-    assert "klayout: " in summary["fallback_reason"] and "internal inverters" in summary["fallback_reason"]
-    assert "layout x_1: klayout failed, trying lclayout: " in capsys.readouterr().out
     record = json.loads(written(root, "x_1")["generator"].read_text())
-    assert record == {"cell": "x_1", "generator": "lclayout", "configured": "klayout", "forced": False,
-                      "fallback_reason": summary["fallback_reason"]}
-    for path in written(root, "x_1").values():
-        assert path.stat().st_size > 0, path
-    assert summary["gates"] == sorted(summary["gates"], key=lambda pin: pin_x(written(root, "x_1")["gds"], pin))
+    reasons = record["failures"]
+    assert str(refused.value) == "; ".join(reasons)
+    assert len(reasons) == 2
+    assert reasons[0].startswith("klayout: ") and "internal inverters" in reasons[0]
+    assert reasons[1].startswith("lclayout: pin access fails: ")
+    assert record == {"cell": "x_1", "configured": "klayout", "forced": False, "generator": None,
+                      "fallback_reason": None, "pins": None, "failures": reasons}
+    output = capsys.readouterr()
+    assert "layout x_1: klayout failed, trying lclayout: " in output.out
+    assert "layout x_1: lclayout drew the cell, but it is refused" in output.err
+    for key in ("gds", "lef", "pins"):
+        assert not written(root, "x_1")[key].exists(), key
 
 
 def pin_x(gds, pin):
@@ -296,9 +350,12 @@ def test_both_generators_failing_leave_no_output(tmp_path, monkeypatch):
     without_lclayout(monkeypatch, tmp_path)
     root = project(tmp_path / "project", "x_1", INVERTER)
 
-    with pytest.raises(LayoutError, match="klayout: .*internal inverters.*; lclayout: .*lclayout not found"):
+    with pytest.raises(LayoutError, match="klayout: .*internal inverters.*; lclayout: .*lclayout not found") as failed:
         build.build("x_1", root)
-    assert not any(path.exists() for path in written(root, "x_1").values())
+    assert not isinstance(failed.value, build.PinAccessError)
+    assert [written(root, "x_1")[key].exists() for key in ("gds", "lef", "pins")] == [False, False, False]
+    reasons = json.loads(written(root, "x_1")["generator"].read_text())["failures"]
+    assert len(reasons) == 2 and str(failed.value) == "; ".join(reasons)
 
 
 def test_unreadable_netlist_stops_before_any_generator(tmp_path, monkeypatch, capsys):
@@ -316,7 +373,8 @@ def test_forced_generator_does_not_fall_back(tmp_path, monkeypatch):
 
     with pytest.raises(LayoutError, match="lclayout not found"):
         build.build("aoi32_1", root, generator="lclayout")
-    assert not any(path.exists() for path in written(root).values())
+    assert [written(root)[key].exists() for key in ("gds", "lef", "pins")] == [False, False, False]
+    assert json.loads(written(root)["generator"].read_text())["generator"] is None
 
 
 def test_unknown_forced_generator_is_refused(tmp_path):
@@ -347,7 +405,7 @@ def test_unusable_lclayout_gds_fails_clearly(tmp_path, monkeypatch, content, mes
 
     with pytest.raises(LayoutError, match=message):
         build.build("aoi32_1", root, generator="lclayout")
-    assert not any(path.exists() for path in written(root).values())
+    assert [written(root)[key].exists() for key in ("gds", "lef", "pins")] == [False, False, False]
 
 
 def test_unusable_lclayout_gds_falls_back_to_klayout(tmp_path, monkeypatch):
@@ -369,13 +427,41 @@ def test_main_names_the_fallback(tmp_path, monkeypatch, capsys):
     assert "layout aoi32_1: klayout (fallback), " in capsys.readouterr().out
 
 
+def test_lclayout_cell_failing_pins_is_refused_in_build_layout(tmp_path, monkeypatch, forced):
+    raw = (forced["out"] / build.LCLAYOUT_RUN / "aoi32_1.gds").read_bytes()
+    monkeypatch.setattr(lclayout_runner, "run", garbled_run(tmp_path, raw))
+    root = project(tmp_path / "project")
+
+    with pytest.raises(build.PinAccessError, match="^lclayout: pin access fails: A1 A2 A3 B1 B2 Y below 2 points"):
+        build.build("aoi32_1", root, generator="lclayout")
+    assert [written(root)[key].exists() for key in ("gds", "lef", "pins")] == [False, False, False]
+
+
+def layout_command(root, *arguments):
+    environment = {**os.environ, "PYTHONHASHSEED": "0", "PYTHONPATH": str(ROOT)}
+    command = [sys.executable, "-m", "tunedgatecells", "layout", *arguments]
+    return subprocess.run(command, cwd=root, env=environment, capture_output=True, text=True)
+
+
+# lclayout routes sp5oi_1's two placements for 200 iterations each, about 3 CPU-minutes.
+def test_sp5oi_1_is_refused_with_both_reasons(tmp_path):
+    root = project(tmp_path, "sp5oi_1", CASES / "sp5oi_1.cdl")
+
+    result = layout_command(root, "sp5oi_1")
+
+    assert result.returncode == build.ERROR, result.stderr
+    assert "klayout: this generator needs exactly one NMOS device per input" in result.stderr
+    assert "lclayout: lclayout did not pass: " in result.stderr
+    assert f"router stopped at {lclayout_runner.ROUTE_ITERATIONS} iterations" in result.stderr
+    paths = written(root, "sp5oi_1")
+    assert [paths[key].exists() for key in ("gds", "lef", "pins")] == [False, False, False]
+    assert len(json.loads(paths["generator"].read_text())["failures"]) == 2
+
+
 def test_layout_command_takes_generator_and_folder(tmp_path):
     root = project(tmp_path)
-    environment = {**os.environ, "PYTHONHASHSEED": "0", "PYTHONPATH": str(ROOT)}
-    command = [sys.executable, "-m", "tunedgatecells", "layout", "aoi32_1", "--generator", "klayout",
-               "--out", "build/other"]
 
-    result = subprocess.run(command, cwd=root, env=environment, capture_output=True, text=True)
+    result = layout_command(root, "aoi32_1", "--generator", "klayout", "--out", "build/other")
 
     assert result.returncode == 0, result.stderr
     assert written(root, out="build/other")["gds"].is_file()
@@ -508,8 +594,10 @@ def test_forced_aoi32_1_is_recorded_as_lclayout(forced):
     record = json.loads(written(forced["root"], out="build/lclayout")["generator"].read_text())
 
     assert summary["generator"] == "lclayout" and summary["fallback_reason"] is None
-    assert record == {"cell": "aoi32_1", "generator": "lclayout", "configured": "klayout", "forced": True,
-                      "fallback_reason": None}
+    assert summary["refusal"] == "pin access fails: A1 A2 A3 B1 B2 Y below 2 points, least A1 0"
+    assert record == {"cell": "aoi32_1", "configured": "klayout", "forced": True, "generator": "lclayout",
+                      "fallback_reason": None, "pins": "FAIL", "failures": ["lclayout: " + summary["refusal"]]}
+    assert summary["gates"] == sorted(summary["gates"], key=lambda pin: pin_x(forced["out"] / "aoi32_1.gds", pin))
     assert sorted(summary["gates"]) == ["A1", "A2", "A3", "B1", "B2"]
     assert not (forced["root"] / "build" / "layout").exists()
 

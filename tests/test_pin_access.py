@@ -222,3 +222,57 @@ def test_kit_logic_cells_short_of_access():
     assert len(logic) == 74
     assert len(short) == 70
     assert sorted(set(logic) - set(short)) == ["sg13g2_buf_16", "sg13g2_inv_16", "sg13g2_inv_4", "sg13g2_inv_8"]
+
+
+# refusal
+
+def pin_report(**counts):
+    return pin_access.report("pintest", {name: [(0.48 * index, 1.68) for index in range(number)]
+                                         for name, number in counts.items()})
+
+
+def test_refusal_passes_at_the_limit():
+    assert pin_access.refusal(pin_report(A=2, B=3)) is None
+
+
+def test_refusal_names_the_pin_one_short_in_both_orders():
+    assert pin_access.refusal(pin_report(A=1, B=3)) == "pin access fails: A below 2 points, least A 1"
+    assert pin_access.refusal(pin_report(A=3, B=1)) == "pin access fails: B below 2 points, least B 1"
+    assert pin_access.refusal(pin_report(A=0, B=1)) == "pin access fails: A B below 2 points, least A 0"
+
+
+@pytest.mark.parametrize("damage", [
+    lambda summary: summary.pop("verdict"),
+    lambda summary: summary.pop("pins"),
+    lambda summary: summary.update(verdict="pass"),
+    lambda summary: summary.update(limit="2"),
+    lambda summary: summary.update(limit=True),
+    lambda summary: summary.update(pins={}),
+    lambda summary: summary["pins"]["A"].update(count=2.0),
+    lambda summary: summary.update(least=None),
+])
+def test_garbled_pin_report_is_refused(damage):
+    summary = pin_report(A=2, B=3)
+    damage(summary)
+    with pytest.raises(LayoutError, match="garbled"):
+        pin_access.refusal(summary)
+
+
+@pytest.mark.parametrize("counts, verdict", [({"A": 1, "B": 3}, "PASS"), ({"A": 2, "B": 3}, "FAIL")])
+def test_pin_report_that_contradicts_itself_is_refused(counts, verdict):
+    summary = pin_report(**counts)
+    summary["verdict"] = verdict
+    with pytest.raises(LayoutError, match="contradicts itself"):
+        pin_access.refusal(summary)
+
+
+def test_pin_report_with_a_wrong_least_is_refused():
+    summary = pin_report(A=2, B=3)
+    summary["least"] = {"pin": "B", "count": 2}
+    with pytest.raises(LayoutError, match="contradicts itself"):
+        pin_access.refusal(summary)
+
+
+def test_report_that_is_no_table_is_refused():
+    with pytest.raises(LayoutError, match="garbled"):
+        pin_access.refusal(["A", 2])

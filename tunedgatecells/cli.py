@@ -235,11 +235,16 @@ def parser():
     check.add_argument("file")
     check.set_defaults(handler=command_check)
 
-    layout = commands.add_parser("layout", help="lay out a cell from build/net/NAME.cdl")
+    layout = commands.add_parser(
+        "layout", help="lay out a cell from build/net/NAME.cdl",
+        epilog="Exit status 1: a generator drew the cell, but its pins fail the access spec. "
+               "Exit status 2: no generator drew it.")
     layout.add_argument("name")
     layout.add_argument("--generator", choices=("klayout", "lclayout"),
                         help="draw with this generator only, without falling back to the other")
-    layout.add_argument("--out", type=Path, help="output folder (default: build/layout)")
+    layout.add_argument("--out", type=Path,
+                        help="output folder (default: build/layout); with --generator, a cell whose pins "
+                             "fail is kept there for study")
     layout.set_defaults(handler=command_layout)
 
     views = commands.add_parser("views", help="characterise a cell and write its views")

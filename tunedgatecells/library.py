@@ -4,6 +4,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from tunedgatecells.pending import PENDING, rows
+
 
 def sources(folder: Path = Path("cells")) -> set[str]:
     return {path.stem for path in folder.glob("*.toml")}
@@ -19,17 +21,8 @@ def signed_off(config: Path = Path("signoff/tunedgatecells.toml")) -> set[str]:
     return set(cells)
 
 
-def pending_cells(pending: Path = Path("signoff/pending")) -> set[str]:
-    try:
-        lines = pending.read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"cannot read {pending}: {error}") from None
-    rows = set()
-    for line in lines:
-        key = line.split(maxsplit=1)[0] if line.strip() else ""
-        if key.startswith("library:cell:"):
-            rows.add(key.removeprefix("library:cell:"))
-    return rows
+def pending_cells(path: Path = PENDING) -> set[str]:
+    return {key.removeprefix("library:cell:") for key in rows(path) if key.startswith("library:cell:")}
 
 
 def judge(built: set[str], listed: set[str], pending: set[str]) -> list[str]:

@@ -164,6 +164,29 @@ def report(cell_name: str, counts: dict[str, list], minimum: int = MIN_ACCESS_PO
     }
 
 
+def refusal(summary) -> str | None:
+    """Why a pin report fails the spec, or None when it passes; a report that cannot be read raises."""
+    try:
+        cell = summary["cell"]
+        verdict = summary["verdict"]
+        limit = summary["limit"]
+        counts = {name: entry["count"] for name, entry in summary["pins"].items()}
+        least_pin, least_count = summary["least"]["pin"], summary["least"]["count"]
+    except (KeyError, TypeError, AttributeError) as error:
+        raise LayoutError(f"the pin report is garbled: {error!r} missing or of the wrong kind") from None
+    numbers = [limit, least_count, *counts.values()]
+    if verdict not in ("PASS", "FAIL") or not counts or not all(type(number) is int for number in numbers):
+        raise LayoutError(f"the pin report of {cell} is garbled: verdict {verdict!r}, limit {limit!r}, counts {counts!r}")
+
+    below = [name for name in sorted(counts) if counts[name] < limit]
+    if (verdict == "FAIL") != bool(below) or counts.get(least_pin) != least_count:
+        raise LayoutError(f"the pin report of {cell} contradicts itself: {verdict} with {' '.join(below) or 'no pin'} "
+                          f"below {limit}, least {least_pin} {least_count}")
+    if verdict == "PASS":
+        return None
+    return f"pin access fails: {' '.join(below)} below {limit} points, least {least_pin} {least_count}"
+
+
 def table(summary: dict) -> str:
     width = max(len("pin"), *(len(name) for name in summary["pins"]))
     lines = [f"cell {summary['cell']}", f"{'pin':<{width}}  points  coordinates"]

@@ -1,0 +1,59 @@
+"""signoff/pending rows, and `make lclayout`'s verdict on a study cell."""
+
+import sys
+from pathlib import Path
+
+PENDING = Path("signoff/pending")
+STUDY_PINS = "library:generator:lclayout:pins:"
+
+
+def rows(path: Path = PENDING) -> dict[str, str]:
+    """Reason of every row, by key."""
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    found = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        parts = line.split(maxsplit=1)
+        if len(parts) < 2:
+            raise ValueError(f"{path}:{number}: row {parts[0]} gives no reason")
+        if parts[0] in found:
+            raise ValueError(f"{path}:{number}: row {parts[0]} stands twice")
+        found[parts[0]] = parts[1].strip()
+    return found
+
+
+def judge_study(cell: str, status: int, listed: dict[str, str]) -> list[str]:
+    """Problems of a cell that `layout --generator lclayout` left with exit STATUS."""
+    key = STUDY_PINS + cell
+    if status == 0:
+        return [f"{cell}: its pins pass but signoff/pending still lists {key}; remove the row"] if key in listed else []
+    if status == 1:
+        return [] if key in listed else [f"{cell}: its pins fail and signoff/pending does not list {key}"]
+    return [f"{cell}: layout stopped with status {status}"]
+
+
+def main(argv=None) -> int:
+    arguments = sys.argv[1:] if argv is None else argv
+    if len(arguments) != 2 or not arguments[1].isdecimal():
+        print("usage: python -m tunedgatecells.pending CELL STATUS", file=sys.stderr)
+        return 2
+    cell, status = arguments[0], int(arguments[1])
+    try:
+        listed = rows()
+    except ValueError as error:
+        print(f"pending: {error}", file=sys.stderr)
+        return 2
+    problems = judge_study(cell, status, listed)
+    for problem in problems:
+        print(f"pending: {problem}", file=sys.stderr)
+    if status == 1 and not problems:
+        print(f"{cell}: pins fail, listed: {listed[STUDY_PINS + cell]}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
