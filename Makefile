@@ -74,10 +74,12 @@ build/layout/%.gds: build/net/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) | 
 lclayout: $(LCLAYOUT_CELLS:%=build/lclayout/%.gds)
 	signoff run $(LCLAYOUT_CONFIG) --only drc,lvs,abutment,lef,original
 
-# A cell whose pins fail (status 1) goes on to sign-off only when signoff/pending lists its pins.
+# A cell whose pins fail (status 1) goes on to sign-off only when signoff/pending lists its pins
+# and the fresh generator record shows it.
 build/lclayout/%.gds: build/net/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) tunedgatecells/pending.py | $(VENV)/.done $(LCLAYOUT_VENV)/.done
-	status=0; $(TOOL) layout $* --generator lclayout --out build/lclayout || status=$$?; \
-	$(PY) -m tunedgatecells.pending $* $$status
+	rm -f build/lclayout/$*.generator.json; status=0; \
+	$(TOOL) layout $* --generator lclayout --out build/lclayout || status=$$?; \
+	$(PY) -m tunedgatecells.pending $* $$status build/lclayout/$*.generator.json
 
 networks: $(CELLS:%=build/net/%.cdl)
 	$(PY) -m tunedgatecells.misses $(CELLS)

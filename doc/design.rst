@@ -193,7 +193,7 @@ lclayout_post.py puts lclayout's GDS into the template. It keeps lclayout's diff
 
 ``layout`` runs the generator named in cells/N.toml first. When the placer-router raises an error, lclayout fails its own LVS, its routing or the post-processing, or the cell that a generator drew has a signal pin with fewer than 2 access points, the other generator draws the cell and ``layout`` prints the reason. A drawing that fails the pin check is removed with its LEF and pin report. When no generator gives a cell that passes, nothing is left in build/layout, the command names every generator's reason and exits with status 1 if one of them drew the cell and 2 if none did. build/layout/N.generator.json records the generator that drew the kept cell, or none, and every reason. A netlist that cannot be read stops before either generator.
 
-``layout N --generator lclayout --out build/lclayout`` runs lclayout alone and keeps its cell in that folder even when the pins fail, with exit status 1, so signoff/lclayout.toml can sign off lclayout's cells from there. ``make lclayout`` builds aoi32_1 this way and runs drc, lvs, abutment, lef and original of that configuration. Its rule goes on past status 1 only for a cell whose pins have a ``library:generator:lclayout:pins:N`` row in signoff/pending, asks for the row to be removed when the pins pass, and stops on any other status. The LEF gives lclayout's Metal2 as OBS. For aoi32_1, lclayout draws the gates in the order B1 B2 A3 A2 A1 in 3.06 µm, which moves 5 nm to the right and fills 7 sites, as wide as the placer-router's cell. Y crosses from the NMOS to the PMOS row on one Metal2 jumper.
+``layout N --generator lclayout --out build/lclayout`` runs lclayout alone and keeps its cell in that folder even when the pins fail, with exit status 1, so signoff/lclayout.toml can sign off lclayout's cells from there. ``make lclayout`` builds aoi32_1 this way and runs drc, lvs, abutment, lef and original of that configuration. Its rule goes on past status 1 only for a cell whose pins have a ``library:generator:lclayout:pins:N`` row in signoff/pending and whose generator record, deleted before the run, shows lclayout's cell with failing pins. It asks for the row to be removed when the pins pass and stops on any other status. Python also exits 1 on an uncaught exception, so ``layout`` turns any unexpected error into status 2, and the record guards against a crash before ``layout`` starts. The LEF gives lclayout's Metal2 as OBS. For aoi32_1, lclayout draws the gates in the order B1 B2 A3 A2 A1 in 3.06 µm, which moves 5 nm to the right and fills 7 sites, as wide as the placer-router's cell. Y crosses from the NMOS to the PMOS row on one Metal2 jumper.
 
 .. list-table::
    :header-rows: 1

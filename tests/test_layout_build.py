@@ -275,3 +275,16 @@ def test_refusal_before_any_generator_is_recorded(tmp_path, monkeypatch):
     assert build.main("aoi32_1") == build.ERROR
     record = record_of(root)
     assert record["generator"] is None and "unknown generator 'nogenerator'" in record["failures"][0]
+
+
+def test_crash_exits_two_not_the_pin_status(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    monkeypatch.chdir(root)
+
+    def crash(*arguments):
+        raise RuntimeError("deliberate crash in the pin count")
+    monkeypatch.setattr(pin_access, "count", crash)
+
+    assert build.main("aoi32_1") == build.ERROR
+    assert not any(path.exists() for path in outputs(root))
+    assert "deliberate crash in the pin count" in capsys.readouterr().err

@@ -1,5 +1,6 @@
 """signoff/pending rows, and `make lclayout`'s verdict on a study cell."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -26,28 +27,47 @@ def rows(path: Path = PENDING) -> dict[str, str]:
     return found
 
 
-def judge_study(cell: str, status: int, listed: dict[str, str]) -> list[str]:
-    """Problems of a cell that `layout --generator lclayout` left with exit STATUS."""
+def read_record(path: Path) -> dict | None:
+    """A generator record of `layout`, or None when there is none."""
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        return None
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    if not isinstance(record, dict):
+        raise ValueError(f"{path} holds no record")
+    return record
+
+
+def judge_study(cell: str, status: int, listed: dict[str, str], record: dict | None) -> list[str]:
+    """Problems of a cell that `layout --generator lclayout` left with exit STATUS and RECORD."""
     key = STUDY_PINS + cell
+    if status not in (0, 1):
+        return [f"{cell}: layout stopped with status {status}"]
+    verdict = "PASS" if status == 0 else "FAIL"
+    drawn = record is not None and (record.get("cell"), record.get("generator"), record.get("pins")) == (
+        cell, "lclayout", verdict)
+    if not drawn:
+        return [f"{cell}: layout exited {status}, but no fresh record shows lclayout's cell with pins {verdict}"]
     if status == 0:
         return [f"{cell}: its pins pass but signoff/pending still lists {key}; remove the row"] if key in listed else []
-    if status == 1:
-        return [] if key in listed else [f"{cell}: its pins fail and signoff/pending does not list {key}"]
-    return [f"{cell}: layout stopped with status {status}"]
+    return [] if key in listed else [f"{cell}: its pins fail and signoff/pending does not list {key}"]
 
 
 def main(argv=None) -> int:
     arguments = sys.argv[1:] if argv is None else argv
-    if len(arguments) != 2 or not arguments[1].isdecimal():
-        print("usage: python -m tunedgatecells.pending CELL STATUS", file=sys.stderr)
+    if len(arguments) != 3 or not arguments[1].isdecimal():
+        print("usage: python -m tunedgatecells.pending CELL STATUS RECORD", file=sys.stderr)
         return 2
-    cell, status = arguments[0], int(arguments[1])
+    cell, status, record_path = arguments[0], int(arguments[1]), Path(arguments[2])
     try:
         listed = rows()
+        record = read_record(record_path)
     except ValueError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 2
-    problems = judge_study(cell, status, listed)
+    problems = judge_study(cell, status, listed, record)
     for problem in problems:
         print(f"pending: {problem}", file=sys.stderr)
     if status == 1 and not problems:

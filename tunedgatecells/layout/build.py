@@ -4,6 +4,7 @@ import json
 import os
 import sys
 import tomllib
+import traceback
 from pathlib import Path
 
 from tunedgatecells.layout import draw, lclayout_post, lclayout_runner, lef, pin_access, placer
@@ -152,6 +153,11 @@ def main(name: str, generator: str | None = None, out: Path | None = None) -> in
         return PIN_FAILURE
     except LayoutError as error:
         print(f"layout: {error}", file=sys.stderr)
+        return ERROR
+    # A crash would exit 1, which means a pin failure.
+    except Exception:
+        traceback.print_exc()
+        print(f"layout: {name} stopped on an unexpected error", file=sys.stderr)
         return ERROR
     drawn_by = summary["generator"]
     if summary["fallback_reason"]:
