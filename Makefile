@@ -11,7 +11,7 @@ PY := $(VENV)/bin/python
 TOOL := $(PY) -m tunedgatecells
 CONFIG := signoff/tunedgatecells.toml
 LCLAYOUT_CONFIG := signoff/lclayout.toml
-LCLAYOUT_CELLS := aoi32_1
+LCLAYOUT_CELLS := $(sort $(basename $(notdir $(wildcard tests/cases/lclayout/*.cdl))))
 
 export PYTHONHASHSEED := 0
 export PYTHONPATH := $(CURDIR)
@@ -70,15 +70,15 @@ build/net/%.cdl: cells/%.toml $(NETWORK_SOURCES) | $(VENV)/.done
 build/layout/%.gds: build/net/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) | $(VENV)/.done $(LCLAYOUT_VENV)/.done
 	$(TOOL) layout $*
 
-# lclayout's cells in the template, signed off by a configuration of their own
+# lclayout's study networks in the template, signed off by a configuration of their own
 lclayout: $(LCLAYOUT_CELLS:%=build/lclayout/%.gds)
 	signoff run $(LCLAYOUT_CONFIG) --only drc,lvs,abutment,lef,original
 
 # A cell whose pins fail (status 1) goes on to sign-off only when signoff/pending lists its pins
 # and the fresh generator record shows it.
-build/lclayout/%.gds: build/net/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) tunedgatecells/pending.py | $(VENV)/.done $(LCLAYOUT_VENV)/.done
+build/lclayout/%.gds: tests/cases/lclayout/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) tunedgatecells/pending.py signoff/pending | $(VENV)/.done $(LCLAYOUT_VENV)/.done
 	rm -f build/lclayout/$*.generator.json; status=0; \
-	$(TOOL) layout $* --generator lclayout --out build/lclayout || status=$$?; \
+	$(TOOL) layout $* --generator lclayout --netlist $< --out build/lclayout || status=$$?; \
 	$(PY) -m tunedgatecells.pending $* $$status build/lclayout/$*.generator.json
 
 networks: $(CELLS:%=build/net/%.cdl)

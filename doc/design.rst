@@ -172,36 +172,72 @@ lclayout
 
 LibreCell's lclayout 0.0.18 runs with our technology file, which reads its rule values and layer numbers from the kit. Its runner gives lclayout a copy of the CDL in which the class names are nmos and pmos. lclayout only finishes aoi32_1 with its own LVS passing when it may route vertical jumpers on Metal2, off the block's 0.48 µm tracks. The technology file keeps each diffusion row 0.48 µm from its rail's centre, so that the NFET gates keep pSD.j from the tap's pSD and the PFET gates keep pSD.i inside the template's pSD.
 
-lclayout's router keeps its spacing rules between routing nodes, with a node's Metal1 taken as a bare 0.16 µm wire, and between a node and fixed shapes on other layers only. Two of our values make up for that. Before them, ``layout sp5oi_1`` on main at aeff42d fell back to lclayout for sp5oi_1's sp network and exited 0, and a scratch sign-off of that cell (drc, lvs, abutment, lef, original) found ten M1.b errors, two M1.e errors and, in abutment, one M2.b error.
+lclayout's router keeps its spacing rules between routing nodes, with a node's Metal1 taken as a bare 0.16 µm wire, and between a node and the fixed shapes of other layers only. Before the values below, ``layout sp5oi_1`` on main at aeff42d fell back to lclayout for sp5oi_1's sp network and exited 0, and a scratch sign-off of that cell (drc, lvs, abutment, lef, original) found ten M1.b errors, two M1.e errors and, in abutment, one M2.b error.
 
 .. list-table::
    :header-rows: 1
 
    * - what lclayout misses
-     - what it drew in sp5oi_1
-     - what the technology file does
-   * - a wire or pad on the row next to a rail, which is Metal1 like the wire
-     - wires 0.12 µm and a Via1 pad 0.055 µm from the rails (M1.b, M1.e), and a Metal2 pad on the 3.36 µm row 0.13 µm from the pad of the next row's supply via (M2.b)
-     - the rows at 0.42 and 3.36 µm move to 0.55 µm from each rail's centre, which keeps M1.e to a wire, M1.b to a 0.30 µm pad and M2.b between Metal2 pads
+     - what it drew
+     - what we do
+   * - a wire or pad on the track row next to a rail, which is Metal1 like the wire
+     - in sp5oi_1, wires 0.12 µm and a Via1 pad 0.055 µm from the rails (M1.b, M1.e), and a Metal2 pad on the 3.36 µm row 0.13 µm from the next row's supply via (M2.b)
+     - the rows at 0.42 and 3.36 µm are left out, because they lie nearer a rail than 0.55 µm, which is half the rail, M1.b and half a 0.30 µm contact pad; no row is added instead, since one at 0.55 µm lies inside the NMOS diffusion, where a contact grew the diffusion towards the next gate (Gat.d)
    * - a Via1 pad beside a contact pad of another net, both wider than the wire that lclayout assumes
      - Via1 pads 0.125 to 0.145 µm from contact pads 0.42 or 0.44 µm away (M1.b)
-     - Via1 gets a wire width of 0.14 µm, which lclayout reads only for the spacing of a Via1 node, so that spacing grows from 0.405 µm to 0.475 µm, a Via1 pad's half width, M1.b and a contact pad's half width
+     - Via1 gets a wire width of 0.14 µm, which lclayout reads only for the spacing of a Via1 node, so that spacing grows from 0.405 to 0.475 µm, half a Via1 pad, M1.b and half a contact pad
+   * - the same conflict seen from the Metal1 node, which lclayout's single-net pass after global routing reads
+     - a net re-routed in that pass took a Via1 0.145 µm from another net's contact pad (M1.b)
+     - lclayout runs through tunedgatecells/layout/lclayout_launch.py, which lists every conflict under both of its nodes before routing
+   * - a via near the outline, against the halo that lclayout draws around the cell for layers named with the via
+     - supply vias on the rail centre line, whose cut and Metal2 pad met the supply vias of the next row's cells (V1.b, M2.b)
+     - Via1 is named with Metal2 at M2.b beyond the Metal2 end cap, which keeps every Via1 0.225 µm inside the outline, so supplies reach the rails on Metal1
 
-With these values lclayout still draws aoi32_1, and signoff/lclayout.toml passes drc, lvs, abutment, lef and original on it. sp5oi_1's sp network has only two placements in lclayout, and the router finds no routing for either in 200 iterations, nor in 800 in a scratch run, so lclayout no longer draws it. In scratch runs of lclayout with these values and the same scratch sign-off, oai32_1 and our internal-inverter test case passed all five checks, aoi222_1 failed to route as it did before, and !(a*b + b*c + c*a), which lclayout drew clean before, now stops on an assertion inside lclayout's router.
-
-lclayout_post.py puts lclayout's GDS into the template. It keeps lclayout's diffusion, pSD, poly, contacts, Metal1, Via1 and Metal2, adds the template's rails, taps and pSD as the placer-router draws them, and replaces lclayout's outline, NWell, pins and labels with the template's. Diffusion without a gate outside the template's taps, such as a well tap of lclayout's own under the PMOS pSD, is refused. The template's pSD overhangs the outline by less than pSD.c, so P+ diffusion nearer a side than the difference moves inwards, and the width is then padded up to the next site. Each signal's pin is the Metal1 under lclayout's label.
-
-``layout`` runs the generator named in cells/N.toml first. When the placer-router raises an error, lclayout fails its own LVS, its routing or the post-processing, or the cell that a generator drew has a signal pin with fewer than 2 access points, the other generator draws the cell and ``layout`` prints the reason. A drawing that fails the pin check is removed with its LEF and pin report. When no generator gives a cell that passes, nothing is left in build/layout, the command names every generator's reason and exits with status 1 if one of them drew the cell and 2 if none did. build/layout/N.generator.json records the generator that drew the kept cell, or none, and every reason. A netlist that cannot be read stops before either generator.
-
-``layout N --generator lclayout --out build/lclayout`` runs lclayout alone and keeps its cell in that folder even when the pins fail, with exit status 1, so signoff/lclayout.toml can sign off lclayout's cells from there. ``make lclayout`` builds aoi32_1 this way and runs drc, lvs, abutment, lef and original of that configuration. Its rule goes on past status 1 only for a cell whose pins have a ``library:generator:lclayout:pins:N`` row in signoff/pending and whose generator record, deleted before the run, shows lclayout's cell with failing pins. It asks for the row to be removed when the pins pass and stops on any other status. Python also exits 1 on an uncaught exception, so ``layout`` turns any unexpected error into status 2, and the record guards against a crash before ``layout`` starts. The LEF gives lclayout's Metal2 as OBS. For aoi32_1, lclayout draws the gates in the order B1 B2 A3 A2 A1 in 3.06 µm, which moves 5 nm to the right and fills 7 sites, as wide as the placer-router's cell. Y crosses from the NMOS to the PMOS row on one Metal2 jumper.
+The study networks in tests/cases/lclayout show each of these. ``make lclayout`` draws them with lclayout and signs them off together in signoff/lclayout.toml. The earlier rows come from the same networks drawn and signed off in scratch runs.
 
 .. list-table::
    :header-rows: 1
 
-   * - signoff item
-     - lclayout's aoi32_1
-   * - drc, lvs with port order, abutment, lef, original
-     - pass
+   * - lclayout set-up
+     - aoi32_1
+     - oai22_1
+     - oai23_1
+     - oai41_1
+     - a21oai_1
+   * - main at aeff42d
+     - clean
+     - M1.b
+     - M1.b
+     - M1.b
+     - clean
+   * - c150d11: rows moved to 0.55 µm, Via1 width, no launcher
+     - clean
+     - M1.b
+     - Gat.d
+     - Gat.d
+     - clean
+   * - rows left out, Via1 width and launcher, no Via1 to Metal2 spacing
+     - clean
+     - clean
+     - clean
+     - clean
+     - clean
+   * - all four, as built
+     - clean
+     - clean
+     - clean
+     - clean
+     - clean
+
+Each entry is the cell's drc. In abutment, the third set-up fails M2.b where oai41_1 meets a21oai_1 across a shared rail, and only the last set-up passes.
+
+A scratch sweep of 22 networks of 3 to 6 inputs, as built, drew 21 of them, and all 21 passed drc, lvs, abutment, lef and original in one scratch sign-off. Among them are four networks that c150d11 could not draw, although lclayout drew them at aeff42d: !(a*b + b*c + c*a), !((a+b)*(c+d)*(a+c)) and !(a*(b+c) + b*d) stopped on an assertion inside lclayout's router, and !(a*b + a*c + d) found no routing. sp5oi_1's sp network has only two placements in lclayout, and the router finds no routing for either in 200 iterations, nor in 800 in a scratch run of c150d11, so lclayout no longer draws it. Its network stays in tests/cases for the test of ``layout`` as a user types it.
+
+lclayout_post.py puts lclayout's GDS into the template. It keeps lclayout's diffusion, pSD, poly, contacts, Metal1, Via1 and Metal2, adds the template's rails, taps and pSD as the placer-router draws them, and replaces lclayout's outline, NWell, pins and labels with the template's. Diffusion without a gate outside the template's taps, such as a well tap of lclayout's own under the PMOS pSD, is refused. The template's pSD overhangs the outline by less than pSD.c, so P+ diffusion nearer a side than the difference moves inwards, and the width is then padded up to the next site. Each signal's pin is the Metal1 under lclayout's label.
+
+``layout`` runs the generator named in cells/N.toml first. When the placer-router raises an error, lclayout fails its own LVS, its routing or the post-processing, or the cell that a generator drew has a signal pin with fewer than 2 access points, the other generator draws the cell and ``layout`` prints the reason. A drawing that fails the pin check is removed with its LEF and pin report. When no generator gives a cell that passes, no GDS, LEF or pin report is left in build/layout, the command names every generator's reason and exits with status 1 if one of them drew the cell and 2 if none did. build/layout/N.generator.json records the generator that drew the kept cell, or none, and every reason. A netlist that cannot be read stops before either generator.
+
+``layout N --generator lclayout --netlist tests/cases/lclayout/N.cdl --out build/lclayout`` runs lclayout alone on a study network, which needs no cells/N.toml, and keeps its cell in that folder even when the pins fail, with exit status 1, so signoff/lclayout.toml can sign off lclayout's cells from there, with the study networks as schematics. ``make lclayout`` builds every study network this way and runs drc, lvs, abutment, lef and original of that configuration. Its rule goes on past status 1 only for a cell whose pins have a ``library:generator:lclayout:pins:N`` row in signoff/pending and whose generator record, deleted before the run, shows lclayout's cell with failing pins. It asks for the row to be removed when the pins pass and stops on any other status. Python also exits 1 on an uncaught exception, so ``layout`` turns any unexpected error into status 2, and the record guards against a crash before ``layout`` starts. The LEF gives lclayout's Metal2 as OBS. For aoi32_1, lclayout draws the gates in the order B1 B2 A3 A2 A1 in 3.06 µm, which moves 5 nm to the right and fills 7 sites, as wide as the placer-router's cell. Y crosses from the NMOS to the PMOS row on one Metal2 jumper.
 
 The input pads are 0.30 µm squares in one row at the contacted gate pitch, and Y's Metal1 between its contacts is 0.16 µm high, so the Via1's 0.29 by 0.21 µm Metal1 fits on a track crossing only where a pad's centre lies within 0.045 µm of a Metal2 track.
 

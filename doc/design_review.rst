@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -210,5 +210,40 @@ Before design work, reviewers who had only the requirements and the plan looked 
    * - 40
      - ``layout sp5oi_1`` fell back to lclayout, printed a failing pin verdict (A, C, D, E and Y without an on-grid point) and exited 0, and the cell failed M1.b and M1.e in drc and M2.b in abutment, because lclayout spaces its routing only between routing nodes, each taken as a bare wire, and from fixed shapes on other layers
      - high
-     - ``layout`` counts a drawing that fails the pin check as a failure of its generator, leaves nothing in build/layout when no generator passes, exits 1 when one drew the cell and 2 when none did, and records every reason in N.generator.json; the technology file moves the row next to each rail to 0.55 µm from its centre and gives Via1 a width of 0.14 µm for lclayout's spacing; ``make lclayout`` goes on past a pin failure only for a cell whose pins are listed in signoff/pending
+     - ``layout`` counts a drawing that fails the pin check as a failure of its generator, leaves no GDS, LEF or pin report in build/layout when no generator passes, exits 1 when one drew the cell and 2 when none did, and records every reason in N.generator.json; the technology file leaves out the track rows within 0.55 µm of a rail's centre and gives Via1 a width of 0.14 µm for lclayout's spacing; ``make lclayout`` goes on past a pin failure only for a cell whose pins are listed in signoff/pending
      - test_pin_at_the_limit_exits_zero, test_pin_one_below_the_limit_exits_one_and_leaves_nothing, test_pin_report_that_cannot_be_made_exits_two, test_garbled_pin_report_exits_two, test_fallback_names_both_generators_reasons, test_sp5oi_1_is_refused_with_both_reasons, test_rail_keepout_matches_hand_calculation, test_via1_spacing_covers_a_contact_pad, tests/test_pending.py; drc and abutment of signoff/lclayout.toml in CI
+   * - 41
+     - lclayout lists a Via1 node's conflicts with Metal1 nodes but not the reverse, and its single-net pass after global routing reads only the other nets' lists, so a re-routed net put a Via1 pad 0.145 µm from another net's contact pad in oai22_1 (M1.b) with the Via1 width in place
+     - high
+     - lclayout runs through tunedgatecells/layout/lclayout_launch.py, which lists every conflict under both of its nodes before routing
+     - test_conflicts_are_listed_from_both_nodes, test_launcher_hands_lclayout_the_listing_from_both_nodes; oai22_1 in signoff/lclayout.toml in CI
+   * - 42
+     - the rows moved to 0.55 µm from the rails lie inside the NMOS diffusion, and lclayout grew the diffusion round a contact there to 0.04 µm from the next gate in oai23_1 and oai41_1 (Gat.d)
+     - high
+     - the rows next to the rails are left out and none is added; no row lies within Cnt.c and half a contact inside a diffusion's rail-side edge
+     - test_no_row_lies_where_a_contact_would_grow_the_diffusion, test_track_row_at_the_keepout_stays_and_one_past_it_goes; oai23_1 and oai41_1 in signoff/lclayout.toml in CI
+   * - 43
+     - a crash in ``layout`` exits 1 like a pin failure, so a syntax error in lclayout_post.py passed the lclayout rule as a listed pin failure
+     - medium
+     - ``layout`` turns any unexpected error into status 2, and the rule deletes the generator record first and goes on past status 1 only when the fresh record shows lclayout's cell with failing pins
+     - test_crash_exits_two_not_the_pin_status, test_status_without_a_matching_record_stops_even_when_listed
+   * - 44
+     - removing a study cell's pin row from signoff/pending did not rebuild the cell, so ``make lclayout`` went on past a pin failure that was no longer listed
+     - low
+     - signoff/pending is a prerequisite of build/lclayout/N.gds
+     - test_study_cells_are_rebuilt_when_the_pending_list_changes
+   * - 45
+     - four networks that lclayout drew at aeff42d were not drawn with the first values, three stopping on an assertion in its router, and design.rst named one
+     - low
+     - fixed by the launcher, which draws all four again; design.rst names them
+     - the scratch sweep named in design.rst
+   * - 46
+     - ``pin_access.refusal`` took the report's own limit, so a report written with a limit of 1 passed a pin with 1 access point
+     - low
+     - a report held to any limit other than the specification's 2 is refused
+     - test_report_held_to_another_limit_is_refused
+   * - 47
+     - lclayout put supply vias on the rail centre line, whose Via1 cut and Metal2 pad crossed the outline, and in abutment they met the supply vias of the next row's cells (V1.b, M2.b), as where oai41_1 meets a21oai_1
+     - medium
+     - Via1 is named with Metal2 in lclayout's spacing at M2.b beyond the Metal2 end cap, so lclayout holds every Via1 0.225 µm inside its halo around the outline and supplies reach the rails on Metal1
+     - test_via1_stays_inside_the_outline; abutment of signoff/lclayout.toml in CI

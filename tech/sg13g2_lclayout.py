@@ -106,8 +106,11 @@ via1_pad_half = rule("V1_a") // 2 + rule("V1_c1")
 # Routing rows
 # lclayout spaces new routing only from fixed shapes on other layers, so nothing
 # kept a wire or a pad on the row next to a rail clear of that rail, or of the
-# Metal2 pad of a supply via on it. That row moves out to the nearest height that
-# keeps M1.e, M1.b and M2.b, and the rail rows stay for the supply vias.
+# Metal2 pad of a supply via on it. Track rows nearer a rail than M1.e to a wire,
+# M1.b to the widest pad or M2.b between Metal2 pads are left out, and the rail
+# rows stay for the supply vias. No row is added instead: one at the keep-out
+# would lie just inside the NMOS diffusion, and a contact there grows the
+# diffusion towards the next gate.
 metal2_pad_half = rule("V1_a") // 2 + rule("Vn_c1")
 rail_keepout = max(
     RAIL_WIDTH // 2 + rule("M1_e") + rule("M1_a") // 2,
@@ -117,10 +120,9 @@ rail_keepout = max(
 
 
 def routing_rows(keepout, pitch=TRACK_PITCH, tracks=TRACKS):
-    """Track rows at least KEEPOUT from both rails, the two nearest heights that are, and the rails."""
+    """The rails and the track rows at least KEEPOUT from both."""
     height = pitch * tracks
-    inside = {pitch * k for k in range(tracks + 1) if keepout <= pitch * k <= height - keepout}
-    return sorted(inside | {0, keepout, height - keepout, height})
+    return [y for y in (pitch * k for k in range(tracks + 1)) if y in (0, height) or keepout <= y <= height - keepout]
 
 
 grid_ys = routing_rows(rail_keepout)
@@ -163,7 +165,8 @@ wire_width_horizontal = dict(wire_width)
 # lclayout spaces a Via1 from a Metal1 node of another net as if that node held a
 # bare wire, so a Via1 pad came 0.125 um from a contact pad on the next row. It
 # reads the width of a cut layer for that spacing alone, so Via1 gets twice a
-# contact pad's excess over a wire.
+# contact pad's excess over a wire. The launcher lists these conflicts from both
+# nodes, because lclayout's single-net pass reads them from the Metal1 side.
 wire_width[l_via1] = 2 * (contact_pad_half - rule("M1_a") // 2)
 minimum_pin_width = rule("M1_a")
 
@@ -202,6 +205,12 @@ min_spacing = {
     (l_metal1, l_metal1): rule("M1_b"),
     (l_via1, l_via1): rule("V1_b"),
     (l_metal2, l_metal2): rule("Mn_b"),
+    # lclayout holds a via only to the fixed shapes of layers named with it here,
+    # among them a halo around the outline at half the layer's largest spacing.
+    # Naming Metal2 at M2.b beyond the Metal2 end cap keeps every Via1 0.225 um
+    # inside the outline, so none sits on a rail, where its cut and pad crossed
+    # into the next row and met that row's supply vias.
+    (l_via1, l_metal2): rule("Mn_b") + rule("Vn_c1"),
 }
 
 # Enclosure

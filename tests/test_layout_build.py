@@ -172,7 +172,7 @@ def test_main_reports_a_refusal(tmp_path, monkeypatch, capsys):
 # pin verdict
 
 def without_lclayout(monkeypatch, tmp_path):
-    monkeypatch.setattr(lclayout_runner, "LCLAYOUT", tmp_path / "missing" / "lclayout")
+    monkeypatch.setattr(lclayout_runner, "LCLAYOUT_PYTHON", tmp_path / "missing" / "lclayout")
 
 
 def trimmed_count(pin, keep):
@@ -288,3 +288,28 @@ def test_crash_exits_two_not_the_pin_status(tmp_path, monkeypatch, capsys):
     assert build.main("aoi32_1") == build.ERROR
     assert not any(path.exists() for path in outputs(root))
     assert "deliberate crash in the pin count" in capsys.readouterr().err
+
+
+# study netlists
+
+def test_forced_study_netlist_needs_no_cell_source(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+
+    assert build.main("aoi32_1", generator="klayout", out=Path("build/study"), netlist=CASES / "aoi32_1.cdl") == 0
+    record = json.loads((tmp_path / "build" / "study" / "aoi32_1.generator.json").read_text())
+    assert (record["configured"], record["generator"], record["pins"]) == (None, "klayout", "PASS")
+
+
+def test_unforced_study_netlist_needs_the_cell_source(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+
+    assert build.main("aoi32_1", netlist=CASES / "aoi32_1.cdl") == build.ERROR
+    assert "cannot read cells/aoi32_1.toml" in record_of(tmp_path)["failures"][0]
+
+
+def test_forced_generator_still_refuses_a_garbled_cell_source(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    (root / "cells" / "aoi32_1.toml").write_text("expression = \n")
+    monkeypatch.chdir(root)
+
+    assert build.main("aoi32_1", generator="klayout", out=Path("build/study")) == build.ERROR

@@ -3,13 +3,14 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from tunedgatecells.layout import (
-    build, draw, gdsread, lclayout_post, lclayout_runner, pin_access, placer, template,
+    build, draw, gdsread, lclayout_launch, lclayout_post, lclayout_runner, pin_access, placer, template,
 )
 from tunedgatecells.layout.gdsread import LayoutError
 from tunedgatecells.layout.lclayout_runner import (
@@ -94,11 +95,13 @@ values = runpy.run_path(sys.argv[1])
 print(json.dumps({
     "grid_ys": values["grid_ys"],
     "rail_keepout": values["rail_keepout"],
-    "rows": {str(keepout): values["routing_rows"](keepout) for keepout in (420, 421, 550)},
+    "rows": {str(keepout): values["routing_rows"](keepout) for keepout in (420, 421)},
+    "diffusion_offset": values["transistor_offset_y"],
+    "height": values["unit_cell_height"],
     "wire_width": values["wire_width"],
     "via_size": values["via_size"],
-    "metal_space": values["min_spacing"][("metal1", "metal1")],
-    "via1_enclosure": values["minimum_enclosure"][("metal1", "via1")],
+    "spacing": {f"{first} {second}": value for (first, second), value in values["min_spacing"].items()},
+    "enclosure": {f"{first} {second}": value for (first, second), value in values["minimum_enclosure"].items()},
 }))
 """
 
@@ -115,24 +118,89 @@ def tech_values():
 def test_rail_keepout_matches_hand_calculation(tech_values):
     # half the 0.44 um rail, M1.b 0.18 um, and half a 0.30 um contact pad
     assert tech_values["rail_keepout"] == 220 + 180 + 150
-    assert tech_values["grid_ys"] == [0, 550, 840, 1260, 1680, 2100, 2520, 2940, 3230, 3780]
+    assert tech_values["grid_ys"] == [0, 840, 1260, 1680, 2100, 2520, 2940, 3780]
 
 
-def test_track_row_at_the_keepout_stays_and_one_past_it_moves(tech_values):
+def test_track_row_at_the_keepout_stays_and_one_past_it_goes(tech_values):
     assert tech_values["rows"]["420"] == [0, 420, 840, 1260, 1680, 2100, 2520, 2940, 3360, 3780]
-    assert tech_values["rows"]["421"] == [0, 421, 840, 1260, 1680, 2100, 2520, 2940, 3359, 3780]
-    assert tech_values["rows"]["550"] == tech_values["grid_ys"]
+    assert tech_values["rows"]["421"] == [0, 840, 1260, 1680, 2100, 2520, 2940, 3780]
+
+
+def test_no_row_lies_where_a_contact_would_grow_the_diffusion(tech_values):
+    # a contact closer than Cnt.c plus half a contact to a diffusion edge widens the diffusion
+    reach = tech_values["enclosure"]["ndiffusion ndiff_contact"] + tech_values["via_size"]["ndiff_contact"] // 2
+    assert reach == 70 + 80
+    bottom, top = tech_values["diffusion_offset"], tech_values["height"] - tech_values["diffusion_offset"]
+    assert (bottom, top) == (480, 3300)
+    inside = [row for row in tech_values["grid_ys"] if bottom < row < bottom + reach or top - reach < row < top]
+    assert inside == []
 
 
 def test_via1_spacing_covers_a_contact_pad(tech_values):
     # lclayout's margin between a Via1 node and a Metal1 node of another net
     widths = tech_values["wire_width"]
-    via_to_metal = tech_values["metal_space"] + tech_values["via_size"]["via1"] // 2 + tech_values["via1_enclosure"]
+    via_to_metal = (tech_values["spacing"]["metal1 metal1"] + tech_values["via_size"]["via1"] // 2
+                    + tech_values["enclosure"]["metal1 via1"])
     margin = widths["via1"] // 2 + widths["metal1"] // 2 + via_to_metal
-    assert margin == 475
     # half a 0.29 um Via1 pad, M1.b 0.18 um, half a 0.30 um contact pad
     assert margin == 145 + 180 + 150
     assert margin - widths["via1"] // 2 == 405
+
+
+def test_via1_stays_inside_the_outline(tech_values):
+    spacing = tech_values["spacing"]
+    assert spacing["via1 metal2"] == 210 + 50
+    halo = max(spacing["metal2 metal2"], spacing["via1 metal2"]) // 2
+    # a Via1's centre from the outline: its half width and spacing, less the halo beyond the outline
+    assert tech_values["via_size"]["via1"] // 2 + spacing["via1 metal2"] - halo == 225
+    assert 225 > 190 // 2 + 50
+
+
+# Launcher
+
+def test_conflicts_are_listed_from_both_nodes():
+    table = {"via": {"metal_a", "metal_b"}, "metal_a": {"metal_a", "metal_c"}}
+    assert lclayout_launch.symmetric(table) == {
+        "via": {"metal_a", "metal_b"},
+        "metal_a": {"metal_a", "metal_c", "via"},
+        "metal_b": {"metal_b", "via"},
+        "metal_c": {"metal_c", "metal_a"},
+    }
+    assert table == {"via": {"metal_a", "metal_b"}, "metal_a": {"metal_a", "metal_c"}}
+
+
+def test_listing_does_not_depend_on_order():
+    first = {"a": {"b"}, "b": {"b"}}
+    second = {"b": {"b"}, "a": {"b"}}
+    assert lclayout_launch.symmetric(first) == lclayout_launch.symmetric(second) == {"a": {"b"}, "b": {"a", "b"}}
+    assert lclayout_launch.symmetric({}) == {}
+
+
+PATCHED = """
+import json, runpy, sys
+from lclayout.graphrouter import pathfinder
+seen = {}
+pathfinder._route = lambda *arguments, node_conflict=None, **options: seen.update(node_conflict)
+runpy.run_path(sys.argv[1])["patch"]()
+pathfinder._route(None, None, signals={}, node_conflict={"via": {"metal"}})
+print(json.dumps({node: sorted(others) for node, others in seen.items()}))
+"""
+
+
+def test_launcher_hands_lclayout_the_listing_from_both_nodes():
+    result = subprocess.run([str(LCLAYOUT_PYTHON), "-c", PATCHED, str(lclayout_runner.LAUNCHER)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert json.loads(result.stdout) == {"via": ["metal"], "metal": ["metal", "via"]}
+
+
+# Study networks
+
+def test_study_networks_are_the_signed_off_cells():
+    study = sorted(path.stem for path in (CASES / "lclayout").glob("*.cdl"))
+    config = tomllib.loads((ROOT / "signoff" / "lclayout.toml").read_text())["library"]
+    assert config["cells"] == study
+    assert config["schematic"] == "tests/cases/lclayout/{cell}.cdl"
 
 
 # Renamed copy
@@ -254,7 +322,7 @@ def test_run_fails_on_garbled_schematic(tmp_path):
 
 
 def test_run_fails_without_lclayout(tmp_path, monkeypatch):
-    monkeypatch.setattr(lclayout_runner, "LCLAYOUT", tmp_path / "missing" / "lclayout")
+    monkeypatch.setattr(lclayout_runner, "LCLAYOUT_PYTHON", tmp_path / "missing" / "lclayout")
 
     result = lclayout_runner.run("aoi32_1", AOI32, tmp_path)
 
@@ -297,7 +365,7 @@ def written(root, name="aoi32_1", out="build/layout"):
 
 
 def without_lclayout(monkeypatch, tmp_path):
-    monkeypatch.setattr(lclayout_runner, "LCLAYOUT", tmp_path / "missing" / "lclayout")
+    monkeypatch.setattr(lclayout_runner, "LCLAYOUT_PYTHON", tmp_path / "missing" / "lclayout")
 
 
 @pytest.fixture(scope="module")

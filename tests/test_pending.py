@@ -1,9 +1,12 @@
 import json
+import subprocess
+from pathlib import Path
 
 import pytest
 
 from tunedgatecells import pending
 
+ROOT = Path(__file__).resolve().parents[1]
 KEY = pending.STUDY_PINS + "aoi32_1"
 REASON = "its pins have 0 or 1 on-grid access points"
 
@@ -150,3 +153,14 @@ def test_command_refuses_garbled_arguments(arguments):
 def test_command_fails_without_the_list(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert pending.main(["aoi32_1", "1", "aoi32_1.generator.json"]) == 2
+
+
+# make
+
+def test_study_cells_are_rebuilt_when_the_pending_list_changes():
+    database = subprocess.run(["make", "-pqn", "library"], cwd=ROOT, capture_output=True, text=True).stdout
+    rules = [line for line in database.splitlines() if line.startswith("build/lclayout/%.gds:")]
+    assert len(rules) == 1
+    prerequisites = rules[0].split(":", 1)[1].split("|")[0].split()
+    assert "signoff/pending" in prerequisites
+    assert "tunedgatecells/layout/lclayout_launch.py" in prerequisites

@@ -276,3 +276,10 @@ def test_pin_report_with_a_wrong_least_is_refused():
 def test_report_that_is_no_table_is_refused():
     with pytest.raises(LayoutError, match="garbled"):
         pin_access.refusal(["A", 2])
+
+
+@pytest.mark.parametrize("limit", [1, 3])
+def test_report_held_to_another_limit_is_refused(limit):
+    summary = pin_access.report("pintest", {"A": [(0.0, 1.68), (0.48, 1.68)], "B": [(0.96, 1.68)] * 3}, limit)
+    with pytest.raises(LayoutError, match=f"holds pins to {limit} access points, not to 2"):
+        pin_access.refusal(summary)

@@ -176,7 +176,7 @@ def command_check(arguments):
 def command_layout(arguments):
     from tunedgatecells.layout import build
 
-    return build.main(arguments.name, generator=arguments.generator, out=arguments.out)
+    return build.main(arguments.name, generator=arguments.generator, out=arguments.out, netlist=arguments.netlist)
 
 
 def command_views(arguments):
@@ -245,6 +245,9 @@ def parser():
     layout.add_argument("--out", type=Path,
                         help="output folder (default: build/layout); with --generator, a cell whose pins "
                              "fail is kept there for study")
+    layout.add_argument("--netlist", type=Path,
+                        help="lay out this CDL instead of build/net/NAME.cdl; with --generator, NAME needs no "
+                             "cells/NAME.toml")
     layout.set_defaults(handler=command_layout)
 
     views = commands.add_parser("views", help="characterise a cell and write its views")

@@ -19,8 +19,10 @@ PIN_FAILURE = 1
 ERROR = 2
 
 
-def generator_of(name: str, root: Path) -> str:
+def generator_of(name: str, root: Path, optional: bool = False) -> str | None:
     path = root / "cells" / f"{name}.toml"
+    if optional and not path.exists():
+        return None
     try:
         source = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -86,13 +88,15 @@ def record(paths: dict, **fields) -> None:
     paths["generator"].write_text(json.dumps(fields, indent=2) + "\n")
 
 
-def build(name: str, root: Path = Path("."), generator: str | None = None, out: Path | None = None) -> dict:
+def build(name: str, root: Path = Path("."), generator: str | None = None, out: Path | None = None,
+          netlist: Path | None = None) -> dict:
     """Lay out NAME with its generator, or with GENERATOR alone when given.
 
     A drawing whose pins fail the access spec counts as a failure of its generator. With a
-    forced generator and a folder other than build/layout it is kept for study and returned.
+    forced generator and a folder other than build/layout it is kept for study and returned,
+    and NAME needs no cells/NAME.toml.
     """
-    netlist = root / "build" / "net" / f"{name}.cdl"
+    netlist = root / (netlist or Path("build") / "net" / f"{name}.cdl")
     out = root / (out or DEFAULT_OUT)
     out.mkdir(parents=True, exist_ok=True)
     paths = outputs(name, out)
@@ -101,7 +105,7 @@ def build(name: str, root: Path = Path("."), generator: str | None = None, out: 
 
     fields = {"cell": name, "configured": None, "forced": generator is not None}
     try:
-        fields["configured"] = generator_of(name, root)
+        fields["configured"] = generator_of(name, root, optional=generator is not None)
         if generator is not None and generator not in GENERATORS:
             raise LayoutError(f"unknown generator {generator!r}; known: {', '.join(GENERATORS)}")
 
@@ -144,10 +148,10 @@ def build(name: str, root: Path = Path("."), generator: str | None = None, out: 
     raise (PinAccessError if drawn_but_refused else LayoutError)("; ".join(failures))
 
 
-def main(name: str, generator: str | None = None, out: Path | None = None) -> int:
+def main(name: str, generator: str | None = None, out: Path | None = None, netlist: Path | None = None) -> int:
     os.environ.setdefault("PYTHONHASHSEED", "0")
     try:
-        summary = build(name, generator=generator, out=out)
+        summary = build(name, generator=generator, out=out, netlist=netlist)
     except PinAccessError as error:
         print(f"layout: {error}", file=sys.stderr)
         return PIN_FAILURE

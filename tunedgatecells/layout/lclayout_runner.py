@@ -11,7 +11,8 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[2]
-LCLAYOUT = ROOT / ".venv-lclayout" / "bin" / "lclayout"
+LCLAYOUT_PYTHON = ROOT / ".venv-lclayout" / "bin" / "python"
+LAUNCHER = Path(__file__).with_name("lclayout_launch.py")
 TECH_FILE = ROOT / "tech" / "sg13g2_lclayout.py"
 
 CLASS_NAMES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -132,8 +133,8 @@ def run(name, cdl_path, out_dir):
         return result
 
     # lclayout
-    if not os.access(LCLAYOUT, os.X_OK):
-        result.reasons.append(f"lclayout not found at {LCLAYOUT}")
+    if not os.access(LCLAYOUT_PYTHON, os.X_OK):
+        result.reasons.append(f"lclayout not found: no interpreter at {LCLAYOUT_PYTHON}")
         return result
     setarch = shutil.which("setarch")
     if setarch is None:
@@ -146,7 +147,7 @@ def run(name, cdl_path, out_dir):
     # the hash seed is the only other seed.
     command = [
         setarch, platform.machine(), "-R",
-        str(LCLAYOUT),
+        str(LCLAYOUT_PYTHON), str(LAUNCHER),
         "--cell", name,
         "--netlist", str(result.cdl),
         "--tech", str(TECH_FILE),

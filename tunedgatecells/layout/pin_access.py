@@ -164,7 +164,7 @@ def report(cell_name: str, counts: dict[str, list], minimum: int = MIN_ACCESS_PO
     }
 
 
-def refusal(summary) -> str | None:
+def refusal(summary, minimum: int = MIN_ACCESS_POINTS) -> str | None:
     """Why a pin report fails the spec, or None when it passes; a report that cannot be read raises."""
     try:
         cell = summary["cell"]
@@ -177,6 +177,9 @@ def refusal(summary) -> str | None:
     numbers = [limit, least_count, *counts.values()]
     if verdict not in ("PASS", "FAIL") or not counts or not all(type(number) is int for number in numbers):
         raise LayoutError(f"the pin report of {cell} is garbled: verdict {verdict!r}, limit {limit!r}, counts {counts!r}")
+
+    if limit != minimum:
+        raise LayoutError(f"the pin report of {cell} holds pins to {limit} access points, not to {minimum}")
 
     below = [name for name in sorted(counts) if counts[name] < limit]
     if (verdict == "FAIL") != bool(below) or counts.get(least_pin) != least_count:

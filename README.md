@@ -8,14 +8,14 @@ tunedgatecells layout aoi32_1
 tunedgatecells views aoi32_1 --corners typ,slow
 ```
 
-`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: nothing is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. The `block` command is not built yet.
+`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. The `block` command is not built yet.
 
 ## Commands
 
 | command | does |
 | --- | --- |
 | `make` | the main job: rebuilds every cell's network, layout, extraction, Liberty, Verilog model and datasheet from cells/, and the noise bench |
-| `make test` | the tests: set-up, the build above, lclayout's aoi32_1 through `signoff run signoff/lclayout.toml --only drc,lvs,abutment,lef,original`, pytest and `signoff run signoff/tunedgatecells.toml`, with each step's time |
+| `make test` | the tests: set-up, the build above, lclayout's cells of the study networks in tests/cases/lclayout through `signoff run signoff/lclayout.toml --only drc,lvs,abutment,lef,original`, pytest and `signoff run signoff/tunedgatecells.toml`, with each step's time |
 | `make accept` | copies the built CDL, LEF, Liberty, Verilog, datasheets and noise bench to their committed places after a build (never in CI) |
 
 Only a run of `signoff run signoff/tunedgatecells.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the list in signoff/pending, which also names every cell, fault and part that is not built yet.
