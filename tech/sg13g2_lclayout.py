@@ -108,9 +108,9 @@ via1_pad_half = rule("V1_a") // 2 + rule("V1_c1")
 # kept a wire or a pad on the row next to a rail clear of that rail, or of the
 # Metal2 pad of a supply via on it. Track rows nearer a rail than M1.e to a wire,
 # M1.b to the widest pad or M2.b between Metal2 pads are left out, and the rail
-# rows stay for the supply vias. No row is added instead: one at the keep-out
-# would lie just inside the NMOS diffusion, and a contact there grows the
-# diffusion towards the next gate.
+# rows stay as the supplies' terminals. No row is added instead: one at the
+# keep-out would lie just inside the NMOS diffusion, and a contact there grows
+# the diffusion towards the next gate.
 metal2_pad_half = rule("V1_a") // 2 + rule("Vn_c1")
 rail_keepout = max(
     RAIL_WIDTH // 2 + rule("M1_e") + rule("M1_a") // 2,

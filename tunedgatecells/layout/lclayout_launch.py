@@ -1,6 +1,6 @@
 """lclayout's command line, with its router's spacing conflicts listed from both nodes.
 
-Runs under the lclayout environment's interpreter, never inside the package.
+The runner starts it with the lclayout environment's interpreter; lclayout is imported only there.
 """
 
 import sys
