@@ -283,3 +283,11 @@ def test_report_held_to_another_limit_is_refused(limit):
     summary = pin_access.report("pintest", {"A": [(0.0, 1.68), (0.48, 1.68)], "B": [(0.96, 1.68)] * 3}, limit)
     with pytest.raises(LayoutError, match=f"holds pins to {limit} access points, not to 2"):
         pin_access.refusal(summary)
+
+
+@pytest.mark.parametrize("counts, named", [({"A": 2, "B": 3}, "B"), ({"A": 3, "B": 2}, "A")])
+def test_pin_report_naming_a_larger_pin_as_least_is_refused(counts, named):
+    summary = pin_report(**counts)
+    summary["least"] = {"pin": named, "count": 3}
+    with pytest.raises(LayoutError, match="contradicts itself"):
+        pin_access.refusal(summary)

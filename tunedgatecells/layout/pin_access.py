@@ -182,7 +182,8 @@ def refusal(summary, minimum: int = MIN_ACCESS_POINTS) -> str | None:
         raise LayoutError(f"the pin report of {cell} holds pins to {limit} access points, not to {minimum}")
 
     below = [name for name in sorted(counts) if counts[name] < limit]
-    if (verdict == "FAIL") != bool(below) or counts.get(least_pin) != least_count:
+    wrong_least = counts.get(least_pin) != least_count or least_count != min(counts.values())
+    if (verdict == "FAIL") != bool(below) or wrong_least:
         raise LayoutError(f"the pin report of {cell} contradicts itself: {verdict} with {' '.join(below) or 'no pin'} "
                           f"below {limit}, least {least_pin} {least_count}")
     if verdict == "PASS":
