@@ -34,11 +34,11 @@ timed = start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || statu
 	printf 'step %-9s %3d s (%s min)\n' $(1) $$seconds $$(awk "BEGIN {printf \"%.1f\", $$seconds / 60}") | tee -a build/steps.txt; \
 	exit $$status
 
-.PHONY: all setup tools library cells networks pins lclayout extract views benches test pytest signoff pending accept clean
+.PHONY: all setup tools library cells networks pins lclayout extract views benches allcells test pytest signoff pending accept clean
 
-all: library cells networks pins extract views benches
+all: library cells networks pins extract views benches allcells
 
-TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch openroad
+TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch openroad yosys git
 
 setup: tools $(VENV)/.done $(LCLAYOUT_VENV)/.done
 
@@ -47,7 +47,7 @@ tools:
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; \
 	done
 	@[ -d "$$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
-	@[ -f "$$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl" ] || { echo "setup: FLOW_HOME does not hold platforms/ihp-sg13g2"; exit 1; }
+	@[ -f "$$FLOW_HOME/Makefile" ] && [ -f "$$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl" ] || { echo "setup: FLOW_HOME does not hold the flow and platforms/ihp-sg13g2"; exit 1; }
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -111,6 +111,34 @@ benches: build/benches/noise.sp
 build/benches/noise.sp: $(CONFIG) tunedgatecells/views/noise.py tunedgatecells/views/states.py $(CELLS:%=cells/%.toml) $(CELLS:%=cells/%.cdl) | $(VENV)/.done
 	$(PY) -m tunedgatecells.views.noise --output $@
 
+# allcells: every cell four times, placed and routed by OpenROAD-flow-scripts in a fresh run folder
+ALLCELLS := build/block/allcells
+ALLCELLS_BASE := ihp-sg13g2/allcells/base
+ALLCELLS_FLOW := $(MAKE) --no-print-directory -f $$FLOW_HOME/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/blocks/allcells/config.mk WORK_HOME=$(CURDIR)/$(ALLCELLS) \
+	TUNEDGATECELLS_ROOT=$(CURDIR) ALLCELLS_RTL=$(CURDIR)/$(ALLCELLS)/allcells.v ALLCELLS_CELLS="$(CELLS)"
+ROUTER_CHECK := $(PY) -m tunedgatecells.block.router_check \
+	--pin-log $(ALLCELLS)/logs/$(ALLCELLS_BASE)/5_1_grt.log --route-log $(ALLCELLS)/logs/$(ALLCELLS_BASE)/5_2_route.log \
+	--report $(ALLCELLS)/reports/$(ALLCELLS_BASE)/5_route_drc.rpt --netlist $(ALLCELLS)/results/$(ALLCELLS_BASE)/6_final.v \
+	--output $(ALLCELLS)/router.json $(CELLS)
+
+# The flow's output goes to flow.txt; when the flow fails, its last lines and the router check are printed.
+allcells: views | $(VENV)/.done
+	rm -rf $(ALLCELLS) && mkdir -p $(ALLCELLS)
+	$(PY) -m tunedgatecells.block.allcells --output $(ALLCELLS)/allcells.v
+	start=$$(date +%s); \
+	if ! $(ALLCELLS_FLOW) > $(ALLCELLS)/flow.txt 2>&1; then \
+	  tail -n 40 $(ALLCELLS)/flow.txt; echo "allcells: the flow failed; see $(ALLCELLS)/flow.txt"; \
+	  $(ROUTER_CHECK) || true; exit 1; \
+	fi; \
+	status=0; $(ROUTER_CHECK) || status=$$?; \
+	[ $$status -le 1 ] || exit $$status; \
+	run="commit $$(git rev-parse --short HEAD)$$([ -z "$$(git status --porcelain)" ] || echo ' with uncommitted changes'), $$(date -u +%F), $$(nproc) cores on the machine"; \
+	$(PY) -m tunedgatecells.block.report --def $(ALLCELLS)/results/$(ALLCELLS_BASE)/6_final.def \
+	  --metrics $(ALLCELLS)/logs/$(ALLCELLS_BASE)/6_report.json --verdict $(ALLCELLS)/router.json \
+	  --run "$$run" --minutes $$(awk "BEGIN {print ($$(date +%s) - $$start) / 60}") --output $(ALLCELLS)/allcells.md; \
+	exit $$status
+
 pytest: | $(VENV)/.done
 	$(PY) -m pytest -q
 
@@ -132,6 +160,7 @@ test:
 	@$(call timed,extract)
 	@$(call timed,views)
 	@$(call timed,benches)
+	@$(call timed,allcells)
 	@$(call timed,pytest)
 	@$(call timed,signoff)
 
@@ -147,6 +176,7 @@ accept:
 	done
 	cp build/views/lib/tunedgatecells_*.lib views/lib/
 	cp build/benches/noise.sp benches/
+	mkdir -p doc/blocks && cp $(ALLCELLS)/allcells.md doc/blocks/
 
 clean:
 	rm -rf build

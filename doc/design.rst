@@ -1,7 +1,7 @@
 Design
 ======
 
-A cell starts as a Boolean expression and ends as a GDS layout, a LEF abstract, Liberty at two corners, a Verilog model and a datasheet, all rebuilt from cells/N.toml. This page describes what is built so far: the networks of the sp style, their exhaustive check, the klayout.db placer-router, characterisation and the views, and the cell aoi32_1. The list of what is not built yet is signoff/pending.
+A cell starts as a Boolean expression and ends as a GDS layout, a LEF abstract, Liberty at two corners, a Verilog model and a datasheet, all rebuilt from cells/N.toml. This page describes what is built so far: the networks of the sp style, their exhaustive check, the klayout.db placer-router, characterisation and the views, the cell aoi32_1 and the allcells block. The list of what is not built yet is signoff/pending.
 
 Networks
 --------
@@ -326,10 +326,45 @@ Noise margins
 
 benches/noise.sp is written by ``python -m tunedgatecells.views.noise`` from the cell list of the sign-off configuration. It holds one instance for every cell, input and sensitizing state (23 for aoi32_1), with every swept input on one node, so a single DC sweep in steps of a 2400th of the supply serves them all. The deck prints each input's low and high margin, least over its states, and ``least_margin_pct``. A measurement that fails, or a curve whose gain is already below -1 at either end of the sweep, stops the run with an error instead of printing a margin.
 
+The allcells block
+------------------
+
+signoff's routed check needs one placed and routed block that uses every row cell, and synthesis alone would not promise that. ``python -m tunedgatecells.block.allcells`` writes the block's RTL from cells/*.toml and the ports of cells/*.cdl, so a new cell joins it without an edit. A shift chain of kit sg13g2_dfrbp_1 flip-flops runs from the input serial_in. Each cell with n inputs adds n + 3 stages to the chain, and its four copies take windows of n stages that start one stage apart, so no two copies share their input nets. Three sg13g2_xor2_1 fold the four outputs into one flip-flop that drives a bit of the output port. Every cell is an instance in the RTL and every output reaches a register, so synthesis keeps all of them.
+
+``make allcells`` empties build/block/allcells, writes the RTL there and runs OpenROAD-flow-scripts from ``$FLOW_HOME`` on the installed ihp-sg13g2 platform, configured in blocks/allcells/config.mk with the clock and constraints of blocks/allcells/constraint.sdc. Our LEF and GDS come from build/layout, and our Liberty from build/views/lib through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform never reads ADDITIONAL_LIBS. The die is fixed at 160 µm square with a 120 µm core, placement density is 0.65, detailed routing has seed 1 and at most 64 iterations, and the flow runs in 2 threads. Fill cells are the platform's. The flow's own ``make lvs`` fails as installed and is not used; signoff runs the block's DRC and LVS.
+
+Routing uses our tracks file, blocks/tracks.tcl. Our pins are drawn for Metal2 tracks at x = k × 0.48 µm and horizontal tracks at y = k × 0.42 µm, the technology LEF's pitches. The installed platform's make_tracks.tcl swaps the Metal1 and Metal2 pitches, so that none of OpenROAD's access points on our pins lies on our crossings (see Pin access). Our file gives every routing layer its LEF pitch and offset in its preferred direction, and the pitch of the crossing layers in the other. The peakfind runs will use the same file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - LEF direction, pitch and offset (µm)
+     - blocks/tracks.tcl, x and y pitch (µm)
+     - platform's make_tracks.tcl, x and y pitch (µm)
+   * - Metal1, Metal3, Metal5
+     - horizontal, 0.42, 0
+     - 0.48 and 0.42
+     - Metal1 and Metal3 0.48 and 0.48, Metal5 3.48 and 0.48
+   * - Metal2, Metal4
+     - vertical, 0.48, 0
+     - 0.48 and 0.42
+     - 0.42 and 0.42
+   * - TopMetal1
+     - vertical, 2.28, 1.64
+     - 2.28 at 1.64 and 4.0 at 2.0
+     - 2.28 at 1.46 in both
+   * - TopMetal2
+     - horizontal, 4.0, 2.0
+     - 2.28 at 1.64 and 4.0 at 2.0
+     - 4.0 at 2.0 in both
+
+After the flow, the router check (``python -m tunedgatecells.block.router_check``) reads the global routing log, whose pin access comes first, the detailed routing log, the final DRC report of detailed routing and the final netlist. It fails on any DRT-0073 line, on any pin without an access point (the logs' #stdCellPinNoAp and #macroNoAp, and any line that names a pin with no access point), on any violation in the final report, and on any of our cells with fewer than four instances in the final netlist. A missing file, a message or statistic line it cannot parse, a pin access or detailed routing that does not complete, a report whose count differs from the log's last one, and a netlist statement it cannot read all stop it without a verdict. ``make allcells`` then writes build/block/allcells/allcells.md from the check's verdict, the final DEF and the flow's metrics, and refuses a DEF whose count of a cell differs from the netlist's. ``make accept`` copies it to doc/blocks, where the report names the run that made it.
+
 Sign-off
 --------
 
-``make library`` first checks that cells/, the sign-off cell list and the cell rows of signoff/pending agree, so a new cell cannot be built without being signed off. ``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For aoi32_1, drc, abutment, lvs with port order, pex, lef, original, logic, liberty and arcs at both corners, the noise-margin row, rebuilt and the lock pass. Two faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. The routed block is not built yet, so that check stands in signoff/pending.
+``make library`` first checks that cells/, the sign-off cell list and the cell rows of signoff/pending agree, so a new cell cannot be built without being signed off. ``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For aoi32_1, drc, abutment, lvs with port order, pex, lef, original, logic, liberty and arcs at both corners, the noise-margin row, rebuilt and the lock pass. Two faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. [routed] names the final ODB and GDS of allcells, so signoff judges that every cell is used as now drawn and runs the block's DRC and LVS.
 
 Parts not built yet
 -------------------

@@ -36,7 +36,7 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - the ihp-sg13g2 platform never reads ADDITIONAL_LIBS, so the cells run of peakfind maps to kit cells only and allcells stops in synthesis
      - high
      - our Liberty goes in ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the block fails when none of our cells is used
-     - pending rows block:allcells and block:peakfind
+     - the allcells run of ``make test`` in CI, whose synthesis reads our Liberty and whose router check fails a cell with fewer than four instances in the final netlist; for peakfind, pending row block:peakfind
    * - 6
      - bd5oi_1's transfer curve dips and recovers, so "the two points of slope -1" gives a margin of -6.8 % with one reading and 38.8 % with another
      - medium

@@ -8,15 +8,16 @@ tunedgatecells layout aoi32_1
 tunedgatecells views aoi32_1 --corners typ,slow
 ```
 
-`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. The `block` command is not built yet.
+`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. `make allcells` places and routes every cell four times among kit cells with OpenROAD-flow-scripts and checks the router's work. The `block` command is not built yet.
 
 ## Commands
 
 | command | does |
 | --- | --- |
 | `make` | the main job: rebuilds every cell's network, layout, extraction, Liberty, Verilog model and datasheet from cells/, and the noise bench |
-| `make test` | the tests: set-up, the build above, lclayout's cells of the study networks in tests/cases/lclayout through `signoff run signoff/lclayout.toml --only drc,lvs,abutment,lef,original`, pytest and `signoff run signoff/tunedgatecells.toml`, with each step's time |
-| `make accept` | copies the built CDL, LEF, Liberty, Verilog, datasheets and noise bench to their committed places after a build (never in CI) |
+| `make allcells` | the allcells block: its RTL from cells/, the flow on the installed ihp-sg13g2 platform in build/block/allcells, the router check and the report build/block/allcells/allcells.md (also part of `make`) |
+| `make test` | the tests: set-up, the build above with allcells, lclayout's cells of the study networks in tests/cases/lclayout through `signoff run signoff/lclayout.toml --only drc,lvs,abutment,lef,original`, pytest and `signoff run signoff/tunedgatecells.toml`, with each step's time |
+| `make accept` | copies the built CDL, LEF, Liberty, Verilog, datasheets, noise bench and allcells report to their committed places after a build (never in CI) |
 
 Only a run of `signoff run signoff/tunedgatecells.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the list in signoff/pending, which also names every cell, fault and part that is not built yet.
 
@@ -26,12 +27,12 @@ The project needs these on the machine:
 
 | tool | used for |
 | --- | --- |
-| `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs, the noise bench and the rebuilt views) |
+| `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs, the noise bench, the routed block and the rebuilt views) |
 | Python 3.11 (`python3`) | the package; `make setup` makes the virtual environments |
 | ngspice | characterisation, and the tests' second simulations |
 | KLayout, Magic, Netgen | called by `signoff` |
-| Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog model |
-| OpenROAD (`openroad`) and OpenROAD-flow-scripts under `$FLOW_HOME` | the test that compares our pin-access count with OpenROAD's on kit a21oi_1 |
+| Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog model and of the allcells RTL |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with the OpenROAD, Yosys and KLayout that it calls | the allcells block; OpenROAD alone for the test that compares our pin-access count with OpenROAD's on kit a21oi_1 |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | rule values, layers, models and the kit's cells |
 
 `make setup` installs the Python packages from PyPI into .venv (the package with klayout, and pytest and NumPy for the tests) and into .venv-lclayout (lclayout 0.0.18). lclayout crashes in notch filling under klayout 0.30, so its environment has klayout 0.28.17.post1, the last 0.28 release that PyPI serves for Python 3.11. lclayout needs `setarch` (util-linux) to run with a fixed address layout, because its placer iterates over sets whose order otherwise changes between runs.
