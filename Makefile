@@ -114,7 +114,9 @@ build/benches/noise.sp: $(CONFIG) tunedgatecells/views/noise.py tunedgatecells/v
 # allcells: every cell four times, placed and routed by OpenROAD-flow-scripts in a fresh run folder
 ALLCELLS := build/block/allcells
 ALLCELLS_BASE := ihp-sg13g2/allcells/base
-ALLCELLS_FLOW := $(MAKE) --no-print-directory -f $$FLOW_HOME/Makefile \
+# A short TMPDIR for Yosys's abc, which has been seen to hang under a long one with TERM unset;
+# KLAYOUT_HOME keeps KLayout from writing to / under an empty HOME.
+ALLCELLS_FLOW := TMPDIR=/tmp KLAYOUT_HOME=$(CURDIR)/build/cache/klayout $(MAKE) --no-print-directory -f $$FLOW_HOME/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/blocks/allcells/config.mk WORK_HOME=$(CURDIR)/$(ALLCELLS) \
 	TUNEDGATECELLS_ROOT=$(CURDIR) ALLCELLS_RTL=$(CURDIR)/$(ALLCELLS)/allcells.v ALLCELLS_CELLS="$(CELLS)"
 ROUTER_CHECK := $(PY) -m tunedgatecells.block.router_check \
@@ -124,7 +126,7 @@ ROUTER_CHECK := $(PY) -m tunedgatecells.block.router_check \
 
 # The flow's output goes to flow.txt; when the flow fails, its last lines and the router check are printed.
 allcells: views | $(VENV)/.done
-	rm -rf $(ALLCELLS) && mkdir -p $(ALLCELLS)
+	rm -rf $(ALLCELLS) && mkdir -p $(ALLCELLS) build/cache/klayout
 	$(PY) -m tunedgatecells.block.allcells --output $(ALLCELLS)/allcells.v
 	start=$$(date +%s); \
 	if ! $(ALLCELLS_FLOW) > $(ALLCELLS)/flow.txt 2>&1; then \
@@ -133,7 +135,8 @@ allcells: views | $(VENV)/.done
 	fi; \
 	status=0; $(ROUTER_CHECK) || status=$$?; \
 	[ $$status -le 1 ] || exit $$status; \
-	run="commit $$(git rev-parse --short HEAD)$$([ -z "$$(git status --porcelain)" ] || echo ' with uncommitted changes'), $$(date -u +%F), $$(nproc) cores on the machine"; \
+	commit=$$(git rev-parse --short HEAD); changes=$$(git status --porcelain); \
+	run="commit $$commit$${changes:+ with uncommitted changes}, $$(date -u +%F), $$(nproc) cores available"; \
 	$(PY) -m tunedgatecells.block.report --def $(ALLCELLS)/results/$(ALLCELLS_BASE)/6_final.def \
 	  --metrics $(ALLCELLS)/logs/$(ALLCELLS_BASE)/6_report.json --verdict $(ALLCELLS)/router.json \
 	  --run "$$run" --minutes $$(awk "BEGIN {print ($$(date +%s) - $$start) / 60}") --output $(ALLCELLS)/allcells.md; \

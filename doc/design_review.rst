@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing, and our cells' copies are marked dont_touch before floorplan. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,48 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - medium
      - Via1 is named with Metal2 in lclayout's spacing at M2.b beyond the Metal2 end cap, so lclayout holds every Via1 0.225 µm inside its halo around the outline and supplies reach the rails on Metal1
      - test_via1_stays_inside_the_outline; abutment of signoff/lclayout.toml in CI
+   * - 48
+     - a detailed-routing log with a second detailed_route appended and cut off, or one without its violation count, passed on the first run's count
+     - medium
+     - each detailed_route start resets the count, and the last one must complete and give its count
+     - test_a_real_log_with_a_second_routing_cut_off_fails; test_a_missing_or_garbled_log_fails
+   * - 49
+     - antenna violations left after the flow's repair loop passed the router check, which read no ANT lines
+     - medium
+     - the last net and pin antenna counts after detailed routing must be present and zero
+     - test_one_antenna_violation_fails
+   * - 50
+     - a DRC report with a comment line or an obstruction source was refused without a verdict
+     - low
+     - those lines are read as part of the violation
+     - test_a_violation_with_a_comment_and_an_obstruction_reads
+   * - 51
+     - escaped names that hold /* or */ hid the instances between them from the count
+     - low
+     - escaped names are read before comments
+     - test_escaped_names_that_look_like_comments_count
+   * - 52
+     - when git failed, make allcells wrote a report naming an empty commit
+     - low
+     - the commit and the tree's state are read in statements of their own, so a git failure stops the rule
+     - no test
+   * - 53
+     - under an empty HOME, KLayout in the flow's merge step wrote /.klayout
+     - low
+     - the flow runs with KLAYOUT_HOME in build/cache
+     - a run of ``make allcells`` under an empty HOME, after which / held no .klayout
+   * - 54
+     - cells named nand2_1 and nand2_1_fold gave one instance name twice, which synthesis refuses
+     - low
+     - the generator refuses names that collide, with a message that names them
+     - test_cell_names_that_give_one_name_twice_fail
+   * - 55
+     - once aoi32_2 exists, the resizer could swap a copy of aoi32_1 for it and the count would fail (reasoning only)
+     - low
+     - a PRE_FLOORPLAN_TCL hook marks every copy of our cells dont_touch
+     - the floorplan log of the allcells run prints how many were marked
+   * - 56
+     - design.rst said that no two copies share their input nets; neighbouring copies share all but one
+     - low
+     - the text says that no two copies have the same set of input nets
+     - none; text

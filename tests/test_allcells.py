@@ -68,6 +68,12 @@ def test_a_new_cell_joins_without_an_edit(tmp_path):
     assert "output [2:0] out;" in text
 
 
+def test_cell_names_that_give_one_name_twice_fail():
+    cells = [allcells.Cell("nand2_1", ("A", "B"), "Y"), allcells.Cell("nand2_1_fold", ("A", "B"), "Y")]
+    with pytest.raises(InputError, match="u_nand2_1_fold_0"):
+        allcells.rtl(cells)
+
+
 def test_no_cells_fails(tmp_path):
     with pytest.raises(InputError, match="no cells"):
         allcells.library_cells(tmp_path)
@@ -126,7 +132,8 @@ def test_the_clean_run_passes():
     verdict = routed(FIXTURES / "5_2_route.log", FIXTURES / "5_route_drc.rpt")
     assert verdict.passed, verdict.failures
     assert verdict.counts == {"aoi222_1": 4, "aoi32_1": 4, "oai32_1": 4}
-    assert (verdict.drt0073, verdict.pins_without_access, verdict.final_violations) == (0, 0, 0)
+    assert (verdict.drt0073, verdict.pins_without_access, verdict.final_violations, verdict.antenna_violations) == \
+        (0, 0, 0, 0)
 
 
 def test_the_small_clean_case_passes():
@@ -168,11 +175,20 @@ def test_a_report_that_disagrees_with_the_log_fails():
         routed(CASES / "route_one_violation.log", FIXTURES / "5_route_drc.rpt")
 
 
+def test_one_antenna_violation_fails():
+    verdict = routed(CASES / "route_antenna_1.log", FIXTURES / "5_route_drc.rpt")
+    assert verdict.antenna_violations == 1
+    assert verdict.failures == ["1 antenna violations after the last detailed routing"]
+
+
 @pytest.mark.parametrize("name, message", [
     ("missing.log", "cannot read the log"),
     ("route_garbled.log", "unparsed message line"),
     ("route_cut.log", "pin access never completes"),
     ("route_unfinished.log", "never completes"),
+    ("route_no_antenna_check.log", "no antenna check"),
+    ("route_second_run_cut.log", "pin access never completes"),
+    ("route_second_run_no_count.log", "the last detailed routing gives no violation count"),
 ])
 def test_a_missing_or_garbled_log_fails(name, message):
     with pytest.raises(RouterError, match=message):
@@ -189,6 +205,21 @@ def test_a_statistic_that_is_not_a_number_fails(tmp_path):
     log.write_text((CASES / "route_clean.log").read_text().replace("#stdCellPinNoAp        = 0",
                                                                      "#stdCellPinNoAp        = none"))
     with pytest.raises(RouterError, match="unparsed statistic line"):
+        routed(log, FIXTURES / "5_route_drc.rpt")
+
+
+def test_a_violation_with_a_comment_and_an_obstruction_reads():
+    violations = router_check.read_report(CASES / "one_violation_with_comment.rpt")
+    assert len(violations) == 1
+    assert violations[0]["type"] == "Short" and violations[0]["sources"] == ["net:chain[3]", "obstruction:"]
+
+
+def test_a_real_log_with_a_second_routing_cut_off_fails(tmp_path):
+    log = tmp_path / "route.log"
+    text = (FIXTURES / "5_2_route.log").read_text()
+    start = text.index("[INFO DRT-0149]")
+    log.write_text(text + text[start:text.index("[INFO DRT-0166]")])
+    with pytest.raises(RouterError, match="pin access never completes"):
         routed(log, FIXTURES / "5_route_drc.rpt")
 
 
@@ -234,6 +265,10 @@ def test_the_final_netlist_counts_agree_with_a_second_reading():
     for cell in CELLS:
         assert counts[cell] == len(re.findall(rf"^ {cell} ", text, re.MULTILINE)) == 4
     assert counts["sg13g2_dfrbp_1"] == 28
+
+
+def test_escaped_names_that_look_like_comments_count():
+    assert router_check.count_cells(CASES / "netlist_comment_names.v") == {"aoi32_1": 2}
 
 
 @pytest.mark.parametrize("name, message", [

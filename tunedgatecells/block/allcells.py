@@ -1,6 +1,7 @@
 """RTL of the allcells block: every library cell four times between kit flip-flops."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -85,7 +86,21 @@ def rtl(cells: list[Cell]) -> str:
             fold += 1
         lines.append(flop(f"u_{cell.name}_out", operands[0], f"out[{number}]"))
     lines += ["endmodule", ""]
+    declared = _declared(lines)
+    repeated = sorted({name for name in declared if declared.count(name) > 1})
+    if repeated:
+        raise InputError(f"cell names give the same instance or wire name twice: {', '.join(repeated)}")
     return "\n".join(lines)
+
+
+def _declared(lines: list[str]) -> list[str]:
+    names = []
+    for line in lines:
+        if match := re.match(r"  wire \[[^]]*\] (\w+);$", line):
+            names.append(match.group(1))
+        elif match := re.match(r"  \w+ (\w+) \(", line):
+            names.append(match.group(1))
+    return names
 
 
 def main(argv=None) -> int:

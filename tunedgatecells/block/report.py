@@ -98,6 +98,7 @@ def markdown(run: str, minutes: float, box, metrics: dict[str, float], verdict: 
         f"| DRT-0073 lines | {verdict['drt0073']} |",
         f"| pins without an access point | {verdict['pins_without_access']} |",
         f"| violations in the final DRC report | {verdict['final_violations']} |",
+        f"| antenna violations after detailed routing | {verdict['antenna_violations']} |",
         f"| router check | {'PASS' if verdict['passed'] else 'FAIL'} |",
         "",
         "| cell | instances in the final netlist | orientations after placement |",

@@ -14,15 +14,19 @@ COPIES = 4
 MESSAGE = re.compile(r"^\[(INFO|WARNING|ERROR|CRITICAL) ([A-Z]{3})-(\d{4})\] (.*)$")
 STATISTIC = re.compile(r"^#(\w+(?: +\w+)?)\s*= (\d+)$")
 VIOLATIONS = re.compile(r"^\s*Number of violations = (\d+)\.$")
+ANTENNA = re.compile(r"^Found (\d+) (net|pin) violations\.$")
 NO_ACCESS = re.compile(r"\bno (access points?|ap) (for|found)\b|(does not have|without) (any |valid )?access points?",
                        re.IGNORECASE)
 NO_ACCESS_COUNTS = ("stdCellPinNoAp", "macroNoAp")
 
 VIOLATION_TYPE = re.compile(r"^violation type: (\S.*)$")
-SOURCES = re.compile(r"^\tsrcs:( \S+)*$")
+SOURCES = re.compile(r"^\tsrcs:(.*)$")
+INFORMATION = re.compile(r"^\t(comment|congestion information): .*$")
 BOX = re.compile(r"^\tbbox = \((-?[\d.]+), (-?[\d.]+)\) - \((-?[\d.]+), (-?[\d.]+)\) on Layer (\S+)$")
 
-TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[sS]?[bdhoBDHO][0-9a-fA-FxzXZ_?]+|\d+|\S")
+TOKEN = re.compile(r"\\\S+|//[^\n]*|/\*.*?\*/|\(\*.*?\*\)|[A-Za-z_][A-Za-z0-9_$]*|\d+'[sS]?[bdhoBDHO][0-9a-fA-FxzXZ_?]+|\d+|\S",
+                   re.DOTALL)
+COMMENT = re.compile(r"//|/\*|\(\*")
 DECLARATIONS = {"input", "output", "inout", "wire", "assign", "supply0", "supply1", "tri"}
 
 
@@ -37,6 +41,7 @@ class LogFigures:
     pins_without_access: int = 0
     pin_access_runs: int = 0
     final_violations: int | None = None
+    antenna: dict[str, int] = field(default_factory=dict)
 
 
 @dataclass
@@ -44,6 +49,7 @@ class Verdict:
     drt0073: int
     pins_without_access: int
     final_violations: int
+    antenna_violations: int
     counts: dict[str, int]
     failures: list[str]
 
@@ -82,7 +88,9 @@ def read_log(path: Path, routed: bool) -> LogFigures:
 
         if message:
             tool, code = message.group(2), int(message.group(3))
-            if tool == "DRT" and code == 165:
+            if tool == "DRT" and code == 149 and routed:
+                routing, figures.final_violations, figures.antenna = "not started", None, {}
+            elif tool == "DRT" and code == 165:
                 if access_open:
                     raise RouterError(f"{where}: pin access starts again before it completed")
                 access_open, access_counts = True, {}
@@ -96,7 +104,7 @@ def read_log(path: Path, routed: bool) -> LogFigures:
                 figures.pin_access_runs += 1
                 access_open = False
             elif tool == "DRT" and code == 194:
-                routing = "started"
+                routing, figures.final_violations, figures.antenna = "started", None, {}
             elif tool == "DRT" and code == 198:
                 if routing != "started":
                     raise RouterError(f"{where}: detailed routing completes without a start")
@@ -107,6 +115,12 @@ def read_log(path: Path, routed: bool) -> LogFigures:
                     raise RouterError(f"{where}: unparsed violation count: {line}")
                 if routing == "started":
                     figures.final_violations = int(count.group(1))
+            elif tool == "ANT" and code in (1, 2):
+                count = ANTENNA.match(message.group(4))
+                if count is None:
+                    raise RouterError(f"{where}: unparsed antenna count: {line}")
+                if routing == "complete":
+                    figures.antenna[count.group(2)] = int(count.group(1))
         elif statistic and access_open:
             name = statistic.group(1)
             if name in access_counts:
@@ -119,9 +133,12 @@ def read_log(path: Path, routed: bool) -> LogFigures:
         raise RouterError(f"{path}: no pin access in the log")
     if routed:
         if routing != "complete":
-            raise RouterError(f"{path}: detailed routing {'never completes' if routing == 'started' else 'is not in the log'}")
+            state = "never completes" if routing == "started" else "is not in the log"
+            raise RouterError(f"{path}: detailed routing {state}")
         if figures.final_violations is None:
-            raise RouterError(f"{path}: detailed routing gives no violation count")
+            raise RouterError(f"{path}: the last detailed routing gives no violation count")
+        if set(figures.antenna) != {"net", "pin"}:
+            raise RouterError(f"{path}: no antenna check of nets and pins after the last detailed routing")
     return figures
 
 
@@ -142,6 +159,8 @@ def read_report(path: Path) -> list[dict]:
                 raise RouterError(f"{where}: expected the sources of a violation: {line}")
             violations[-1]["sources"] = line.split()[1:]
             expected = "box"
+        elif INFORMATION.match(line):
+            continue
         else:
             match = BOX.match(line)
             if match is None:
@@ -155,9 +174,7 @@ def read_report(path: Path) -> list[dict]:
 
 
 def _statements(text: str, path: Path):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
-    text = re.sub(r"(?<!\S)//[^\n]*", " ", text)
-    tokens = TOKEN.findall(text)
+    tokens = [token for token in TOKEN.findall(text) if not COMMENT.match(token)]
     statement: list[str] = []
     depth = 0
     for token in tokens:
@@ -231,6 +248,9 @@ def judge(logs: list[LogFigures], violations: list[dict], counts: dict[str, int]
         raise RouterError("no log gives the final violation count of detailed routing")
     if finals[-1] != len(violations):
         raise RouterError(f"the DRC report holds {len(violations)} violations and the router's log ends with {finals[-1]}")
+    antenna = sum(log.antenna.get(kind, 0) for log in logs for kind in ("net", "pin"))
+    if antenna:
+        failures.append(f"{antenna} antenna violations after the last detailed routing")
     if violations:
         first = violations[0]
         failures.append(f"{len(violations)} violations in the final DRC report, the first: {first['type']} "
@@ -239,7 +259,7 @@ def judge(logs: list[LogFigures], violations: list[dict], counts: dict[str, int]
     for cell, count in sorted(found.items(), key=lambda item: (item[1], item[0])):
         if count < copies:
             failures.append(f"{cell} has {count} instances in the final netlist, fewer than {copies}")
-    return Verdict(drt0073, pins_without_access + no_access_lines, len(violations), found, failures)
+    return Verdict(drt0073, pins_without_access + no_access_lines, len(violations), antenna, found, failures)
 
 
 def check(pin_log: Path, route_log: Path, report: Path, netlist: Path, cells: list[str]) -> Verdict:
@@ -267,7 +287,7 @@ def main(argv=None) -> int:
         arguments.output.parent.mkdir(parents=True, exist_ok=True)
         arguments.output.write_text(json.dumps({**asdict(verdict), "passed": verdict.passed}, indent=2) + "\n")
     print(f"router check: DRT-0073 {verdict.drt0073}, pins without an access point {verdict.pins_without_access}, "
-          f"final violations {verdict.final_violations}")
+          f"final violations {verdict.final_violations}, antenna violations {verdict.antenna_violations}")
     print("router check: instances " + ", ".join(f"{cell} {count}" for cell, count in verdict.counts.items()))
     for failure in verdict.failures:
         print(f"router check: FAIL: {failure}")
