@@ -331,7 +331,7 @@ The allcells block
 
 signoff's routed check needs one placed and routed block that uses every row cell, and synthesis alone would not promise that. ``python -m tunedgatecells.block.allcells`` writes the block's RTL from cells/*.toml and the ports of cells/*.cdl, so a new cell joins it without an edit. A shift chain of kit sg13g2_dfrbp_1 flip-flops runs from the input serial_in. Each cell with n inputs adds n + 3 stages to the chain, and its four copies take windows of n stages that start one stage apart, so no two copies have the same set of input nets. Three sg13g2_xor2_1 fold the four outputs into one flip-flop that drives a bit of the output port. Every cell is an instance in the RTL and every output reaches a register, so synthesis keeps all of them.
 
-``make allcells`` empties build/block/allcells, writes the RTL there and runs OpenROAD-flow-scripts from ``$FLOW_HOME`` on the installed ihp-sg13g2 platform, configured in blocks/allcells/config.mk with the clock and constraints of blocks/allcells/constraint.sdc. Our LEF and GDS come from build/layout, and our Liberty from build/views/lib through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform never reads ADDITIONAL_LIBS. The die is fixed at 160 µm square with a 120 µm core, placement density is 0.65, detailed routing has seed 1 and at most 64 iterations, and the flow runs in 2 threads. Fill cells are the platform's. A hook before floorplan marks every copy of our cells dont_touch, so the resizer cannot swap it for another drive of the same function. The flow's own ``make lvs`` fails as installed and is not used; signoff runs the block's DRC and LVS.
+``make allcells`` empties build/block/allcells, writes the RTL there and runs OpenROAD-flow-scripts from ``$FLOW_HOME`` on the installed ihp-sg13g2 platform, configured in blocks/allcells/config.mk with the clock and constraints of blocks/allcells/constraint.sdc. Our LEF and GDS come from build/layout, and our Liberty from build/views/lib through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform never reads ADDITIONAL_LIBS. The die is fixed at 160 µm square with a 120 µm core, placement density is 0.65, detailed routing has seed 1 and at most 64 iterations, and the flow runs in 2 threads. Fill cells are the platform's. Nothing stops the resizer from swapping a copy for another drive of the same function; none exists yet, and such a swap would fail the count below. The flow's own ``make lvs`` fails as installed and is not used; signoff runs the block's DRC and LVS.
 
 Routing uses our tracks file, blocks/tracks.tcl. Our pins are drawn for Metal2 tracks at x = k × 0.48 µm and horizontal tracks at y = k × 0.42 µm, the technology LEF's pitches. The installed platform's make_tracks.tcl swaps the Metal1 and Metal2 pitches, so that none of OpenROAD's access points on our pins lies on our crossings (see Pin access). Our file gives every routing layer its LEF pitch and offset in its preferred direction, and the pitch of the crossing layers in the other. The peakfind runs will use the same file.
 

@@ -15,8 +15,6 @@ export ADDITIONAL_TYP_LIBS = $(TUNEDGATECELLS_ROOT)/build/views/lib/tunedgatecel
 export ADDITIONAL_SLOW_LIBS = $(TUNEDGATECELLS_ROOT)/build/views/lib/tunedgatecells_slow.lib
 
 export MAKE_TRACKS = $(TUNEDGATECELLS_ROOT)/blocks/tracks.tcl
-export ALLCELLS_CELLS := $(ALLCELLS_CELLS)
-export PRE_FLOORPLAN_TCL = $(TUNEDGATECELLS_ROOT)/blocks/allcells/dont_touch.tcl
 
 # fixed die, sized for eleven cells
 export DIE_AREA = 0 0 160 160
