@@ -7,9 +7,9 @@ import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from tunedgatecells.block.allcells import COPIES
 from tunedgatecells.expr import InputError
 
-COPIES = 4
 
 MESSAGE = re.compile(r"^\[(INFO|WARNING|ERROR|CRITICAL) ([A-Z]{3})-(\d{4})\] (.*)$")
 STATISTIC = re.compile(r"^#(\w+(?: +\w+)?)\s*= (\d+)$")
