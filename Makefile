@@ -38,7 +38,7 @@ timed = start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || statu
 
 all: library cells networks pins extract views benches allcells
 
-TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch openroad yosys git
+TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch openroad yosys git patch
 
 setup: tools $(VENV)/.done $(LCLAYOUT_VENV)/.done
 

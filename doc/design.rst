@@ -1,7 +1,7 @@
 Design
 ======
 
-A cell starts as a Boolean expression and ends as a GDS layout, a LEF abstract, Liberty at two corners, a Verilog model and a datasheet, all rebuilt from cells/N.toml. This page describes what is built so far: the networks of the sp style, their exhaustive check, the klayout.db placer-router, characterisation and the views, the cell aoi32_1 and the allcells block. The list of what is not built yet is signoff/pending.
+A cell starts as a Boolean expression and ends as a GDS layout, a LEF abstract, Liberty at two corners, a Verilog model and a datasheet, all rebuilt from cells/N.toml. This page describes what is built so far: the networks of the sp and bridge styles, their exhaustive check, the klayout.db placer-router, characterisation and the views, the cells and the allcells block. The list of what is not built yet is signoff/pending.
 
 Networks
 --------
@@ -9,6 +9,20 @@ Networks
 The expression is written in the notation of "Transistor Networks and CMOS Logic Gates" (Section 9.2): identifiers, ``*`` for AND, ``+`` for OR, ``!`` for NOT and parentheses. A gate is written ``!( ... )``. The function under the outer inversion, f_pd, is what the pull-down must conduct. We build the truth table of f_pd over all inputs and judge both planes against that table, never against the expression's structure.
 
 The sp style (Sections 9.4 and 9.5) builds the pull-down as the series/parallel tree of the factored form, AND in series and OR in parallel. An expression that is already factored is kept as written. A sum of products is factored by common-literal extraction (Section 9.6), keeping the form with the fewest literals. The pull-up is the graph dual, with series and parallel swapped.
+
+The bridge style (Section 9.5, after Kagaris and Haniotakis) builds each plane on its own from the irredundant SOP of its own set: the pull-down from the on-set of f_pd, the pull-up from its off-set, whose products name the inputs that turn PMOS switches on at 0. For a function that is negative unate in every input, each SOP is the set of minimal true vectors of its plane's function, so it is found from the truth table and not from the expression as written. The products go in one at a time. For each, we list every output-to-rail path that takes each of its literals once, over switches already in the graph or new ones to existing or new nodes, and take the path that adds fewest switches. An insertion stands only if every simple output-to-rail path of the new graph holds some product of the plane, so no path conducts outside the function; otherwise the next cheapest path is tried, and a path of new switches alone always stands. The plane is built for every order of its products, at most 720 orders in lexicographic order, and the one with fewest switches, then fewest nodes, is kept. A plane is series/parallel when series and parallel reduction leaves one switch, and otherwise a planar or non-planar bridge by networkx's planarity test on the graph with an edge from Y to the rail. The network report (build/net/N.json) gives each plane's SOP, form, bridge arcs and the orders tried. For aoi32_1's function the method finds series/parallel planes only, with 10 transistors, the same as sp.
+
+The bridge style builds br5oi_1 = !(a*b + a*e*d + c*d + c*e*b) from f_pd = AB + ADE + BCE + CD and from the off-set's !A!C + !A!D!E + !B!C!E + !B!D. Both planes are five-switch planar bridges with E across, 10 transistors against the 16 of the sp form. In the pull-down A and C are at the output and B and D at the rail. In the pull-up the products !A!C and !B!D must each be a path, so A and B are at the output and C and D at the rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - plane
+     - switches (gate: terminals)
+   * - pull-down, NMOS
+     - A: Y-net1, B: net1-VSS, C: Y-net2, E: net2-net1, D: net2-VSS
+   * - pull-up, PMOS
+     - A: Y-net3, C: net3-VDD, B: Y-net4, E: net4-net3, D: net4-VDD
 
 The exhaustive check walks all 2^n vectors. For each vector the pull-down must conduct exactly when f_pd is 1, and the pull-up exactly when f_pd is 0. It reports the transistor count, the stack height of each plane (the longest simple output-to-rail path whose switches can all be on together) and every failing vector. A network that fails is still written, with ``net`` exiting with status 1, so that a damaged network reaches LVS. ``make networks`` then fails unless the cell is a listed miss in tests/cases/misses.toml.
 
@@ -23,16 +37,20 @@ For aoi32_1 = !(a1*a2*a3 + b1*b2) the pull-down is the series chain A1-A2-A3 in 
      - aoi32_1
      - oai32_1
      - aoi222_1
+     - br5oi_1
    * - transistors
      - 10
      - 10
      - 12
+     - 10
    * - pull-down stack
      - 3
      - 2
      - 2
+     - 3
    * - pull-up stack
      - 2
+     - 3
      - 3
      - 3
 
@@ -41,11 +59,13 @@ For oai32_1 = !((a1+a2+a3)*(b1+b2)) the pull-down is A1||A2||A3 in series with B
 Layout
 ------
 
-The placer-router draws one NMOS row and one PMOS row in the template of the specification. Every input has one NMOS and one PMOS device on a shared vertical gate. For each gate order the placer turns every device both ways and keeps, for each row, the turnings with the fewest diffusion breaks. Where two neighbouring devices in a row share no terminal, the row breaks: each side ends in a contacted region of its own, and the two gates stand 1.02 µm apart, two contacted row ends and the Act.b space. A row breaks only there, and the other row may run on unbroken. A diffusion region that joins two devices of a series chain gets no contact. Every other region gets one contact.
+The placer-router draws one NMOS row and one PMOS row in the template of the specification. Every input has at most one NMOS and one PMOS device on a shared vertical gate. For each gate order the placer turns every device both ways and keeps, for each row, the turnings with the fewest diffusion breaks. Where two neighbouring devices in a row share no terminal, the row breaks: each side ends in a contacted region of its own, and the two gates stand 1.02 µm apart, two contacted row ends and the Act.b space. A row breaks only there, and the other row may run on unbroken. A diffusion region that joins two devices of a series chain gets no contact. Every other region gets one contact.
+
+A gate with a device in one row only keeps its column and its input strip, but its poly stops at its pad in the channel. The other row breaks at that column: its diffusion ends on both sides, and each of the two gate gaps takes half of a break, the contacted row end and half of Act.b, 0.51 µm. Such a gate comes from a damaged network, such as br5oi_1 with its bridge arc removed, whose E then has a PMOS device only. The placer draws that cell in 7 sites, clean in the kit's DRC and abutment, and signoff's LVS then finds the missing device.
 
 The template leaves one horizontal track between the diffusions, so the input pins do not sit on contacts in that channel. Each input is instead a vertical Metal1 strip, 0.21 µm wide, centred on its own Metal2 track and crossing the rows at y = 1.26, 1.68 and 2.10 µm. The gate's poly contact sits under the strip at y = 1.68 µm. Contacted gates have a pitch of 0.51 µm and Metal2 tracks one of 0.48 µm, so each gate drifts 0.03 µm against its track. The placer first keeps every gate within 0.14 µm of its track, with its poly contact inside the strip and so at most 0.025 µm off the track. Each gate goes as far left as the diffusion rules allow and as keeps its poly, pad included, 0.18 µm (Gat.b) from that of the gate before it. If no layout of the width being tried passes that way, the placer tries the same width again with stretched gates. A gate may then lie further right of its track, and Gat.b may push its poly contact up to 0.075 µm right of the track. A pushed contact gets a Metal1 patch of its own, on the pin, and 0.075 µm keeps that patch 0.18 µm from the Metal1 of a Via1 on the next track in either orientation. Where stretching runs out too, the placer skips a track and widens the gap between two gates. The output Y takes a free track and runs as a strip from the NMOS contacts to the PMOS contacts, and further down or up where a Y wire in an outer lane ends on it.
 
-Diffusion contacts and their Metal1 stay below y = 0.935 µm in the NMOS and above y = 2.425 µm in the PMOS, which keeps the pin rows free. The PMOS side has two horizontal Metal1 lanes. The inner lane is level with the low contacts and the outer lane lies between the contacts and the VDD rail. Rail contacts drop straight to their rail. Where an inner lane passes under a VDD contact, that contact moves up. A net is routed along the lanes, changing lane at its own contacts, so that no lane crosses another net's vertical Metal1.
+Diffusion contacts and their Metal1 stay below y = 0.935 µm in the NMOS and above y = 2.425 µm in the PMOS, which keeps the pin rows free. The PMOS side has two horizontal Metal1 lanes. The inner lane is level with the low contacts and the outer lane lies between the contacts and the VDD rail. Rail contacts drop straight to their rail. Where an inner lane passes under a VDD contact, that contact moves up. A net is routed along the lanes, changing lane at its own contacts, so that no lane crosses another net's vertical Metal1. A Y contact blocks the inner lane only on the output strip. Elsewhere it reaches only the lanes of its own wires, sitting low or high like any other net's contact, so another net can pass it in the other lane. The bridge of br5oi_1 cannot be routed without that.
 
 Below y = 0.935 µm the NMOS side has room for one lane only, and a row in which two nets alternate contacts (Y and the node under the A group in oai32_1) cannot be routed in one lane. One of the two nets must then pass between the other's contacts and the VSS rail. A lane there that runs beside the rail for more than 1 µm needs the 0.22 µm of M1.e from it and then misses the contact above by 5 nm. A lane that dips closer to the rail for shorter runs would pass the kit's deck, but the placer does not draw one. It has a second NMOS mode instead, which gives up the lowest pin row. The input strips then start at y = 1.535 µm and cross only the rows at 1.68 and 2.10 µm, two access points each. The NMOS side then mirrors the PMOS side: an outer lane at y = 0.44 to 0.65 µm, 0.22 µm above the rail, with low contacts that touch it, and an inner lane at y = 1.07 to 1.33 µm, level with high contacts. A VSS contact moves down where an inner lane passes over it.
 
@@ -102,6 +122,11 @@ We placed the sp networks of all 104 read-once AND/OR shapes of 3 to 6 inputs in
      - 9
      - 2
      - PMOS, between B1 and C1
+   * - br5oi_1
+     - D B E A C
+     - 10
+     - 2
+     - NMOS between B and E, PMOS between B and E and between E and A
 
 For aoi32_1 the NMOS row is VSS, two chain nodes, Y, one chain node and VSS. The PMOS row is VDD, P, VDD, P, Y and P, where P is the node between the A and B groups. P runs in the inner lane from its first to its second contact, under the middle VDD contact, and in the outer lane from its second to its third, over the Y contact. Gates A3 to B1 sit on tracks 1 to 4, Y on track 5 and B2 on track 6. The gap between B1 and B2 is wider than the contacted pitch, and the PMOS Y contact sits in it, on the Y track.
 
@@ -109,7 +134,9 @@ For oai32_1 the NMOS row is Y, N, Y, N, VSS and N, where N is the node between t
 
 aoi222_1 is 9 sites (4.32 µm) wide. Its NMOS row runs unbroken through the three chains, as Y, VSS, Y and VSS. In the PMOS row each parallel pair begins and ends on the same node, so the A and B pairs join on their common node and the C pair, which has no node in common with the end of the B pair, starts a new strip. With every gate gap at the contacted pitch, six gates and the Y strip would take 8 sites. The break widens one gap from 0.51 to 1.02 µm, which pushes the last gate 0.51 µm further right, so the cell needs a ninth site. The Y strip sits in the break, on track 6.
 
-The placer-router still has three limits, and each keeps a cell of the statement of work in signoff/pending. It draws one device per input in each row, so neither two fingers (aoi32_2) nor a repeated literal (sp5oi_1) can be placed. It refuses a gate net that is not an input, because it draws no internal inverter. It needs a device of every input in both rows. A network that breaks one of these rules falls back to lclayout, whose cells fail the pin-access spec, so ``layout`` refuses it. A fault that removes one device therefore reaches LVS only if the placer-router can draw the damaged cell, which matters for the bridge-arc and T3 faults.
+br5oi_1 is 10 sites (4.8 µm) wide, against the 8 sites of the kit's a221oi_1 with the same 10 transistors. Each bridge node has three devices, so it reaches two diffusion contacts in its row, and these must be joined past the output and rail contacts between them. In the NMOS row the strip of D and B runs net2, VSS, net1 and breaks, and the strip of E, A and C runs net2, net1, Y, net2. net2 joins its three contacts in the inner lane, over the VSS contact and the first net1 contact, and net1 joins its two in the outer lane, under the first net2 contact of the second strip. In the PMOS row the strips are D and B (VDD, net4, Y), E alone (net4, net3) and A and C (Y, net3, VDD). Y joins its two PMOS contacts to the output strip in the inner lane, and net4 and net3 pass above it in the outer lane. The placer tries widths from 7 sites up, and no placement of 9 sites or fewer routes on the lanes and passes its own check. The first that does has three breaks, which put B, E and A 1.02 µm apart, with gates D, B, E, A and C on tracks 1, 2, 3, 5 and 8 and the Y strip on track 9.
+
+The placer-router still has two limits, and each keeps a cell of the statement of work in signoff/pending. It draws at most one device per input in each row, so neither two fingers (aoi32_2) nor a repeated literal (sp5oi_1) can be placed. It refuses a gate net that is not an input, because it draws no internal inverter. A network that breaks one of these rules falls back to lclayout, whose cells fail the pin-access spec, so ``layout`` refuses it. A fault that removes one device reaches LVS because the placer-router draws the damaged cell, which matters for the bridge-arc and T3 faults.
 
 Pin access
 ----------
@@ -258,7 +285,7 @@ Views
 
 ``tunedgatecells views N --corners typ,slow`` first runs ``signoff extract`` for the cell and for the kit cell named in cells/N.toml, and replaces build/extracted/N.spice only when it changed, so a new layout is never characterised from an old netlist. It then characterises that netlist with ngspice and the kit's models, writes one Liberty part per corner, the Verilog model and the datasheet. The figures record the hashes of the netlist and of the characteriser, so the kit cell is characterised once and reused by every cell that compares with it, and ``make views`` refuses to join a part whose other corner came from another netlist. ``make views`` joins the parts into build/views/lib/tunedgatecells_typ.lib and tunedgatecells_slow.lib, in cell-name order, with the kit's units and thresholds.
 
-One ngspice process runs many cases of one input and edge, with ``alter`` between them, so the PSP models are loaded once per process. Each process has its own folder under build/views/runs/CORNER/N/ and one thread, and as many run at once as there are cores. The input ramp starts at 20 ps, and a case lasts the ramp, 2 ns and 60 ns per pF of load, in 500 time steps. On the 49 grid points of aoi32_1's falling arc from A1 at typ, with the largest step at a tenth of the input ramp, delays moved by up to 14 % and slews by up to 63 % against a step of a hundredth of the ramp, while 500 steps a case stayed within 0.2 % in delay and 0.7 % in slew. A case fails when the output misses a threshold or ends more than 2 % of the supply away from its rail.
+One ngspice process runs many cases of one input and edge, with ``alter`` between them, so the PSP models are loaded once per process. Each process has its own folder under build/views/runs/CORNER/N/ and one thread, and as many run at once as there are cores. The input ramp starts at 20 ps, and a case lasts the ramp, 2 ns and 60 ns per pF of load, in 500 time steps. On the 49 grid points of aoi32_1's falling arc from A1 at typ, with the largest step at a tenth of the input ramp, delays moved by up to 14 % and slews by up to 63 % against a step of a hundredth of the ramp, while 500 steps a case stayed within 0.2 % in delay and 0.7 % in slew. A case fails when the output misses a threshold or ends more than 2 % of the supply away from its rail. The decks' measurement vectors have names that start with an underscore, which no input's node can, because a vector named d would overwrite the voltage of an input D.
 
 Every sensitizing state of the side inputs is first probed at three grid points: the smallest corner (18.6 ps, 1 fF), the largest (2507.4 ps, 300 fF), and the largest slew at the smallest load (2507.4 ps, 1 fF). The full grid then runs on every state that is slowest at one of the probes, and each grid point takes the state with the largest delay, together with its slew. Timing arcs carry no ``when``, because each table holds the slowest state that was probed. With two probes only, the choice missed a state that is 4 % slower at the third point (B2's fall at typ), so we added it.
 
@@ -364,7 +391,7 @@ After the flow, the router check (``python -m tunedgatecells.block.router_check`
 Sign-off
 --------
 
-``make library`` first checks that cells/, the sign-off cell list and the cell rows of signoff/pending agree, so a new cell cannot be built without being signed off. ``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For aoi32_1, drc, abutment, lvs with port order, pex, lef, original, logic, liberty and arcs at both corners, the noise-margin row, rebuilt and the lock pass. Two faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. [routed] names the final ODB and GDS of allcells, so signoff judges that every cell is used as now drawn and runs the block's DRC and LVS.
+``make library`` first checks that cells/, the sign-off cell list and the cell rows of signoff/pending agree, so a new cell cannot be built without being signed off. ``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For every cell, drc, abutment, lvs with port order, pex, lef, original, logic, liberty and arcs at both corners, the noise-margin row, rebuilt and the lock pass. Four faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. The bridge-arc fault is a patch, tests/faults/drop_bridge_arc.patch, that makes the bridge style drop the arc across the bridge (E) from the pull-down. In the fault copy ``make build/layout/br5oi_1.gds`` rebuilds br5oi_1 alone, and LVS fails on the missing NMOS device. A second entry runs ``tunedgatecells net --name br5oi_1`` in the patched copy, which prints FAIL, and tests/test_bridge_fault.py shows the exhaustive check naming the two vectors on which the damaged pull-down no longer conducts. [routed] names the final ODB and GDS of allcells, so signoff judges that every cell is used as now drawn and runs the block's DRC and LVS.
 
 Parts not built yet
 -------------------

@@ -256,3 +256,16 @@ def test_two_characterisations_of_one_cell_at_once(tmp_path):
     assert stored["arcs"] == results[0]["typ"]["arcs"] == results[1]["typ"]["arcs"]
     assert characterise.reusable(root / "build" / "views" / "char" / "typ" / "sg13g2_a221oi_1.json",
                                  root / "build" / "extracted" / "sg13g2_a221oi_1.spice")
+
+
+def test_an_input_named_d_is_measured(tmp_path):
+    kit_models()
+    root = project(tmp_path)
+    (root / "cells" / "nand_cd_1.toml").write_text(
+        'expression = "!(c*d)"\nstyle = "sp"\ndrive = 1\ngenerator = "klayout"\nkit_cell = "sg13g2_nand2_1"\n')
+    (root / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(CASES / "characterise_nand_cd_1.spice", root / "build" / "extracted" / "nand_cd_1.spice")
+    figures = characterise.characterise("nand_cd_1", ["typ"], jobs=2, root=root, mode="point")["typ"]
+    delays = {arc["related_pin"]: arc["fall"]["delay"][0] for arc in figures["arcs"]}
+    assert sorted(delays) == ["C", "D"]
+    assert all(0 < delay < 1 for delay in delays.values())

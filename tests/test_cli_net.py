@@ -151,7 +151,6 @@ def test_net_name_with_bad_toml_fails(project, capsys, source, message):
     (("!(a*b + c)", "--style", "sp", "--name", "foo_1"), "the kit already has this function at drive 1: sg13g2_a21oi_1"),
     (("!(c + a*b)", "--style", "sp", "--name", "foo_2"), "the kit already has this function at drive 2: sg13g2_a21oi_2"),
     ((AOI32, "--style", "bdd", "--name", "aoi32_1"), "style bdd is not built yet"),
-    ((AOI32, "--style", "bridge", "--name", "aoi32_1"), "style bridge is not built yet"),
     ((AOI32, "--style", "nokit", "--name", "aoi32_1"), "unknown style 'nokit'"),
     ((AOI32, "--name", "aoi32_1"), "an expression needs --style"),
     ((AOI32, "--style", "sp", "--name", "aoi32"), "must be lower case letters, digits and underscores ending in _<drive>"),

@@ -518,7 +518,7 @@ def test_sp5oi_1_is_refused_with_both_reasons(tmp_path):
     result = layout_command(root, "sp5oi_1")
 
     assert result.returncode == build.ERROR, result.stderr
-    assert "klayout: this generator needs exactly one NMOS device per input" in result.stderr
+    assert "klayout: this generator needs at most one NMOS device per input" in result.stderr
     assert "lclayout: lclayout did not pass: " in result.stderr
     assert f"router stopped at {lclayout_runner.ROUTE_ITERATIONS} iterations" in result.stderr
     paths = written(root, "sp5oi_1")

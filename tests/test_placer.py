@@ -221,7 +221,7 @@ def test_off_grid_edge_fails_the_check():
 def test_two_devices_on_one_gate_are_refused():
     devices = aoi32_devices()
     extra = placer.Device("MN5", "n", "Y", "A1", "VSS")
-    with pytest.raises(LayoutError, match="one NMOS device per input"):
+    with pytest.raises(LayoutError, match="at most one NMOS device per input"):
         next(placer.candidate_rows(devices + [extra], PORTS))
 
 
@@ -617,3 +617,143 @@ def two_gate_plan(contacted):
 ])
 def test_gate_centres_by_hand(contacted, tracks, centres, contacts):
     assert placer.gate_centres(two_gate_plan(contacted), tracks, template.kit_rules()) == (centres, contacts)
+
+
+# gates with a device in one row only
+
+NO_ARC = CASES / "placer_br5oi_no_arc.cdl"
+BR5OI = CASES / "placer_br5oi_1.cdl"
+
+
+def row_devices(path, cell, kind):
+    return [device for device in placer.read_cdl(path, cell)[1] if device.kind == kind]
+
+
+def test_regions_break_at_a_gate_without_a_device():
+    regions = placer.regions_of("n", [("VSS", "net1"), None, ("net1", "Y")])
+    assert regions == [placer.Region("VSS", None, 0, True), placer.Region("net1", 0, None, True),
+                       placer.Region("net1", None, 2, True), placer.Region("Y", 2, None, True)]
+    row = placer.Row("n", regions)
+    assert row.breaks == [2]
+    assert [row.has(index) for index in range(3)] == [True, False, True]
+
+
+@pytest.mark.parametrize("ends, breaks", [
+    ([None, ("Y", "VSS")], []),
+    ([("Y", "VSS"), None], []),
+    ([None, ("Y", "net1"), None, ("net1", "VSS"), None], [3]),
+])
+def test_a_missing_device_breaks_only_between_devices(ends, breaks):
+    assert placer.Row("n", placer.regions_of("n", ends)).breaks == breaks
+
+
+@pytest.mark.parametrize("order, breaks", [
+    (["E", "A", "B", "D", "C"], 0),
+    (["A", "B", "D", "C", "E"], 0),
+    (["A", "B", "E", "D", "C"], 1),
+])
+def test_fewest_breaks_with_a_gate_missing_from_the_row(order, breaks):
+    assert placer.fewest_breaks(row_devices(NO_ARC, "br5oi_1", "n"), order) == breaks
+
+
+def test_fewest_breaks_of_a_row_with_a_missing_gate_matches_every_turning():
+    devices = row_devices(NO_ARC, "br5oi_1", "n")
+    by_gate = {device.gate: device for device in devices}
+    for order in itertools.permutations("ABCDE"):
+        present = [gate for gate in order if gate in by_gate]
+        best = min(len(placer.Row("n", placer.regions_of("n", [
+            None if gate not in by_gate else
+            (by_gate[gate].source, by_gate[gate].drain) if flips[present.index(gate)] else
+            (by_gate[gate].drain, by_gate[gate].source) for gate in order])).breaks)
+            for flips in itertools.product((False, True), repeat=len(present)))
+        assert placer.fewest_breaks(devices, list(order)) == best
+
+
+def test_gap_beside_a_one_row_gate_is_half_a_break_by_hand():
+    rules = template.kit_rules()
+    # Gat.a / 2 + Cnt.f + Cnt.a + Cnt.c = 65 + 110 + 160 + 70, and half of Act.b = 105
+    assert placer.end_reach(rules) == 405
+    n_row = placer.Row("n", placer.regions_of("n", [("Y", "net1"), None, ("net1", "VSS")]))
+    p_row = placer.Row("p", placer.regions_of("p", [("Y", "net3"), ("net3", "net4"), ("net4", "VDD")]))
+    plan = placer.Plan(["A", "E", "B"], {"n": n_row, "p": p_row})
+    assert placer.least_gap(plan, 1, rules) == placer.least_gap(plan, 2, rules) == 405 + 105
+    assert 2 * (405 + 105) == 2 * placer.end_reach(rules) + rules.active_space
+
+
+def test_one_row_gate_is_drawn_clean_with_its_poly_stopping_at_the_pad(tmp_path):
+    drawing = draw.first_clean(placer.plans(NO_ARC, "br5oi_1"))
+    plan = drawing.plan
+    index = plan.gates.index("E")
+    assert not plan.rows["n"].has(index) and plan.rows["p"].has(index)
+    assert drawing.check() == []
+    nmos = db.Region(db.Box(0, template.NMOS_ACTIVE[0], plan.width, template.NMOS_ACTIVE[1]))
+    assert (drawing.poly["E"] & nmos).is_empty()
+    assert not (drawing.poly["A"] & nmos).is_empty()
+    gds = tmp_path / "br5oi_1.gds"
+    drawing.write(gds, "br5oi_1")
+    assert pin_access.check(pin_access.count(gds, "br5oi_1")) == []
+
+
+def test_tier_bound_never_exceeds_a_placement_with_a_one_row_gate():
+    rules = template.kit_rules()
+    ports, devices = placer.read_cdl(NO_ARC, "br5oi_1")
+    for breaks, orders in placer.break_tiers(devices, ports).items():
+        for order, pair in itertools.islice(placer.tier_rows(devices, orders), 50):
+            assert placer.tier_sites(5, breaks, rules, True) <= placer.least_sites(placer.Plan(order, pair), rules)
+
+
+@pytest.mark.parametrize("path, message", [
+    (CASES / "placer_input_without_device.cdl", "input E drives no device"),
+])
+def test_inputs_without_devices_are_refused(path, message):
+    ports, devices = placer.read_cdl(path, "br5oi_1")
+    with pytest.raises(LayoutError, match=message):
+        placer.checked_kinds(devices, ports)
+
+
+def test_a_row_without_devices_is_refused():
+    ports, devices = placer.read_cdl(NO_ARC, "br5oi_1")
+    with pytest.raises(LayoutError, match="the network has no NMOS device"):
+        placer.checked_kinds([device for device in devices if device.kind == "p"], ports)
+
+
+# bridge nodes
+
+def test_output_bar_blocks_the_inner_lane_only_at_the_output_strip():
+    wires = [("Y", "outer", 100, 900)]
+    assert placer.bar_levels("p", "Y", 100, wires, output_x=900) == {"outer"}
+    assert placer.bar_levels("p", "Y", 900, wires, output_x=900) == {"inner", "outer"}
+    assert placer.bar_levels("p", "VDD", 100, wires, output_x=900) == {"outer"}
+    assert placer.bar_levels("n", "Y", 100, wires, ("inner",), 900) == {"inner"}
+
+
+@pytest.fixture(scope="module")
+def bridge_plan():
+    """br5oi_1's bridge in the gate order that `layout` finds, placed at 10 sites."""
+    ports, devices = placer.read_cdl(BR5OI, "br5oi_1")
+    rules = template.kit_rules()
+    for order, pair in placer.tier_rows(devices, [["D", "B", "E", "A", "C"]]):
+        for gate_tracks in itertools.combinations(range(1, 10), 5):
+            gates = placer.gate_centres(placer.Plan(list(order), pair, 2), list(gate_tracks), rules)
+            if gates is None:
+                continue
+            for output_track in sorted(set(range(1, 10)) - set(gate_tracks)):
+                plan = placer.Plan(list(order), pair, 2)
+                if placer.settle(plan, 10, list(gate_tracks), gates, output_track, rules) and placer.route(plan):
+                    drawing = draw.draw(plan)
+                    if not drawing.check():
+                        return drawing
+    pytest.fail("no clean placement of the bridge in gate order D B E A C at 10 sites")
+
+
+def test_bridge_nodes_reach_two_contacts_joined_by_a_lane(bridge_plan):
+    plan = bridge_plan.plan
+    nets = {"n": ("net1", "net2"), "p": ("net3", "net4")}
+    for kind, names in nets.items():
+        contacts = placer.contacts_of(plan, kind)
+        for net in names:
+            xs = sorted(x for other, x in contacts if other == net)
+            assert len(xs) >= 2
+            wired = sorted({x for other, _, left, right in plan.lanes[kind] if other == net for x in (left, right)})
+            assert wired == xs
+    assert bridge_plan.check() == []

@@ -9,11 +9,11 @@ from pathlib import Path
 
 from tunedgatecells import expr, kit, network
 from tunedgatecells.expr import InputError
-from tunedgatecells.styles import sp
+from tunedgatecells.styles import bridge, sp
 
 DEFAULT_GENERATOR = "klayout"
-STYLES = {"sp": sp.build}
-PLANNED_STYLES = ("bdd", "bridge")
+STYLES = {"sp": sp.build, "bridge": bridge.build}
+PLANNED_STYLES = ("bdd",)
 NET_DIRECTORY = Path("build") / "net"
 CELLS_DIRECTORY = Path("cells")
 SOURCE_FIELDS = (("expression", str), ("style", str), ("drive", int), ("generator", str), ("kit_cell", str))
@@ -226,7 +226,7 @@ def parser():
     net = commands.add_parser("net", help="build and check the networks of a cell, write its CDL")
     net.add_argument("expression", nargs="?", help='gate expression such as "!(a1*a2*a3 + b1*b2)"')
     net.add_argument("--name", required=True, help="cell name ending in the drive, such as aoi32_1")
-    net.add_argument("--style", help="network style: sp (bdd and bridge are not built yet)")
+    net.add_argument("--style", help="network style: sp or bridge (bdd is not built yet)")
     net.add_argument("--replace", action="store_true", help="rewrite cells/NAME.toml when it differs")
     net.add_argument("--kit-cell", dest="kit_cell", help="kit cell the datasheet compares with")
     net.set_defaults(handler=command_net)

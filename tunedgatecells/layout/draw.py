@@ -93,10 +93,13 @@ class Drawing:
         strip, strip_half = self.geometry.pin_strip, self.geometry.pin_half_width
         pad, poly_contact = self.geometry.poly_pad, self.geometry.poly_contact
         contact_half = rules.contact // 2
-        for gate, centre, contact_x in zip(self.plan.gates, self.plan.centres, self.plan.poly_x):
+        for index, (gate, centre, contact_x) in enumerate(zip(self.plan.gates, self.plan.centres, self.plan.poly_x)):
             track_x = self.plan.tracks[gate] * template.SITE
             pad_left, pad_right = gate_poly(centre, contact_x, rules, self.geometry)
-            self.box("poly", centre - half, bottom, centre + half, top, gate)
+            # a gate with a device in one row only stops at its pad
+            low = bottom if self.plan.rows["n"].has(index) else pad[0]
+            high = top if self.plan.rows["p"].has(index) else pad[1]
+            self.box("poly", centre - half, low, centre + half, high, gate)
             self.box("poly", pad_left, pad[0], pad_right, pad[1], gate)
             self.contact(contact_x, poly_contact[0])
             self.box("metal", track_x - strip_half, strip[0], track_x + strip_half, strip[1], gate)
@@ -146,7 +149,8 @@ class Drawing:
                 else:
                     crossed = any(other != net and lane == "inner" and left < x < right
                                   for other, lane, left, right in wires)
-                    inner = net == OUTPUT or "inner" in used or (net == SUPPLY[kind] and not crossed)
+                    inner = (net == OUTPUT and (x == output_x or not used)) or "inner" in used \
+                        or (net == SUPPLY[kind] and not crossed)
                     contact = levels["inner_contact"] if inner else levels["outer_contact"]
                     spans = [(contact[0] - rules.metal_endcap, contact[1] + rules.metal_endcap)]
                     spans += [levels[lane] for lane in used]

@@ -88,8 +88,12 @@ class Row:
 
     @property
     def breaks(self) -> list[int]:
-        """Gate indices that start a new strip of diffusion after a break."""
-        return [region.right for region in self.regions if region.left is None and region.right not in (None, 0)]
+        """Gate indices that start a new strip of diffusion after a break or a gate with no device in this row."""
+        return [region.right for region in self.regions[1:] if region.left is None]
+
+    def has(self, index: int) -> bool:
+        """Whether gate index has a device in this row."""
+        return any(index in (region.left, region.right) for region in self.regions)
 
     def between(self, index: int) -> list[Region]:
         """Regions beside the gap between gate index - 1 and gate index."""
@@ -121,15 +125,21 @@ class Plan:
         return ("inner", "outer") if kind == "p" or self.nmos_lanes == 2 else ("inner",)
 
 
-def regions_of(kind: str, ends: list[tuple[str, str]]) -> list[Region]:
-    """Diffusion regions of a row whose devices have these (left, right) terminals, breaking where they differ."""
-    regions = [Region(ends[0][0], None, 0)]
-    for index in range(1, len(ends)):
-        if ends[index - 1][1] == ends[index][0]:
-            regions.append(Region(ends[index][0], index - 1, index))
+def regions_of(kind: str, ends: list[tuple[str, str] | None]) -> list[Region]:
+    """Diffusion regions of a row whose devices have these (left, right) terminals, breaking where they differ and
+    where a gate has no device in the row (None)."""
+    regions, previous = [], None
+    for index, end in enumerate(ends):
+        if end is None:
+            continue
+        if previous is None:
+            regions.append(Region(end[0], None, index))
+        elif previous == index - 1 and ends[previous][1] == end[0]:
+            regions.append(Region(end[0], previous, index))
         else:
-            regions += [Region(ends[index - 1][1], index - 1, None), Region(ends[index][0], None, index)]
-    regions.append(Region(ends[-1][1], len(ends) - 1, None))
+            regions += [Region(ends[previous][1], previous, None), Region(end[0], None, index)]
+        previous = index
+    regions.append(Region(ends[previous][1], previous, None))
     nets = [region.net for region in regions]
     return [Region(region.net, region.left, region.right,
                    region.net in (SUPPLY[kind], OUTPUT) or nets.count(region.net) > 1)
@@ -137,16 +147,25 @@ def regions_of(kind: str, ends: list[tuple[str, str]]) -> list[Region]:
 
 
 def fewest_breaks(devices: list[Device], order: list[str]) -> int:
-    """Fewest diffusion breaks of a row in the given gate order, over every turning of its devices."""
+    """Fewest diffusion breaks of a row in the given gate order, over every turning of its devices; a gate with no
+    device in the row breaks it when devices lie on both sides."""
     by_gate = {device.gate: device for device in devices}
-    costs = {}
-    for index, gate in enumerate(order):
-        device = by_gate[gate]
+    costs, gap = None, False
+    for gate in order:
+        device = by_gate.get(gate)
+        if device is None:
+            gap = costs is not None
+            continue
         turned = {}
         for left, right in ((device.drain, device.source), (device.source, device.drain)):
-            cost = 0 if index == 0 else min(value + (net != left) for net, value in costs.items())
+            if costs is None:
+                cost = 0
+            elif gap:
+                cost = min(costs.values()) + 1
+            else:
+                cost = min(value + (net != left) for net, value in costs.items())
             turned[right] = min(cost, turned.get(right, cost))
-        costs = turned
+        costs, gap = turned, False
     return min(costs.values())
 
 
@@ -166,27 +185,43 @@ def row_options(devices: list[Device], order: list[str]) -> list[Row]:
             if all(other.regions != regions for other in found):
                 found.append(Row(kind, regions))
             return
-        device = by_gate[order[index]]
+        device = by_gate.get(order[index])
+        if device is None:
+            walk(ends + [None], breaks)
+            return
+        placed = [end for end in ends if end is not None]
         for left, right in ((device.drain, device.source), (device.source, device.drain)):
-            walk(ends + [(left, right)], breaks + (index > 0 and ends[-1][1] != left))
+            walk(ends + [(left, right)], breaks + (bool(placed) and (ends[-1] is None or ends[-1][1] != left)))
 
     walk([], 0)
     return found
 
 
 def checked_kinds(devices: list[Device], ports: list[str]) -> dict[str, list[Device]]:
-    """Devices of each row, after checking that every input has one NMOS and one PMOS device."""
+    """Devices of each row, after checking that every input has at most one NMOS and one PMOS device."""
     gates = sorted({device.gate for device in devices})
     inputs = set(ports) - {OUTPUT, *SUPPLY.values()}
     for gate in gates:
         if gate not in inputs:
             raise LayoutError(f"gate net {gate} is not an input port; internal inverters are not drawn yet")
+    for pin in sorted(inputs - set(gates)):
+        raise LayoutError(f"input {pin} drives no device")
     per_kind = {kind: [d for d in devices if d.kind == kind] for kind in "np"}
     for kind in "np":
         names = sorted(d.gate for d in per_kind[kind])
-        if names != gates:
-            raise LayoutError(f"this generator needs exactly one {kind.upper()}MOS device per input, found {names}")
+        if not names:
+            raise LayoutError(f"the network has no {kind.upper()}MOS device")
+        if len(set(names)) != len(names):
+            raise LayoutError(f"this generator needs at most one {kind.upper()}MOS device per input, found {names}")
     return per_kind
+
+
+def single_row(devices: list[Device]) -> bool:
+    """Whether some gate has a device in one row only."""
+    rows = {}
+    for device in devices:
+        rows.setdefault(device.gate, set()).add(device.kind)
+    return any(len(kinds) == 1 for kinds in rows.values())
 
 
 def break_tiers(devices: list[Device], ports: list[str]) -> dict[int, list[list[str]]]:
@@ -230,22 +265,27 @@ def sites_for(right_edge: int, rules: template.Rules) -> int:
 
 
 def least_gap(plan: Plan, index: int, rules: template.Rules) -> int:
-    """Least distance between the centres of gate index - 1 and gate index."""
+    """Least distance between the centres of gate index - 1 and gate index. Beside a gate with no device in a row,
+    each of its two gaps takes half of the break in that row, since its poly stops short of the row."""
     gap = rules.gate_length + rules.poly_space
     for row in plan.rows.values():
         beside = row.between(index)
         if len(beside) == 2:
             gap = max(gap, 2 * end_reach(rules) + rules.active_space)
-        elif beside[0].contact:
+        elif len(beside) == 1 and None in (beside[0].left, beside[0].right):
+            gap = max(gap, end_reach(rules) + -(-rules.active_space // 2 // GRID) * GRID)
+        elif len(beside) == 1 and beside[0].contact:
             gap = max(gap, rules.gate_pitch)
     return gap
 
 
-def tier_sites(inputs: int, breaks: int, rules: template.Rules) -> int:
-    """Sites that any placement with this many breaks needs, with breaks of both rows sharing gaps."""
+def tier_sites(inputs: int, breaks: int, rules: template.Rules, single_row: bool = False) -> int:
+    """Sites that any placement with this many breaks needs, with breaks of both rows sharing gaps; a break at a
+    gate with a device in one row only spans two gaps."""
     tight = rules.gate_length + rules.poly_space
     broken = 2 * end_reach(rules) + rules.active_space
-    right = side_margin(rules) + 2 * end_reach(rules) + (inputs - 1) * tight + (breaks + 1) // 2 * (broken - tight)
+    extra = max(0, broken - (2 if single_row else 1) * tight)
+    right = side_margin(rules) + 2 * end_reach(rules) + (inputs - 1) * tight + (breaks + 1) // 2 * extra
     return sites_for(right, rules)
 
 
@@ -374,11 +414,12 @@ def route(plan: Plan) -> bool:
 
 
 def _lanes_clash(plan: Plan, kind: str, wires) -> bool:
-    bars = contacts_of(plan, kind) + [(OUTPUT, plan.tracks[OUTPUT] * template.SITE)]
+    output_x = plan.tracks[OUTPUT] * template.SITE
+    bars = contacts_of(plan, kind) + [(OUTPUT, output_x)]
     lanes = plan.lane_names(kind)
     for net, lane, left, right in wires:
         for other, x in bars:
-            if other != net and left < x < right and lane in bar_levels(kind, other, x, wires, lanes):
+            if other != net and left < x < right and lane in bar_levels(kind, other, x, wires, lanes, output_x):
                 return True
     for (net_a, lane_a, left_a, right_a), (net_b, lane_b, left_b, right_b) in itertools.combinations(wires, 2):
         if net_a != net_b and lane_a == lane_b and left_a <= right_b and left_b <= right_a:
@@ -386,14 +427,15 @@ def _lanes_clash(plan: Plan, kind: str, wires) -> bool:
     return False
 
 
-def bar_levels(kind: str, net: str, x: int, wires, lanes=("inner", "outer")) -> set[str]:
-    """Lanes that the vertical Metal1 at one contact blocks for other nets."""
+def bar_levels(kind: str, net: str, x: int, wires, lanes=("inner", "outer"), output_x=None) -> set[str]:
+    """Lanes that the vertical Metal1 at one contact blocks for other nets; the output strip always blocks the
+    inner lane."""
     if len(lanes) == 1:
         return {"inner"}
     if net == SUPPLY[kind]:
         return {"outer"}
     used = {lane for other, lane, left, right in wires if other == net and x in (left, right)}
-    return used | {"inner"} if net == OUTPUT else used
+    return used | {"inner"} if net == OUTPUT and x == output_x else used
 
 
 def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
@@ -403,6 +445,7 @@ def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
     rules = template.kit_rules()
     tiers = break_tiers(devices, ports)
     inputs = len({device.gate for device in devices})
+    one_row = single_row(devices)
     listed, kept = {}, 0
 
     def candidates(breaks):
@@ -423,7 +466,7 @@ def plans(cdl_path, cell_name: str, max_extra_sites: int = 4):
         tracks = list(range(1, sites))
         for nmos_lanes, stretched in itertools.product(NMOS_LANE_CHOICES, (False, True)):
             for breaks in tiers:
-                if tier_sites(inputs, breaks, rules) > sites:
+                if tier_sites(inputs, breaks, rules, one_row) > sites:
                     continue
                 for order, row_pair, least in candidates(breaks):
                     if least > sites:

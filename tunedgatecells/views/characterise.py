@@ -28,6 +28,8 @@ SETTLE_NS = 2.0
 SETTLE_NS_PER_PF = 60.0
 STEPS_PER_WINDOW = 500
 SENTINEL = 1e30
+# Vector names start with an underscore, which no node of a pin can, since `let d` would overwrite node d.
+MEASURES = ("_delay", "_slew", "_charge_vdd", "_charge_input", "_end")
 SETTLED_SHARE = 0.02
 
 
@@ -165,13 +167,13 @@ def deck(task: Task) -> str:
             f"alter CL c={point.load:g}p",
             f"alter @V{task.pin}[pulse] = [ {pulse_values(task.rising, point, vdd)} ]",
             f"tran {window / STEPS_PER_WINDOW:.6g}n {window:.6g}n",
-            *(f"let {name} = {SENTINEL:g}" for name in ("d", "s", "qv", "qi", "vend")),
-            f"meas tran d trig v({node(task.pin)}) val={vdd / 2:g} {edge_in}=1 targ v({output}) val={vdd / 2:g} {edge_out}=1",
-            f"meas tran s trig v({output}) val={vdd * start:g} {edge_out}=1 targ v({output}) val={vdd * end:g} {edge_out}=1",
-            f"meas tran qv integ i(VDD) from=0 to={end_ns:.6g}n",
-            f"meas tran qi integ i(V{task.pin}) from=0 to={end_ns:.6g}n",
-            f"meas tran vend find v({output}) at={end_ns:.6g}n",
-            f'echo "result {index} $&d $&s $&qv $&qi $&vend"',
+            *(f"let {name} = {SENTINEL:g}" for name in MEASURES),
+            f"meas tran _delay trig v({node(task.pin)}) val={vdd / 2:g} {edge_in}=1 targ v({output}) val={vdd / 2:g} {edge_out}=1",
+            f"meas tran _slew trig v({output}) val={vdd * start:g} {edge_out}=1 targ v({output}) val={vdd * end:g} {edge_out}=1",
+            f"meas tran _charge_vdd integ i(VDD) from=0 to={end_ns:.6g}n",
+            f"meas tran _charge_input integ i(V{task.pin}) from=0 to={end_ns:.6g}n",
+            f"meas tran _end find v({output}) at={end_ns:.6g}n",
+            f'echo "result {index} ' + " ".join(f"$&{name}" for name in MEASURES) + '"',
             "destroy all",
         ]
     return "\n".join(lines + control + [".endc", ".end", ""])
@@ -204,8 +206,8 @@ def leakage_deck(cell, netlist, ports, corner):
     for index, state in enumerate(cell.states()):
         lines += [f"alter V{pin} dc={vdd * state[pin]:g}" for pin in cell.inputs]
         sources = ["VDD", *(f"V{pin}" for pin in cell.inputs)]
-        lines += ["op", *(f"let current{number} = i({source})" for number, source in enumerate(sources))]
-        lines += [f'echo "leak {index} ' + " ".join(f"$&current{number}" for number in range(len(sources))) + '"', "destroy all"]
+        lines += ["op", *(f"let _current{number} = i({source})" for number, source in enumerate(sources))]
+        lines += [f'echo "leak {index} ' + " ".join(f"$&_current{number}" for number in range(len(sources))) + '"', "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

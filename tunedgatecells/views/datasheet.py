@@ -1,6 +1,9 @@
 """One-page datasheet of a cell beside its nearest kit cell."""
 
 import json
+import os
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -142,7 +145,7 @@ def drawn_by(source):
     return f"{record['generator']} generator, standing in for the {record['configured']}"
 
 
-def page(name, source, network, pins, area, own, kit_bench, kit_liberty_figures, kit_extra):
+def page(name, source, network, pins, area, own, kit_bench, kit_liberty_figures, kit_extra, sp_form=None):
     """Markdown text of the datasheet; own and kit_bench map corner names to figures."""
     kit_name = source["kit_cell"]
     corners = list(own)
@@ -173,6 +176,17 @@ def page(name, source, network, pins, area, own, kit_bench, kit_liberty_figures,
         f"{network['stack_height']['pull-up']} | {kit_extra['stacks']} |",
         f"| area (µm²) | {area:.4g} | {kit_liberty_figures[corners[0]]['area']:.4g} |",
         f"| least on-grid access points of a signal pin | {min(pins.values())} | {kit_extra['access']} |",
+    ]
+    if sp_form is not None:
+        lines += [
+            f"| transistors of the sp form | {sp_form['transistors']} | |",
+            f"| stack height of the sp form, pull-down / pull-up | {sp_form['stack_height']['pull-down']} / "
+            f"{sp_form['stack_height']['pull-up']} | |",
+            "",
+            f"The sp form of the same function is the network of `tunedgatecells net --style sp` on the scratch name "
+            f"{sp_form['cell']}, run in build/views/spform/{name}.",
+        ]
+    lines += [
         "",
         "## Pins",
         "",
@@ -244,6 +258,35 @@ def depth(tree, series):
     return sum(parts) if kind == series else max(parts)
 
 
+def scratch_name(name):
+    base, drive = name.rsplit("_", 1)
+    return f"{base}_spform_{drive}"
+
+
+def sp_form(name, source, root):
+    """Check report of the sp network of the cell's function, from `net --style sp` on a scratch name in a folder of
+    its own, so that no cells/ file of the project is written."""
+    folder = root / "build" / "views" / "spform" / name
+    scratch = scratch_name(name)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.rglob("*"):
+        if stale.is_file():
+            stale.unlink()
+    package = Path(__file__).resolve().parent.parent.parent
+    environment = {**os.environ, "PYTHONPATH": os.pathsep.join(filter(None, [str(package), os.environ.get("PYTHONPATH")]))}
+    command = [sys.executable, "-m", "tunedgatecells", "net", source["expression"], "--style", "sp",
+               "--name", scratch, "--kit-cell", source["kit_cell"]]
+    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+    if result.returncode != 0:
+        message = (result.stderr.strip() or result.stdout.strip()).splitlines()
+        raise DatasheetError(f"`net --style sp` on {scratch} exited with {result.returncode}: "
+                             f"{message[-1] if message else 'no output'}")
+    report = read_json(folder / "build" / "net" / f"{scratch}.json", "`net --style sp` wrote no report")
+    if report.get("verdict") != "PASS":
+        raise DatasheetError(f"the sp form {scratch} does not pass its exhaustive check")
+    return report
+
+
 def write(name, corner_names, root=Path(".")):
     root = Path(root)
     source_path = root / "cells" / f"{name}.toml"
@@ -270,7 +313,10 @@ def write(name, corner_names, root=Path(".")):
         wrong = disagreements(corner, kit_bench[corner], kit_liberty_figures[corner])
         if wrong:
             raise DatasheetError(f"the bench disagrees with the kit's Liberty on {kit_name}: " + "; ".join(wrong))
-    text = page(name, source, network, pins, area, own, kit_bench, kit_liberty_figures, kit_extras(kit_name))
+    if not isinstance(source.get("style"), str):
+        raise DatasheetError(f"{source_path} names no style")
+    sp_network = None if source["style"] == "sp" else sp_form(name, source, root)
+    text = page(name, source, network, pins, area, own, kit_bench, kit_liberty_figures, kit_extras(kit_name), sp_network)
     target = root / "build" / "views" / "datasheets" / f"{name}.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)

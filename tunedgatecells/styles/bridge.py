@@ -1,0 +1,285 @@
+"""Bridge planes: the products of an irredundant SOP inserted one at a time, each literal's switch where it adds
+least, after Kagaris and Haniotakis as the chapter "Transistor Networks and CMOS Logic Gates" (Section 9.5)
+describes them."""
+
+import itertools
+import math
+from dataclasses import dataclass
+
+import networkx
+
+from tunedgatecells import expr
+from tunedgatecells.expr import InputError
+from tunedgatecells.network import PULL_DOWN, PULL_UP, RAILS, Network, Plane, Switch
+from tunedgatecells.styles import sp
+
+OUTPUT = "Y"
+ORDER_LIMIT = 720
+CANDIDATE_LIMIT = 200_000
+PATH_LIMIT = 100_000
+POLARITY = {PULL_DOWN: "n", PULL_UP: "p"}
+
+
+class SopError(InputError):
+    pass
+
+
+# SOPs
+
+def parse_sop(text, pins):
+    """Products of an SOP written as in the chapter, such as "a*b + a*e*d", each a sorted tuple of pins."""
+    try:
+        tree = expr.parse(text)
+    except InputError as error:
+        raise SopError(f"garbled SOP {text!r}: {str(error).removeprefix('garbled expression: ')}") from None
+    terms = tree[1] if tree[0] == "or" else (tree,)
+    products = []
+    for term in terms:
+        factors = term[1] if term[0] == "and" else (term,)
+        if any(factor[0] != "pin" for factor in factors):
+            raise SopError(f"garbled SOP {text!r}: {expr.render(term)} is not a product of inputs")
+        names = [factor[1] for factor in factors]
+        if len(set(names)) != len(names):
+            raise SopError(f"garbled SOP {text!r}: {expr.render(term)} repeats an input")
+        products.append(tuple(sorted(names)))
+    check_sop(products, pins)
+    return tuple(products)
+
+
+def render_sop(products, negated=False):
+    mark = "!" if negated else ""
+    return " + ".join("*".join(mark + literal for literal in product) for product in products)
+
+
+def check_sop(products, pins):
+    if not products:
+        raise SopError("the SOP has no products")
+    for product in products:
+        if not product:
+            raise SopError("the SOP has an empty product")
+        unknown = sorted(set(product) - set(pins))
+        if unknown:
+            raise SopError(f"product {'*'.join(product)} uses {unknown[0]}, which is not an input")
+    for first, second in itertools.permutations(range(len(products)), 2):
+        if set(products[first]) >= set(products[second]) and (first > second or products[first] != products[second]):
+            raise SopError(f"the SOP is not irredundant: product {'*'.join(products[first])} contains "
+                           f"{'*'.join(products[second])}")
+
+
+def minimal_products(table, pins):
+    """The irredundant SOP of a positive unate function: its minimal true vectors."""
+    count = len(pins)
+    products = []
+    for vector in range(1 << count):
+        if not table >> vector & 1:
+            continue
+        if any(vector >> index & 1 and table >> (vector & ~(1 << index)) & 1 for index in range(count)):
+            continue
+        products.append(tuple(pins[index] for index in range(count) if vector >> index & 1))
+    return tuple(sorted(products))
+
+
+def plane_sops(gate):
+    """The pull-down's SOP from the on-set of f_pd, the pull-up's from its off-set, in the inputs that turn each
+    plane's switches on (1 for NMOS, 0 for PMOS)."""
+    count = len(gate.pins)
+    mask = (1 << count) - 1
+    off_set = gate.output_table
+    complemented = sum(1 << vector for vector in range(1 << count) if off_set >> (~vector & mask) & 1)
+    return {PULL_DOWN: minimal_products(gate.pull_down_table, gate.pins),
+            PULL_UP: minimal_products(complemented, gate.pins)}
+
+
+# graphs of switches: (gate, first node, second node), nodes Y, the rail and integers
+
+def simple_paths(edges, rail, limit=PATH_LIMIT):
+    """Gate sets of every simple Y-to-rail path."""
+    neighbours = {}
+    for gate, first, second in edges:
+        neighbours.setdefault(first, []).append((second, gate))
+        neighbours.setdefault(second, []).append((first, gate))
+    found = []
+
+    def walk(node, visited, gates):
+        if node == rail:
+            found.append(frozenset(gates))
+            if len(found) > limit:
+                raise InputError(f"more than {limit} output-to-rail paths")
+            return
+        for there, gate in neighbours.get(node, ()):
+            if there not in visited:
+                visited.add(there)
+                walk(there, visited, gates + [gate])
+                visited.remove(there)
+
+    walk(OUTPUT, {OUTPUT}, [])
+    return found
+
+
+def implicant_paths(edges, rail, products):
+    """Whether every simple Y-to-rail path conducts only inside the function: its gates hold some product."""
+    return all(any(gates >= set(product) for product in products) for gates in simple_paths(edges, rail))
+
+
+@dataclass(frozen=True)
+class Candidate:
+    cost: int
+    added: tuple
+    key: tuple
+
+
+def candidates(edges, rail, product, fresh_start):
+    """Every Y-to-rail path that uses each literal of the product once, over switches already in the graph or new
+    ones, ordered by the switches that it adds."""
+    literals = set(product)
+    neighbours = {}
+    nodes = {OUTPUT, rail}
+    for gate, first, second in edges:
+        nodes.update((first, second))
+        neighbours.setdefault(first, []).append((second, gate))
+        neighbours.setdefault(second, []).append((first, gate))
+    ordered_nodes = sorted(nodes - {OUTPUT}, key=str)
+    found = []
+
+    def walk(node, visited, used, added, steps, fresh):
+        if len(found) > CANDIDATE_LIMIT:
+            raise InputError(f"more than {CANDIDATE_LIMIT} ways to insert product {'*'.join(product)}")
+        if node == rail:
+            if used == literals:
+                found.append(Candidate(len(added), tuple(added), tuple(steps)))
+            return
+        for there, gate in sorted(neighbours.get(node, ()), key=str):
+            if gate in literals - used and there not in visited:
+                walk(there, visited | {there}, used | {gate}, added, steps + [("old", gate, str(there))], fresh)
+        for gate in sorted(literals - used):
+            rest = literals - used - {gate}
+            targets = [there for there in ordered_nodes if there not in visited and (there != rail or not rest)]
+            for there in targets:
+                walk(there, visited | {there}, used | {gate}, added + [(gate, node, there)],
+                     steps + [("new", gate, str(there))], fresh)
+            if rest:
+                walk(fresh, visited | {fresh}, used | {gate}, added + [(gate, node, fresh)],
+                     steps + [("new", gate, "fresh")], fresh + 1)
+
+    walk(OUTPUT, {OUTPUT}, set(), [], [], fresh_start)
+    return sorted(found, key=lambda candidate: (candidate.cost, candidate.key))
+
+
+def first_accepted(edges, rail, tried, products):
+    """The graph of the first candidate insertion after which every path is an implicant."""
+    for candidate in tried:
+        grown = edges + list(candidate.added)
+        if implicant_paths(grown, rail, products):
+            return grown
+    return None
+
+
+def insert(edges, rail, product, products, fresh_start):
+    """The new graph after inserting one product at its cheapest place that keeps every path an implicant."""
+    grown = first_accepted(edges, rail, candidates(edges, rail, product, fresh_start), products)
+    if grown is None:
+        raise InputError(f"product {'*'.join(product)} has no insertion whose paths are all implicants")
+    return grown
+
+
+def grow(products, order, rail):
+    edges = []
+    for index in order:
+        fresh = 1 + max((node for edge in edges for node in edge[1:] if isinstance(node, int)), default=0)
+        edges = insert(edges, rail, products[index], products, fresh)
+    return edges
+
+
+def smallest_plane(products, rail):
+    """The fewest switches over the product orders, at most ORDER_LIMIT of them in lexicographic order."""
+    best = None
+    tried = 0
+    for order in itertools.permutations(range(len(products))):
+        if tried == ORDER_LIMIT:
+            break
+        tried += 1
+        edges = grow(products, order, rail)
+        nodes = {node for edge in edges for node in edge[1:]}
+        score = (len(edges), len(nodes))
+        if best is None or score < best[0]:
+            best = (score, edges, order)
+    return best[1], {"orders_tried": tried, "orders": math.factorial(len(products)),
+                     "order": [products[i] for i in best[2]]}
+
+
+# forms
+
+def series_parallel(edges, rail):
+    """Whether series and parallel reduction leaves one switch from Y to the rail."""
+    remaining = [frozenset((first, second)) for _, first, second in edges]
+    changed = True
+    while changed:
+        changed = False
+        unique = list(dict.fromkeys(remaining))
+        if len(unique) < len(remaining):
+            remaining, changed = unique, True
+        degree = {}
+        for pair in remaining:
+            for node in pair:
+                degree[node] = degree.get(node, 0) + 1
+        for node in sorted((node for node in degree if node not in (OUTPUT, rail)), key=str):
+            touching = [pair for pair in remaining if node in pair]
+            if degree[node] == 2 and len(touching) == 2:
+                ends = [next(iter(pair - {node})) for pair in touching]
+                if ends[0] != ends[1]:
+                    remaining = [pair for pair in remaining if node not in pair] + [frozenset(ends)]
+                    changed = True
+                    break
+    return remaining == [frozenset((OUTPUT, rail))]
+
+
+def form(edges, rail):
+    if series_parallel(edges, rail):
+        return "series/parallel"
+    graph = networkx.Graph()
+    graph.add_edges_from((str(first), str(second)) for _, first, second in edges)
+    graph.add_edge(OUTPUT, rail)
+    planar, _ = networkx.check_planarity(graph)
+    return "planar bridge" if planar else "non-planar bridge"
+
+
+def bridge_arcs(edges, rail):
+    """Switches with neither end at Y or the rail in a plane that is not series/parallel: the arcs across the
+    bridge."""
+    if series_parallel(edges, rail):
+        return []
+    return [edge for edge in edges if OUTPUT not in edge[1:] and rail not in edge[1:]]
+
+
+# network
+
+def plane_of(kind, edges, numbering):
+    rail = RAILS[kind]
+    names = {OUTPUT: OUTPUT, rail: rail}
+    for _, first, second in edges:
+        for node in (first, second):
+            if node not in names:
+                numbering[0] += 1
+                names[node] = f"net{numbering[0]}"
+    switches = tuple(Switch(gate, POLARITY[kind], (names[first], names[second])) for gate, first, second in edges)
+    internal = [name for node, name in names.items() if node not in (OUTPUT, rail)]
+    return Plane(kind, (OUTPUT, *internal, rail), switches)
+
+
+def build(gate, cell):
+    sops = plane_sops(gate)
+    numbering = [0]
+    planes, notes = {}, {}
+    for kind in (PULL_DOWN, PULL_UP):
+        products = sops[kind]
+        check_sop(products, gate.pins)
+        rail = RAILS[kind]
+        edges, search = smallest_plane(products, rail)
+        planes[kind] = plane_of(kind, edges, numbering)
+        notes[kind] = {"sop": render_sop(products, negated=kind == PULL_UP), "form": form(edges, rail),
+                       "bridge_arcs": [gate_name for gate_name, _, _ in bridge_arcs(edges, rail)], **search,
+                       "order": render_sop(search["order"], negated=kind == PULL_UP).split(" + ")}
+    sp_network, _ = sp.build(gate, cell)
+    notes["sp_transistors"] = sp_network.transistor_count()
+    network = Network(cell, gate.text, gate.pins, planes[PULL_DOWN], planes[PULL_UP])
+    return network, notes

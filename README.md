@@ -8,7 +8,9 @@ tunedgatecells layout aoi32_1
 tunedgatecells views aoi32_1 --corners typ,slow
 ```
 
-`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. `make allcells` places and routes every cell four times among kit cells with OpenROAD-flow-scripts and checks the router's work. The `block` command is not built yet.
+The style is sp (series/parallel, from the factored form) or bridge (each plane from the irredundant SOP of its own set, which may give a Wheatstone bridge, as for `tunedgatecells net "!(a*b + a*e*d + c*d + c*e*b)" --style bridge --name br5oi_1`). The bdd style is not built yet.
+
+`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. For a cell of another style the datasheet also gives the transistor count and stack heights of the sp form of its function, from `net --style sp` on a scratch name in build/views/spform/NAME. `make allcells` places and routes every cell four times among kit cells with OpenROAD-flow-scripts and checks the router's work. The `block` command is not built yet.
 
 ## Commands
 
@@ -29,10 +31,11 @@ The project needs these on the machine:
 | --- | --- |
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs, the noise bench, the routed block and the rebuilt views) |
 | Python 3.11 (`python3`) | the package; `make setup` makes the virtual environments |
+| `patch` | the tests and the sign-off faults that apply a deliberate test bug to a copy of the package |
 | ngspice | characterisation, and the tests' second simulations |
 | KLayout, Magic, Netgen | called by `signoff` |
 | Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog model and of the allcells RTL |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with the OpenROAD, Yosys and KLayout that it calls | the allcells block; OpenROAD alone for the test that compares our pin-access count with OpenROAD's on kit a21oi_1 |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | rule values, layers, models and the kit's cells |
 
-`make setup` installs the Python packages from PyPI into .venv (the package with klayout, and pytest and NumPy for the tests) and into .venv-lclayout (lclayout 0.0.18). lclayout crashes in notch filling under klayout 0.30, so its environment has klayout 0.28.17.post1, the last 0.28 release that PyPI serves for Python 3.11. lclayout needs `setarch` (util-linux) to run with a fixed address layout, because its placer iterates over sets whose order otherwise changes between runs.
+`make setup` installs the Python packages from PyPI into .venv (the package with klayout and networkx, and pytest and NumPy for the tests) and into .venv-lclayout (lclayout 0.0.18). lclayout crashes in notch filling under klayout 0.30, so its environment has klayout 0.28.17.post1, the last 0.28 release that PyPI serves for Python 3.11. lclayout needs `setarch` (util-linux) to run with a fixed address layout, because its placer iterates over sets whose order otherwise changes between runs.
