@@ -10,7 +10,7 @@ The expression is written in the notation of "Transistor Networks and CMOS Logic
 
 The sp style (Sections 9.4 and 9.5) builds the pull-down as the series/parallel tree of the factored form, AND in series and OR in parallel. An expression that is already factored is kept as written. A sum of products is factored by common-literal extraction (Section 9.6), keeping the form with the fewest literals. The pull-up is the graph dual, with series and parallel swapped.
 
-The bridge style (Section 9.5, after Kagaris and Haniotakis) builds each plane on its own from the irredundant SOP of its own set: the pull-down from the on-set of f_pd, the pull-up from its off-set, whose products name the inputs that turn PMOS switches on at 0. For a function that is negative unate in every input, each SOP is the set of minimal true vectors of its plane's function, so it is found from the truth table and not from the expression as written. The products go in one at a time. For each, we list every output-to-rail path that takes each of its literals once, over switches already in the graph or new ones to existing or new nodes, and take the path that adds fewest switches. An insertion stands only if every simple output-to-rail path of the new graph holds some product of the plane, so no path conducts outside the function; otherwise the next cheapest path is tried, and a path of new switches alone always stands. The plane is built for every order of its products, at most 720 orders in lexicographic order, and the one with fewest switches, then fewest nodes, is kept. A plane is series/parallel when series and parallel reduction leaves one switch, and otherwise a planar or non-planar bridge by networkx's planarity test on the graph with an edge from Y to the rail. The network report (build/net/N.json) gives each plane's SOP, form, bridge arcs and the orders tried. For aoi32_1's function the method finds series/parallel planes only, with 10 transistors, the same as sp.
+The bridge style (Section 9.5, after Kagaris and Haniotakis) builds each plane on its own from the irredundant SOP of its own set: the pull-down from the on-set of f_pd, the pull-up from its off-set, whose products name the inputs that turn PMOS switches on at 0. For a function that is negative unate in every input, each SOP is the set of minimal true vectors of its plane's function, so it is found from the truth table and not from the expression as written. The products go in one at a time. For each, we list every output-to-rail path that takes each of its literals once, over switches already in the graph or new ones to existing or new nodes, and take the path that adds fewest switches. An insertion stands only if every simple output-to-rail path of the new graph holds some product of the plane, so no path conducts outside the function; otherwise the next cheapest path is tried, and a path of new switches alone always stands. The plane is built for every order of its products and the one with fewest switches, then fewest nodes, is kept. Past 720 orders (more than 6 products) we try the SOP's own order and a seeded sample of 719 others, and ``net`` says so. The insertions are a heuristic and can come out larger than the sp form: with all 24 orders, !(a*c + a*d + b*c + d*e) gives a pull-up of 7 switches against sp's 6. Each plane is therefore compared with the sp form's plane and replaced by it when that has fewer switches, which ``net`` also prints. The search of one plane stops after 5,000,000 steps of its walks, with status 2 and nothing written. br5oi_1's planes take about 9,000 steps each, and the pull-up of !(a1*a2 + b1*b2 + c1*c2), with 8 products, about 880,000, for which ``net`` took 9 s here. A plane is series/parallel when series and parallel reduction leaves one switch, and otherwise a planar or non-planar bridge by networkx's planarity test on the graph with an edge from Y to the rail. Its bridge arcs are the switches of what that reduction leaves with no end at Y, the rail or a node that splits the plane. The network report (build/net/N.json) gives each plane's SOP, where the plane came from, its form, bridge arcs and the orders tried. For aoi32_1's function the method finds series/parallel planes only, with 10 transistors, the same as sp.
 
 The bridge style builds br5oi_1 = !(a*b + a*e*d + c*d + c*e*b) from f_pd = AB + ADE + BCE + CD and from the off-set's !A!C + !A!D!E + !B!C!E + !B!D. Both planes are five-switch planar bridges with E across, 10 transistors against the 16 of the sp form. In the pull-down A and C are at the output and B and D at the rail. In the pull-up the products !A!C and !B!D must each be a path, so A and B are at the output and C and D at the rail.
 
@@ -61,7 +61,7 @@ Layout
 
 The placer-router draws one NMOS row and one PMOS row in the template of the specification. Every input has at most one NMOS and one PMOS device on a shared vertical gate. For each gate order the placer turns every device both ways and keeps, for each row, the turnings with the fewest diffusion breaks. Where two neighbouring devices in a row share no terminal, the row breaks: each side ends in a contacted region of its own, and the two gates stand 1.02 µm apart, two contacted row ends and the Act.b space. A row breaks only there, and the other row may run on unbroken. A diffusion region that joins two devices of a series chain gets no contact. Every other region gets one contact.
 
-A gate with a device in one row only keeps its column and its input strip, but its poly stops at its pad in the channel. The other row breaks at that column: its diffusion ends on both sides, and each of the two gate gaps takes half of a break, the contacted row end and half of Act.b, 0.51 µm. Such a gate comes from a damaged network, such as br5oi_1 with its bridge arc removed, whose E then has a PMOS device only. The placer draws that cell in 7 sites, clean in the kit's DRC and abutment, and signoff's LVS then finds the missing device.
+A row end that no other device of its row reaches, which only a damaged network has, also gets a contact, so that the damaged cell reaches LVS. A gate with a device in one row only keeps its column and its input strip, but its poly stops at its pad in the channel. The other row breaks at that column: its diffusion ends on both sides, and each of the two gate gaps takes half of a break, the contacted row end and half of Act.b, 0.51 µm. Such a gate comes from a damaged network, such as br5oi_1 with its bridge arc removed, whose E then has a PMOS device only. The placer draws that cell in 7 sites, clean in the kit's DRC and abutment, and signoff's LVS then finds the missing device.
 
 The template leaves one horizontal track between the diffusions, so the input pins do not sit on contacts in that channel. Each input is instead a vertical Metal1 strip, 0.21 µm wide, centred on its own Metal2 track and crossing the rows at y = 1.26, 1.68 and 2.10 µm. The gate's poly contact sits under the strip at y = 1.68 µm. Contacted gates have a pitch of 0.51 µm and Metal2 tracks one of 0.48 µm, so each gate drifts 0.03 µm against its track. The placer first keeps every gate within 0.14 µm of its track, with its poly contact inside the strip and so at most 0.025 µm off the track. Each gate goes as far left as the diffusion rules allow and as keeps its poly, pad included, 0.18 µm (Gat.b) from that of the gate before it. If no layout of the width being tried passes that way, the placer tries the same width again with stretched gates. A gate may then lie further right of its track, and Gat.b may push its poly contact up to 0.075 µm right of the track. A pushed contact gets a Metal1 patch of its own, on the pin, and 0.075 µm keeps that patch 0.18 µm from the Metal1 of a Via1 on the next track in either orientation. Where stretching runs out too, the placer skips a track and widens the gap between two gates. The output Y takes a free track and runs as a strip from the NMOS contacts to the PMOS contacts, and further down or up where a Y wire in an outer lane ends on it.
 
@@ -347,6 +347,8 @@ Characterisation is the longest step of CI, and ``make views`` prints its cost a
      - 225.1 and 196.5
 
 Together the three cells ran 1.40 times the plan's count, at 0.175 core-seconds a transient. The extra share comes from the third probe and from the second grid of every arc whose probes pick different states. Extrapolated to the 11 cells at both corners, with leakage and kit runs, that is 28.9 minutes on 2 cores against the plan's 18. The whole of that CI run took 16 minutes, so the 8 cells still to come would bring it to about 37 minutes before their share of pytest and sign-off. The grid and the corners stay as the specification gives them.
+
+In the clean-clone CI run of 2f05f5c, which added br5oi_1, br5oi_1 ran 793 and 842 transients at typ and slow against the plan's 594, in 137.0 and 152.7 core-seconds. Other work shared the machine during that run, and its views step took 13.8 minutes for the four cells, at 0.183 core-seconds a transient.
 
 Noise margins
 -------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +292,33 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - low
      - the text says that no two copies have the same set of input nets
      - none; text
+   * - 57
+     - the insertions gave !(a*c + a*d + b*c + d*e) a pull-up of 7 switches against the sp form's 6, with all 24 orders tried; 10 of 157 random 5-input functions came out larger than sp
+     - medium
+     - each plane is compared with the sp form's plane and replaced by it when that has fewer switches; the report and ``net`` say so
+     - test_a_plane_larger_than_the_sp_plane_is_replaced_by_it
+   * - 58
+     - past 720 orders the search took the first 720 in lexicographic order, all starting with one product, and said nothing; !(a*b*e + a*c*d + b*c*d) came out one switch larger than with every order
+     - medium
+     - the SOP's own order and a seeded sample of 719 others; ``net`` prints how many of how many orders were tried
+     - test_seven_products_try_a_seeded_sample, test_a_sampled_search_says_so
+   * - 59
+     - the bridge arcs listed every switch with both ends inside the plane, so a bridge behind a series switch F gave B, E and D, and the fault's patch would drop more than the arc on any cell but br5oi_1
+     - medium
+     - the arcs are the switches of what series and parallel reduction leaves with no end at Y, the rail or a node that splits the plane
+     - test_arc_of_a_bridge_in_series_with_a_switch, test_arc_of_a_bridge_beside_a_chain
+   * - 60
+     - the limits counted results, not work: !((a+b)*(c+d)*(e+f)*(g+h)) took 326 s on one core without reaching one
+     - low
+     - one count of search steps for each plane, 5,000,000, after which ``net`` stops with status 2; this case now stops after 43 s on one core
+     - test_search_step_limit_just_past_the_need, test_net_stops_at_the_step_limit
+   * - 61
+     - a plane with a switch that reaches no other was called a planar bridge
+     - low
+     - such a plane has no form, and the report stops with an error
+     - test_dangling_switch_has_no_form
+   * - 62
+     - a damaged network that leaves a node at a row end with no other device, such as aoi32_1 without A1's NMOS device, stopped in layout at the self-check, so such a fault could not reach LVS
+     - low
+     - such a row end gets a contact, which no intact network has
+     - test_network_with_a_dangling_node_is_drawn

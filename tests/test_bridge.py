@@ -174,3 +174,89 @@ def test_forms_of_hand_graphs():
 
 def test_dangling_switch_is_not_series_parallel():
     assert not bridge.series_parallel([("A", "Y", "VSS"), ("B", "Y", 1)], "VSS")
+
+
+# no larger than sp
+
+@pytest.mark.parametrize("expression", [
+    "!(a*c + a*d + b*c + d*e)",
+    "!(a*b + a*c + b*e + c*d)",
+    "!(a*b + c*d + d*e + b*c*e)",
+])
+def test_a_plane_larger_than_the_sp_plane_is_replaced_by_it(expression):
+    gate = expr.parse_gate(expression)
+    built, notes = bridge.build(gate, "test_1")
+    series_parallel, _ = sp.build(gate, "test_1")
+    assert network.check(built).verdict == "PASS"
+    assert built.transistor_count() <= series_parallel.transistor_count()
+    replaced = [kind for kind in (PULL_DOWN, PULL_UP) if notes[kind]["source"] == "sp form"]
+    assert replaced
+    for kind in replaced:
+        assert notes[kind]["inserted_switches"] > len({plane.kind: plane for plane in built.planes}[kind].switches)
+        assert any(remark.startswith(f"{kind}: the sp form's plane") for remark in notes["remarks"])
+
+
+def test_br5oi_planes_come_from_insertion():
+    _, notes = br5oi()
+    assert notes[PULL_DOWN]["source"] == notes[PULL_UP]["source"] == "insertion"
+    assert notes["remarks"] == []
+
+
+# product orders
+
+def test_six_products_try_every_order():
+    orders, total = bridge.product_orders(6)
+    assert total == len(orders) == bridge.ORDER_LIMIT == 720
+    assert len(set(orders)) == 720
+
+
+def test_seven_products_try_a_seeded_sample():
+    orders, total = bridge.product_orders(7)
+    assert total == 5040 and len(orders) == len(set(orders)) == bridge.ORDER_LIMIT
+    assert orders[0] == tuple(range(7))
+    assert len({order[0] for order in orders}) == 7
+    assert bridge.product_orders(7) == (orders, total)
+
+
+def test_a_sampled_search_says_so():
+    _, notes = bridge.build(expr.parse_gate("!(a*b*e + a*c*d + b*c*d)"), "test_1")
+    assert notes[PULL_UP]["orders_tried"] == 720 and notes[PULL_UP]["orders"] == 5040
+    assert "pull-up: 720 of 5040 product orders tried, the SOP's own and a seeded sample" in notes["remarks"]
+
+
+# search steps
+
+def test_search_step_limit_just_past_the_need(monkeypatch):
+    products = bridge.parse_sop("a*b + a*e*d + c*d + c*e*b", PINS)
+    _, search = bridge.smallest_plane(products, "VSS")
+    need = search["steps"]
+    edges, _ = bridge.smallest_plane(products, "VSS", bridge.Steps(need))
+    assert len(edges) == 5
+    with pytest.raises(expr.InputError, match=f"bridge search stopped after {need - 1} steps"):
+        bridge.smallest_plane(products, "VSS", bridge.Steps(need - 1))
+
+
+def test_net_stops_at_the_step_limit(monkeypatch):
+    monkeypatch.setattr(bridge, "SEARCH_STEPS", 100)
+    with pytest.raises(expr.InputError, match="bridge search stopped after 100 steps"):
+        br5oi()
+
+
+# arcs across the bridge
+
+def test_arc_of_a_bridge_in_series_with_a_switch():
+    edges = [("F", "Y", 0), ("A", 0, 1), ("C", 0, 2), ("E", 1, 2), ("B", 1, "VSS"), ("D", 2, "VSS")]
+    assert bridge.bridge_arcs(edges, "VSS") == [("E", 1, 2)]
+    assert bridge.form(edges, "VSS") == "planar bridge"
+
+
+def test_arc_of_a_bridge_beside_a_chain():
+    bridged = [("A", "Y", 1), ("C", "Y", 2), ("E", 1, 2), ("B", 1, "VSS"), ("D", 2, "VSS")]
+    chain = [("F", "Y", 3), ("G", 3, 4), ("H", 4, "VSS")]
+    assert bridge.bridge_arcs(bridged + chain, "VSS") == [("E", 1, 2)]
+    assert bridge.bridge_arcs(chain + bridged, "VSS") == [("E", 1, 2)]
+
+
+def test_dangling_switch_has_no_form():
+    with pytest.raises(expr.InputError, match="switch B ends at a node that no other switch reaches"):
+        bridge.form([("A", "Y", "VSS"), ("B", "Y", 1)], "VSS")

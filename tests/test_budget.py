@@ -117,3 +117,10 @@ def test_extra_seconds_of_unusable_figures_fail(tmp_path, text, message):
         runs(tmp_path, "sg13g2_a221oi_1", "typ", text)
     with pytest.raises(InputError, match=message):
         budget.extra_seconds(["aoi32_1"], ["sg13g2_a221oi_1"], ["typ"], tmp_path)
+
+
+def test_report_gives_each_row_in_minutes_on_two_cores():
+    # 300 core-s over 2 cores is 2.5 minutes
+    lines = budget.report([("aoi32_1", "typ", 1200, 300.0, 600)]).splitlines()
+    assert lines[0].endswith("| minutes on 2 cores |")
+    assert lines[2] == "| aoi32_1 | typ | 1200 | 600 | 300.0 | 0.250 | 2.50 |"

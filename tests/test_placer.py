@@ -757,3 +757,16 @@ def test_bridge_nodes_reach_two_contacts_joined_by_a_lane(bridge_plan):
             wired = sorted({x for other, _, left, right in plan.lanes[kind] if other == net for x in (left, right)})
             assert wired == xs
     assert bridge_plan.check() == []
+
+
+def test_dangling_row_end_gets_a_contact():
+    regions = placer.regions_of("n", [("net1", "net2"), ("net2", "VSS")])
+    assert regions[0] == placer.Region("net1", None, 0, True)
+    assert regions[1] == placer.Region("net2", 0, 1, False)
+
+
+def test_network_with_a_dangling_node_is_drawn(tmp_path):
+    drawing = draw.first_clean(placer.plans(CASES / "placer_aoi32_no_mn0.cdl", "aoi32_1"))
+    assert drawing.check() == []
+    index = drawing.plan.gates.index("A1")
+    assert not drawing.plan.rows["n"].has(index) and drawing.plan.rows["p"].has(index)

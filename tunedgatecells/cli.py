@@ -159,6 +159,8 @@ def command_net(arguments):
             written[-1].write_text(text)
 
     print(summary(name, report))
+    for remark in notes.get("remarks", []):
+        print(f"{name}: {remark}")
     print("wrote " + " ".join(str(path) for path in written))
     return 0 if report.verdict == "PASS" else 1
 

@@ -140,9 +140,12 @@ def regions_of(kind: str, ends: list[tuple[str, str] | None]) -> list[Region]:
             regions += [Region(ends[previous][1], previous, None), Region(end[0], None, index)]
         previous = index
     regions.append(Region(ends[previous][1], previous, None))
+    # A row end that no other device of the row reaches is a dangling node of a damaged network; its contact
+    # lets the cell reach LVS.
     nets = [region.net for region in regions]
     return [Region(region.net, region.left, region.right,
-                   region.net in (SUPPLY[kind], OUTPUT) or nets.count(region.net) > 1)
+                   region.net in (SUPPLY[kind], OUTPUT) or nets.count(region.net) > 1
+                   or None in (region.left, region.right))
             for region in regions]
 
 

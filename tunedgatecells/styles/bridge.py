@@ -4,6 +4,7 @@ describes them."""
 
 import itertools
 import math
+import random
 from dataclasses import dataclass
 
 import networkx
@@ -15,8 +16,10 @@ from tunedgatecells.styles import sp
 
 OUTPUT = "Y"
 ORDER_LIMIT = 720
+ORDER_SEED = 1
 CANDIDATE_LIMIT = 200_000
 PATH_LIMIT = 100_000
+SEARCH_STEPS = 5_000_000
 POLARITY = {PULL_DOWN: "n", PULL_UP: "p"}
 
 
@@ -92,8 +95,22 @@ def plane_sops(gate):
 
 # graphs of switches: (gate, first node, second node), nodes Y, the rail and integers
 
-def simple_paths(edges, rail, limit=PATH_LIMIT):
+class Steps:
+    """A count of search steps shared by the walks of one plane, so that its work is bounded."""
+
+    def __init__(self, limit=None):
+        self.limit = SEARCH_STEPS if limit is None else limit
+        self.count = 0
+
+    def take(self):
+        self.count += 1
+        if self.count > self.limit:
+            raise InputError(f"bridge search stopped after {self.limit} steps")
+
+
+def simple_paths(edges, rail, limit=PATH_LIMIT, steps=None):
     """Gate sets of every simple Y-to-rail path."""
+    steps = steps or Steps()
     neighbours = {}
     for gate, first, second in edges:
         neighbours.setdefault(first, []).append((second, gate))
@@ -101,6 +118,7 @@ def simple_paths(edges, rail, limit=PATH_LIMIT):
     found = []
 
     def walk(node, visited, gates):
+        steps.take()
         if node == rail:
             found.append(frozenset(gates))
             if len(found) > limit:
@@ -116,9 +134,9 @@ def simple_paths(edges, rail, limit=PATH_LIMIT):
     return found
 
 
-def implicant_paths(edges, rail, products):
+def implicant_paths(edges, rail, products, steps=None):
     """Whether every simple Y-to-rail path conducts only inside the function: its gates hold some product."""
-    return all(any(gates >= set(product) for product in products) for gates in simple_paths(edges, rail))
+    return all(any(gates >= set(product) for product in products) for gates in simple_paths(edges, rail, steps=steps))
 
 
 @dataclass(frozen=True)
@@ -128,9 +146,10 @@ class Candidate:
     key: tuple
 
 
-def candidates(edges, rail, product, fresh_start):
+def candidates(edges, rail, product, fresh_start, steps=None):
     """Every Y-to-rail path that uses each literal of the product once, over switches already in the graph or new
     ones, ordered by the switches that it adds."""
+    steps = steps or Steps()
     literals = set(product)
     neighbours = {}
     nodes = {OUTPUT, rail}
@@ -141,114 +160,161 @@ def candidates(edges, rail, product, fresh_start):
     ordered_nodes = sorted(nodes - {OUTPUT}, key=str)
     found = []
 
-    def walk(node, visited, used, added, steps, fresh):
+    def walk(node, visited, used, added, path, fresh):
+        steps.take()
         if len(found) > CANDIDATE_LIMIT:
             raise InputError(f"more than {CANDIDATE_LIMIT} ways to insert product {'*'.join(product)}")
         if node == rail:
             if used == literals:
-                found.append(Candidate(len(added), tuple(added), tuple(steps)))
+                found.append(Candidate(len(added), tuple(added), tuple(path)))
             return
         for there, gate in sorted(neighbours.get(node, ()), key=str):
             if gate in literals - used and there not in visited:
-                walk(there, visited | {there}, used | {gate}, added, steps + [("old", gate, str(there))], fresh)
+                walk(there, visited | {there}, used | {gate}, added, path + [("old", gate, str(there))], fresh)
         for gate in sorted(literals - used):
             rest = literals - used - {gate}
             targets = [there for there in ordered_nodes if there not in visited and (there != rail or not rest)]
             for there in targets:
                 walk(there, visited | {there}, used | {gate}, added + [(gate, node, there)],
-                     steps + [("new", gate, str(there))], fresh)
+                     path + [("new", gate, str(there))], fresh)
             if rest:
                 walk(fresh, visited | {fresh}, used | {gate}, added + [(gate, node, fresh)],
-                     steps + [("new", gate, "fresh")], fresh + 1)
+                     path + [("new", gate, "fresh")], fresh + 1)
 
     walk(OUTPUT, {OUTPUT}, set(), [], [], fresh_start)
     return sorted(found, key=lambda candidate: (candidate.cost, candidate.key))
 
 
-def first_accepted(edges, rail, tried, products):
+def first_accepted(edges, rail, tried, products, steps=None):
     """The graph of the first candidate insertion after which every path is an implicant."""
     for candidate in tried:
         grown = edges + list(candidate.added)
-        if implicant_paths(grown, rail, products):
+        if implicant_paths(grown, rail, products, steps):
             return grown
     return None
 
 
-def insert(edges, rail, product, products, fresh_start):
+def insert(edges, rail, product, products, fresh_start, steps=None):
     """The new graph after inserting one product at its cheapest place that keeps every path an implicant."""
-    grown = first_accepted(edges, rail, candidates(edges, rail, product, fresh_start), products)
+    steps = steps or Steps()
+    grown = first_accepted(edges, rail, candidates(edges, rail, product, fresh_start, steps), products, steps)
     if grown is None:
         raise InputError(f"product {'*'.join(product)} has no insertion whose paths are all implicants")
     return grown
 
 
-def grow(products, order, rail):
+def grow(products, order, rail, steps=None):
     edges = []
     for index in order:
         fresh = 1 + max((node for edge in edges for node in edge[1:] if isinstance(node, int)), default=0)
-        edges = insert(edges, rail, products[index], products, fresh)
+        edges = insert(edges, rail, products[index], products, fresh, steps)
     return edges
 
 
-def smallest_plane(products, rail):
-    """The fewest switches over the product orders, at most ORDER_LIMIT of them in lexicographic order."""
-    best = None
-    tried = 0
-    for order in itertools.permutations(range(len(products))):
-        if tried == ORDER_LIMIT:
+def product_orders(count):
+    """Every order of the products, or past ORDER_LIMIT the SOP's own order and a seeded sample of others."""
+    total = math.factorial(count)
+    if total <= ORDER_LIMIT:
+        return list(itertools.permutations(range(count))), total
+    generator = random.Random(ORDER_SEED)
+    orders = [tuple(range(count))]
+    seen = set(orders)
+    for _ in range(100 * ORDER_LIMIT):
+        if len(orders) == ORDER_LIMIT:
             break
-        tried += 1
-        edges = grow(products, order, rail)
+        order = list(range(count))
+        generator.shuffle(order)
+        if tuple(order) not in seen:
+            seen.add(tuple(order))
+            orders.append(tuple(order))
+    return orders, total
+
+
+def smallest_plane(products, rail, steps=None):
+    """The fewest switches, then fewest nodes, over the product orders."""
+    steps = steps or Steps()
+    best = None
+    orders, total = product_orders(len(products))
+    for order in orders:
+        edges = grow(products, order, rail, steps)
         nodes = {node for edge in edges for node in edge[1:]}
         score = (len(edges), len(nodes))
         if best is None or score < best[0]:
             best = (score, edges, order)
-    return best[1], {"orders_tried": tried, "orders": math.factorial(len(products)),
-                     "order": [products[i] for i in best[2]]}
+    return best[1], {"orders_tried": len(orders), "orders": total, "order": [products[i] for i in best[2]],
+                     "steps": steps.count}
 
 
 # forms
 
-def series_parallel(edges, rail):
-    """Whether series and parallel reduction leaves one switch from Y to the rail."""
-    remaining = [frozenset((first, second)) for _, first, second in edges]
+def reduce(edges, rail):
+    """What series and parallel reduction leaves: each reduced switch's ends and the switches it holds."""
+    remaining = [(frozenset((first, second)), (index,)) for index, (_, first, second) in enumerate(edges)]
     changed = True
     while changed:
         changed = False
-        unique = list(dict.fromkeys(remaining))
-        if len(unique) < len(remaining):
-            remaining, changed = unique, True
+        merged = {}
+        for pair, members in remaining:
+            merged[pair] = merged.get(pair, ()) + members
+        if len(merged) < len(remaining):
+            remaining, changed = list(merged.items()), True
         degree = {}
-        for pair in remaining:
+        for pair, _ in remaining:
             for node in pair:
                 degree[node] = degree.get(node, 0) + 1
         for node in sorted((node for node in degree if node not in (OUTPUT, rail)), key=str):
-            touching = [pair for pair in remaining if node in pair]
-            if degree[node] == 2 and len(touching) == 2:
-                ends = [next(iter(pair - {node})) for pair in touching]
-                if ends[0] != ends[1]:
-                    remaining = [pair for pair in remaining if node not in pair] + [frozenset(ends)]
-                    changed = True
-                    break
-    return remaining == [frozenset((OUTPUT, rail))]
+            touching = [(pair, members) for pair, members in remaining if node in pair]
+            ends = [next(iter(pair - {node})) for pair, _ in touching]
+            if degree[node] == 2 and len(touching) == 2 and ends[0] != ends[1]:
+                remaining = [item for item in remaining if node not in item[0]]
+                remaining.append((frozenset(ends), touching[0][1] + touching[1][1]))
+                changed = True
+                break
+    return remaining
+
+
+def series_parallel(edges, rail):
+    """Whether series and parallel reduction leaves one switch from Y to the rail."""
+    return [pair for pair, _ in reduce(edges, rail)] == [frozenset((OUTPUT, rail))]
+
+
+def dangling(edges, rail):
+    """Switches with an end that no other switch reaches, other than Y and the rail."""
+    degree = {}
+    for _, first, second in edges:
+        for node in (first, second):
+            degree[node] = degree.get(node, 0) + 1
+    return [edge for edge in edges if any(degree[node] == 1 and node not in (OUTPUT, rail) for node in edge[1:])]
+
+
+def graph_of(pairs):
+    graph = networkx.Graph()
+    graph.add_edges_from(tuple(str(node) for node in pair) for pair in pairs)
+    return graph
 
 
 def form(edges, rail):
+    loose = dangling(edges, rail)
+    if loose:
+        raise InputError(f"switch {loose[0][0]} ends at a node that no other switch reaches")
     if series_parallel(edges, rail):
         return "series/parallel"
-    graph = networkx.Graph()
-    graph.add_edges_from((str(first), str(second)) for _, first, second in edges)
-    graph.add_edge(OUTPUT, rail)
+    graph = graph_of((first, second) for _, first, second in edges)
+    graph.add_edge(OUTPUT, str(rail))
     planar, _ = networkx.check_planarity(graph)
     return "planar bridge" if planar else "non-planar bridge"
 
 
 def bridge_arcs(edges, rail):
-    """Switches with neither end at Y or the rail in a plane that is not series/parallel: the arcs across the
-    bridge."""
-    if series_parallel(edges, rail):
+    """The arcs across the bridge: switches of what series and parallel reduction leaves with neither end at Y,
+    the rail or a node that splits the plane."""
+    left = reduce(edges, rail)
+    if [pair for pair, _ in left] == [frozenset((OUTPUT, rail))]:
         return []
-    return [edge for edge in edges if OUTPUT not in edge[1:] and rail not in edge[1:]]
+    graph = graph_of(pair for pair, _ in left)
+    ends = set(networkx.articulation_points(graph)) | {OUTPUT, str(rail)}
+    held = sorted({index for pair, members in left if not {str(node) for node in pair} & ends for index in members})
+    return [edges[index] for index in held]
 
 
 # network
@@ -267,19 +333,32 @@ def plane_of(kind, edges, numbering):
 
 
 def build(gate, cell):
+    """Both planes by insertion, each replaced by the sp form's plane when that has fewer switches."""
     sops = plane_sops(gate)
+    sp_network, _ = sp.build(gate, cell)
+    sp_planes = {plane.kind: plane for plane in sp_network.planes}
     numbering = [0]
-    planes, notes = {}, {}
+    planes, notes, remarks = {}, {}, []
     for kind in (PULL_DOWN, PULL_UP):
         products = sops[kind]
         check_sop(products, gate.pins)
         rail = RAILS[kind]
         edges, search = smallest_plane(products, rail)
+        inserted = len(edges)
+        sp_edges = [(switch.gate, *switch.terminals) for switch in sp_planes[kind].switches]
+        source = "insertion"
+        if len(sp_edges) < inserted:
+            edges, source = sp_edges, "sp form"
+            remarks.append(f"{kind}: the sp form's plane, {len(sp_edges)} switches against {inserted} from insertion")
+        if search["orders_tried"] < search["orders"]:
+            remarks.append(f"{kind}: {search['orders_tried']} of {search['orders']} product orders tried, "
+                           "the SOP's own and a seeded sample")
         planes[kind] = plane_of(kind, edges, numbering)
-        notes[kind] = {"sop": render_sop(products, negated=kind == PULL_UP), "form": form(edges, rail),
+        notes[kind] = {"sop": render_sop(products, negated=kind == PULL_UP), "source": source,
+                       "inserted_switches": inserted, "form": form(edges, rail),
                        "bridge_arcs": [gate_name for gate_name, _, _ in bridge_arcs(edges, rail)], **search,
                        "order": render_sop(search["order"], negated=kind == PULL_UP).split(" + ")}
-    sp_network, _ = sp.build(gate, cell)
     notes["sp_transistors"] = sp_network.transistor_count()
+    notes["remarks"] = remarks
     network = Network(cell, gate.text, gate.pins, planes[PULL_DOWN], planes[PULL_UP])
     return network, notes

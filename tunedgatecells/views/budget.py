@@ -78,9 +78,11 @@ def extrapolate(found):
 
 
 def report(found, extra=(0.0, 0.0)):
-    lines = ["| cell | corner | transients | plan's count | core-s | core-s each |", "| --- | --- | --- | --- | --- | --- |"]
+    lines = [f"| cell | corner | transients | plan's count | core-s | core-s each | minutes on {CORES} cores |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
     for cell, corner, transients, seconds, plan in found:
-        lines.append(f"| {cell} | {corner} | {transients} | {plan} | {seconds:.1f} | {seconds / transients:.3f} |")
+        lines.append(f"| {cell} | {corner} | {transients} | {plan} | {seconds:.1f} | {seconds / transients:.3f} "
+                     f"| {seconds / 60 / CORES:.2f} |")
     estimate = extrapolate(found)
     lines.append(
         f"{PLAN_CELLS} cells at {PLAN_CORNERS} corners: {estimate['library_transients']:.0f} transients "
