@@ -337,3 +337,25 @@ def test_write_refuses_a_kit_bench_that_disagrees_with_the_kit_liberty(tmp_path,
 ])
 def test_page_names_the_generator_that_drew_the_cell(record, drawn_by):
     assert datasheet.drawn_by({"drawn": record}) == drawn_by
+
+
+# sp form of a cell of another style
+
+BR5OI_SOURCE = {"expression": "!(a*b + a*e*d + c*d + c*e*b)", "kit_cell": "sg13g2_a221oi_1"}
+
+
+def test_sp_form_of_br5oi_runs_net_in_a_folder_of_its_own(tmp_path):
+    report = datasheet.sp_form("br5oi_1", BR5OI_SOURCE, tmp_path)
+    assert report["cell"] == "br5oi_spform_1" and report["style"] == "sp"
+    assert report["transistors"] == 16 and report["stack_height"] == {"pull-down": 3, "pull-up": 4}
+    assert not (tmp_path / "cells").exists()
+    assert (tmp_path / "build" / "views" / "spform" / "br5oi_1" / "cells" / "br5oi_spform_1.toml").exists()
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("!(a*b + c)", "exited with 2: tunedgatecells net: the kit already has this function at drive 1: sg13g2_a21oi_1"),
+    ("!(a*b + + c)", "exited with 2: tunedgatecells net: garbled expression"),
+])
+def test_sp_form_that_net_refuses_fails(tmp_path, expression, message):
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(message)):
+        datasheet.sp_form("test_1", {**BR5OI_SOURCE, "expression": expression}, tmp_path)

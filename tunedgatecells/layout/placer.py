@@ -207,8 +207,9 @@ def checked_kinds(devices: list[Device], ports: list[str]) -> dict[str, list[Dev
     for gate in gates:
         if gate not in inputs:
             raise LayoutError(f"gate net {gate} is not an input port; internal inverters are not drawn yet")
-    for pin in sorted(inputs - set(gates)):
-        raise LayoutError(f"input {pin} drives no device")
+    idle = sorted(inputs - set(gates))
+    if idle:
+        raise LayoutError(f"input {idle[0]} drives no device")
     per_kind = {kind: [d for d in devices if d.kind == kind] for kind in "np"}
     for kind in "np":
         names = sorted(d.gate for d in per_kind[kind])

@@ -71,15 +71,7 @@ def check_sop(products, pins):
 
 def minimal_products(table, pins):
     """The irredundant SOP of a positive unate function: its minimal true vectors."""
-    count = len(pins)
-    products = []
-    for vector in range(1 << count):
-        if not table >> vector & 1:
-            continue
-        if any(vector >> index & 1 and table >> (vector & ~(1 << index)) & 1 for index in range(count)):
-            continue
-        products.append(tuple(pins[index] for index in range(count) if vector >> index & 1))
-    return tuple(sorted(products))
+    return tuple(sorted(tuple(pins[index] for index in cube) for cube in sp.minimal_true_vectors(table, len(pins))))
 
 
 def plane_sops(gate):

@@ -19,18 +19,21 @@ def is_series_parallel(tree):
     return tree[0] in ("and", "or") and all(is_series_parallel(child) for child in tree[1])
 
 
-def minimal_cubes(gate):
-    """Prime implicants of the positive unate f_pd: its minimal true vectors, as pin indices."""
-    table = gate.pull_down_table
-    count = len(gate.pins)
+def minimal_true_vectors(table, count):
+    """Prime implicants of a positive unate function: its minimal true vectors, as pin indices."""
     cubes = []
-    for vector in range(gate.vector_count):
+    for vector in range(1 << count):
         if not table >> vector & 1:
             continue
         if any(vector >> index & 1 and table >> (vector & ~(1 << index)) & 1 for index in range(count)):
             continue
         cubes.append(tuple(index for index in range(count) if vector >> index & 1))
     return tuple(sorted(cubes))
+
+
+def minimal_cubes(gate):
+    """Prime implicants of the positive unate f_pd."""
+    return minimal_true_vectors(gate.pull_down_table, len(gate.pins))
 
 
 def product(cube, pins):
