@@ -123,10 +123,20 @@ def test_insert_takes_the_cheapest_accepted_place():
     assert apart == grown + [("A", "Y", 3), ("E", 3, 2)]
 
 
-def test_candidate_limit_stops_the_search(monkeypatch):
-    monkeypatch.setattr(bridge, "CANDIDATE_LIMIT", 3)
-    with pytest.raises(expr.InputError, match="more than 3 ways to insert product A\\*B\\*C\\*D"):
+def test_candidate_limit_just_past_the_count(monkeypatch):
+    found = len(bridge.candidates(START, "VSS", ("A", "B", "C", "D"), 2))
+    monkeypatch.setattr(bridge, "CANDIDATE_LIMIT", found)
+    assert len(bridge.candidates(START, "VSS", ("A", "B", "C", "D"), 2)) == found
+    monkeypatch.setattr(bridge, "CANDIDATE_LIMIT", found - 1)
+    with pytest.raises(expr.InputError, match=f"more than {found - 1} ways to insert product A\\*B\\*C\\*D"):
         bridge.candidates(START, "VSS", ("A", "B", "C", "D"), 2)
+
+
+def test_path_limit_just_past_the_count():
+    bridged = [("A", "Y", 1), ("C", "Y", 2), ("E", 1, 2), ("B", 1, "VSS"), ("D", 2, "VSS")]
+    assert len(bridge.simple_paths(bridged, "VSS", limit=4)) == 4
+    with pytest.raises(expr.InputError, match="more than 3 output-to-rail paths"):
+        bridge.simple_paths(bridged, "VSS", limit=3)
 
 
 # SOPs

@@ -345,6 +345,8 @@ BR5OI_SOURCE = {"expression": "!(a*b + a*e*d + c*d + c*e*b)", "kit_cell": "sg13g
 
 
 def test_sp_form_of_br5oi_runs_net_in_a_folder_of_its_own(tmp_path):
+    # by hand: a*(b + d*e) + c*(d + b*e) has 8 literals, 16 transistors; the pull-down's longest chain is A-D-E,
+    # and the pull-up (A || B-(D || E)) in series with (C || D-(B || E)) has four in series
     report = datasheet.sp_form("br5oi_1", BR5OI_SOURCE, tmp_path)
     assert report["cell"] == "br5oi_spform_1" and report["style"] == "sp"
     assert report["transistors"] == 16 and report["stack_height"] == {"pull-down": 3, "pull-up": 4}

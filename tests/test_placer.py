@@ -694,6 +694,16 @@ def test_one_row_gate_is_drawn_clean_with_its_poly_stopping_at_the_pad(tmp_path)
     assert pin_access.check(pin_access.count(gds, "br5oi_1")) == []
 
 
+def test_strips_beside_a_one_row_gate_stand_exactly_act_b_apart():
+    drawing = draw.first_clean(placer.plans(NO_ARC, "br5oi_1"))
+    band = db.Region(db.Box(0, template.NMOS_ACTIVE[0], drawing.plan.width, template.NMOS_ACTIVE[1]))
+    nmos = drawing.shapes["active"].merged() & band
+    assert nmos.count() == 2
+    space = template.kit_rules().active_space
+    assert nmos.space_check(space).is_empty()
+    assert not nmos.space_check(space + placer.GRID).is_empty()
+
+
 def test_tier_bound_never_exceeds_a_placement_with_a_one_row_gate():
     rules = template.kit_rules()
     ports, devices = placer.read_cdl(NO_ARC, "br5oi_1")

@@ -154,11 +154,11 @@ def candidates(edges, rail, product, fresh_start, steps=None):
 
     def walk(node, visited, used, added, path, fresh):
         steps.take()
-        if len(found) > CANDIDATE_LIMIT:
-            raise InputError(f"more than {CANDIDATE_LIMIT} ways to insert product {'*'.join(product)}")
         if node == rail:
             if used == literals:
                 found.append(Candidate(len(added), tuple(added), tuple(path)))
+                if len(found) > CANDIDATE_LIMIT:
+                    raise InputError(f"more than {CANDIDATE_LIMIT} ways to insert product {'*'.join(product)}")
             return
         for there, gate in sorted(neighbours.get(node, ()), key=str):
             if gate in literals - used and there not in visited:
