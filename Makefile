@@ -34,11 +34,11 @@ timed = start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || statu
 	printf 'step %-9s %3d s (%s min)\n' $(1) $$seconds $$(awk "BEGIN {printf \"%.1f\", $$seconds / 60}") | tee -a build/steps.txt; \
 	exit $$status
 
-.PHONY: all setup tools library cells networks pins lclayout extract views benches allcells test pytest signoff pending accept clean
+.PHONY: all setup tools library cells networks pins lclayout extract views benches allcells peakfind test pytest signoff pending accept clean
 
-all: library cells networks pins extract views benches allcells
+all: library cells networks pins extract views benches allcells peakfind
 
-TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch openroad yosys git patch
+TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch openroad sta yosys git patch
 
 setup: tools $(VENV)/.done $(LCLAYOUT_VENV)/.done
 
@@ -140,6 +140,15 @@ allcells: views | $(VENV)/.done
 	$(PY) -m tunedgatecells.block.report --def $(ALLCELLS)/results/$(ALLCELLS_BASE)/6_final.def \
 	  --metrics $(ALLCELLS)/logs/$(ALLCELLS_BASE)/6_report.json --verdict $(ALLCELLS)/router.json \
 	  --run "$$run" --minutes $$(awk "BEGIN {print ($$(date +%s) - $$start) / 60}") --output $(ALLCELLS)/allcells.md; \
+	exit $$status
+
+# peakfind: the kit run, the cells run and a second kit seed at once, sharing the cores; not part of `make test`
+PEAKFIND := build/blocks/peakfind
+
+peakfind: views | $(VENV)/.done
+	rm -f $(PEAKFIND)/peakfind.md
+	status=0; $(TOOL) block peakfind || status=$$?; \
+	mkdir -p doc/blocks && cp $(PEAKFIND)/peakfind.md doc/blocks/; \
 	exit $$status
 
 pytest: | $(VENV)/.done

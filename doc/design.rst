@@ -1,7 +1,7 @@
 Design
 ======
 
-A cell starts as a Boolean expression and ends as a GDS layout, a LEF abstract, Liberty at two corners, a Verilog model and a datasheet, all rebuilt from cells/N.toml. This page describes what is built so far: the networks of the sp and bridge styles, their exhaustive check, the klayout.db placer-router, characterisation and the views, the cells and the allcells block. The list of what is not built yet is signoff/pending.
+A cell starts as a Boolean expression and ends as a GDS layout, a LEF abstract, Liberty at two corners, a Verilog model and a datasheet, all rebuilt from cells/N.toml. This page describes what is built so far: the networks of the sp and bridge styles, their exhaustive check, the klayout.db placer-router, characterisation and the views, the cells, the allcells block and the peakfind comparison. The list of what is not built yet is signoff/pending.
 
 Networks
 --------
@@ -390,12 +390,52 @@ Routing uses our tracks file, blocks/tracks.tcl. Our pins are drawn for Metal2 t
 
 After the flow, the router check (``python -m tunedgatecells.block.router_check``) reads the global routing log, whose pin access comes first, the detailed routing log, the final DRC report of detailed routing and the final netlist. It fails on any DRT-0073 line, on any pin without an access point (the logs' #stdCellPinNoAp and #macroNoAp, and any line that names a pin with no access point), on any violation in the final report, on any net or pin antenna violation after the last detailed routing, and on any of our cells with fewer than four instances in the final netlist. A missing file, a message or statistic line it cannot parse, a pin access or last detailed routing that does not complete or gives no count, a report whose count differs from the log's last one, and a netlist statement it cannot read all stop it without a verdict. ``make allcells`` then writes build/block/allcells/allcells.md from the check's verdict, the final DEF and the flow's metrics, and refuses a DEF whose count of a cell differs from the netlist's. ``make accept`` copies it to doc/blocks, where the report names the run that made it.
 
+The peakfind block
+------------------
+
+peakfind is the client's peak finder, and rtl/peakfind.v is our implementation of their description. Sixteen unsigned 12-bit samples are registered on the rising clock edge. A tree of 15 comparators finds the largest, sixteen equality flags mark the samples that hold it, and a priority encoder gives the lowest such index. Peak and index are registered, so they follow the samples by one clock, and rst_n clears every register at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - meaning
+   * - clk
+     - input
+     - 1
+     - clock
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low
+   * - sample_0 to sample_15
+     - input
+     - 12 each
+     - samples
+   * - peak
+     - output
+     - 12
+     - largest sample
+   * - index
+     - output
+     - 4
+     - lowest index holding the peak
+
+The testbench, rtl/peakfind_tb.v, applies one vector a clock from a file. It writes peak and index 4 ns after each vector, which is before the next rising edge and so shows the asynchronous reset, and again 8 ns after the edge. ``python -m tunedgatecells.block.testbench`` writes the vectors and compares both reads with a Python model of the same two register stages. The vectors are a reset, the hand-made cases (all samples equal, the peak at index 0 and at 15, equal peaks at both ends, all zeros, all 4095, a peak that moves every cycle, ramps, two samples one bit apart at every weight, and a reset in the middle of a run) and 2,000 random vectors from seed 16. One random vector in four draws its samples from a range of four values, so ties are common. An unknown bit in an output is a failure. pytest runs the RTL against the model in CI and prints the vector count. It also applies two deliberate test bugs to a copy of the RTL, tests/faults/peakfind_highest_index.patch (ties go to the highest index) and tests/faults/peakfind_synchronous_reset.patch (the registers reset on the clock edge only), and checks that the testbench catches both.
+
+``tunedgatecells block peakfind`` (``make peakfind``, part of ``make``) runs OpenROAD-flow-scripts three times at once from blocks/peakfind/config.mk, each in a fresh folder under build/blocks/peakfind and on a third of the cores. The kit run uses the installed platform. The cells run adds our LEF, GDS and Liberty from build/ as allcells does. Both have placement density 0.60 and routing seed 1. The third run, the spread run, has the kit's cells, routing seed 2 and placement density 0.61. Its difference from the kit run is the spread that a gain has to exceed before it means anything. The installed OpenROAD has no placement seed (OR_SEED reaches detailed routing alone, and place_pins calls its random seed obsolete), so a seed alone would leave synthesis, placement and global routing unchanged, and we nudge the density to move the placement. All three have the same RTL, constraints, tracks file (blocks/tracks.tcl), die of 300 µm square, core from 20 to 280 µm and at most 64 detailed-routing iterations. Each run folder gets a stamp with the run's name (commit and date), its settings and a hash of our views, and the reader refuses a folder whose stamp differs from the run or from the views now built. The flow's ABC speed script maps with ``&nf`` against every Liberty file that it is given, so our cells compete with the kit's on delay and area at each cut.
+
+The clock period in blocks/peakfind/constraint.sdc is 8.0 ns. We set it once from a kit run of this RTL at 10 ns, made on the working tree of commit 5d63321 with the peakfind files added (2026-12-20): its worst setup slack at typ was 2.0017 ns, so its critical path took 8.0 ns, and we rounded that to 0.1 ns. Inputs and outputs have 20 % of the period as external delay.
+
+After the flows, OpenSTA reads each final netlist with the SPEF that the flow's OpenRCX extraction wrote (blocks/peakfind/sta.tcl). At typ it reads the kit's sg13g2_stdcell_typ_1p20V_25C Liberty and, in the cells run, our tunedgatecells_typ. At slow it reads sg13g2_stdcell_slow_1p08V_125C and our tunedgatecells_slow. The parasitics are OpenRCX's single corner at both. The report holds the worst setup path of each path group with every stage, the worst slack, the total negative slack and, at typ, report_power with OpenSTA's default activity. The block's design area is the flow's final standard-cell area, fill cells apart.
+
+The readers in tunedgatecells/block/timing.py stop on a missing report, a line they cannot parse, a report cut off before its end line, a report that names other Liberty files than the run's at that corner, a worst slack that is not the least path slack, a TNS that is not zero without negative slack or is above the worst slack with it, a path whose stage delays do not add to its arrival time or whose slack is not required less arrival time, a power table whose groups do not add to its total, and a run whose clock period is not the one in blocks/peakfind/constraint.sdc. The cells run's synthesis must show our typ Liberty read by Yosys (its Liberty frontend, in the canonicalisation log) and given to ABC with none of our cells matched by a dont_use pattern (the abc command, followed by its completion). Every run must pass allcells' router check, without its four-instance count. The cells run's final netlist is simulated in Icarus Verilog with the kit's Verilog models and ours against the same vectors as the RTL, and every output must match. A failure of any of these fails the command, and a report it cannot read stops it with status 2.
+
+The gain is the cells run's figure less the kit run's for slack and total negative slack, and the kit run's less the cells run's for area and power, so a positive gain is always better for our cells. The command writes build/blocks/peakfind/slack.json and the short report build/blocks/peakfind/peakfind.md, which ``make`` copies to doc/blocks. The report gives both runs, the gain, the spread run and the spread, whether the gain is better or worse beyond the spread or within it, each of our cells' count in the final netlist and on the cells run's worst path at each corner, each run's router figures and minutes, and the simulation's result. It names the commit and date of the run, and a failed run writes a report that lists its failures instead. The flows stay out of CI, and the readers and the gain arithmetic are tested there on committed fixtures of one run.
+
 Sign-off
 --------
 
 ``make library`` first checks that cells/, the sign-off cell list and the cell rows of signoff/pending agree, so a new cell cannot be built without being signed off. ``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For every cell, drc, abutment, lvs with port order, pex, lef, original, logic, liberty and arcs at both corners, the noise-margin row, rebuilt and the lock pass. Four faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. The bridge-arc fault is a patch, tests/faults/drop_bridge_arc.patch, that makes the bridge style drop the arc across the bridge (E) from the pull-down. In the fault copy ``make build/layout/br5oi_1.gds`` rebuilds br5oi_1 alone, and LVS fails on the missing NMOS device. A second entry runs ``tunedgatecells net --name br5oi_1`` in the patched copy, which prints FAIL, and tests/test_bridge_fault.py shows the exhaustive check naming the two vectors on which the damaged pull-down no longer conducts. [routed] names the final ODB and GDS of allcells, so signoff judges that every cell is used as now drawn and runs the block's DRC and LVS.
-
-Parts not built yet
--------------------
-
-The ``block`` command must join the Liberty parts of every cell again before it synthesises. Both peakfind runs must end with no pin-access failure and zero violations in the final detailed-routing report, and a missing or unparsed report is a failure.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. Findings 63 to 72 come from one fresh reviewer of the peakfind comparison before its first full run. They changed the plan in two ways: the installed OpenROAD has no placement seed, so the run that gives the spread also nudges placement density, and the testbench also reads the outputs before each clock edge. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,53 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - low
      - such a row end gets a contact, which no intact network has
      - test_network_with_a_dangling_node_is_drawn
+   * - 63
+     - the second kit run changed OR_SEED only, which reaches detailed routing alone, so kit and spread run shared synthesis, placement and global routing, and the spread measured routing noise only
+     - high
+     - the spread run has routing seed 2 and placement density 0.61, the report names it so, and the design page says that the flow has no placement seed
+     - the run in doc/blocks/peakfind.md
+   * - 64
+     - an unknown bit on peak printed as 0x9 passed, because Python reads a 0x prefix in int(word, 16)
+     - high
+     - each output line must be hexadecimal digits in the four fields of the testbench
+     - test_unknown_short_or_garbled_outputs_fail
+   * - 65
+     - a copy of the RTL that resets on the clock edge only passed, because the outputs were read only after the edge
+     - medium
+     - the testbench reads the outputs 4 ns after each vector too, before the edge, and rst_n starts high so that the first reset is an edge
+     - test_a_reset_on_the_clock_edge_only_is_caught
+   * - 66
+     - a -dont_use pattern such as aoi* kept our cells from ABC and the synthesis check still passed
+     - medium
+     - every -dont_use entry is matched as a pattern
+     - test_a_dont_use_pattern_that_bars_our_cells_fails
+   * - 67
+     - the Liberty files that OpenSTA read at each corner were neither recorded nor checked, so swapped typ and slow files passed
+     - medium
+     - sta.tcl prints each file it reads, and each report must name exactly the run's files for its corner
+     - test_corner_figures_refuse_another_corner_or_library
+   * - 68
+     - the reader took run folders of another period or another library build without a word, and named the run by today's commit
+     - medium
+     - each flow leaves a stamp with the run's name, settings and a hash of our views; the reader refuses a stamp that differs and a period that differs from the constraints
+     - test_stamp_must_match_the_run_and_the_views, test_clock_period_of_the_constraints_and_the_run
+   * - 69
+     - a TNS of -0.0002 ns beside a worst slack of -3.8707 ns passed, and one failing endpoint with TNS equal to the worst slack failed
+     - low
+     - with negative slack the TNS must be at most the worst slack, and without it zero
+     - test_tns_agrees_with_the_worst_slack
+   * - 70
+     - a failed run left the last report in doc/blocks
+     - low
+     - the command always writes the report, with its failures when it has no figures
+     - test_failed_report_names_the_run_and_failures
+   * - 71
+     - the metrics reader took NaN and Infinity as an area
+     - low
+     - the area must be finite and positive
+     - test_metrics_that_are_not_finite_fail
+   * - 72
+     - a loss beyond the spread was shown as yes under gain beyond the spread
+     - low
+     - the column says better, worse or within
+     - test_a_gain_counts_only_beyond_the_spread

@@ -223,9 +223,10 @@ def test_layout_without_network_exits_2(project, capsys):
 @pytest.mark.parametrize("arguments, message", [
     (("views", "aoi32_1", "--corners", "slow"), "the corners must include typ"),
     (("views", "nocell_1"), "cannot read cells/nocell_1.toml"),
-    (("block", "peakfind"), "block: not built yet"),
+    (("block", "noblock"), "unknown block 'noblock'"),
+    (("block", "peakfind", "--no-flows"), "no cells in"),
 ])
-def test_commands_not_built_or_refused(project, capsys, arguments, message):
+def test_commands_refused(project, capsys, arguments, message):
     status, _, err = run(capsys, *arguments)
     assert status == 2 and message in err
 

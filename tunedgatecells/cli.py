@@ -216,9 +216,12 @@ def command_views(arguments):
     return 0
 
 
-def command_not_built(arguments):
-    print(f"{arguments.command}: not built yet", file=sys.stderr)
-    return 2
+def command_block(arguments):
+    if arguments.name != "peakfind":
+        raise InputError(f"unknown block {arguments.name!r} (blocks: peakfind)")
+    from tunedgatecells.block import peakfind
+
+    return peakfind.main(arguments)
 
 
 def parser():
@@ -258,9 +261,17 @@ def parser():
     views.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the cores)")
     views.set_defaults(handler=command_views)
 
-    block = commands.add_parser("block", help="synthesise, place and route a block")
-    block.add_argument("name")
-    block.set_defaults(handler=command_not_built)
+    block = commands.add_parser(
+        "block", help="route a block with the kit's cells and with ours, and compare them",
+        epilog="Exit status 1: a flow, router check or netlist simulation failed. "
+               "Exit status 2: a report is missing or cannot be read.")
+    block.add_argument("name", help="the block: peakfind")
+    block.add_argument("--no-flows", dest="no_flows", action="store_true",
+                       help="read the runs already under build/blocks/peakfind instead of running the flows")
+    block.add_argument("--no-simulation", dest="no_simulation", action="store_true",
+                       help="leave out the simulation of the routed netlist")
+    block.add_argument("--cores", type=int, help="cores shared by the flow runs (default: the cores)")
+    block.set_defaults(handler=command_block)
     return top
 
 

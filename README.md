@@ -10,14 +10,15 @@ tunedgatecells views aoi32_1 --corners typ,slow
 
 The style is sp (series/parallel, from the factored form) or bridge (each plane from the irredundant SOP of its own set, which may give a Wheatstone bridge, as for `tunedgatecells net "!(a*b + a*e*d + c*d + c*e*b)" --style bridge --name br5oi_1`). The bdd style is not built yet.
 
-`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. For a cell of another style the datasheet also gives the transistor count and stack heights of the sp form of its function, from `net --style sp` on a scratch name in build/views/spform/NAME. `make allcells` places and routes every cell four times among kit cells with OpenROAD-flow-scripts and checks the router's work. The `block` command is not built yet.
+`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. For a cell of another style the datasheet also gives the transistor count and stack heights of the sp form of its function, from `net --style sp` on a scratch name in build/views/spform/NAME. `make allcells` places and routes every cell four times among kit cells with OpenROAD-flow-scripts and checks the router's work. `tunedgatecells block peakfind` routes the client's peak finder (rtl/peakfind.v) with the kit's cells alone, with ours added and with the kit's cells and a second seed, and reports the slack, area and power of each run and the gain of ours in build/blocks/peakfind/peakfind.md.
 
 ## Commands
 
 | command | does |
 | --- | --- |
-| `make` | the main job: rebuilds every cell's network, layout, extraction, Liberty, Verilog model and datasheet from cells/, and the noise bench |
+| `make` | the main job: rebuilds every cell's network, layout, extraction, Liberty, Verilog model and datasheet from cells/, the noise bench, allcells and peakfind |
 | `make allcells` | the allcells block: its RTL from cells/, the flow on the installed ihp-sg13g2 platform in build/block/allcells, the router check and the report build/block/allcells/allcells.md (also part of `make`) |
+| `make peakfind` | `tunedgatecells block peakfind` on the library as built, then a copy of its report in doc/blocks (also part of `make`, not of `make test`) |
 | `make test` | the tests: set-up, the build above with allcells, lclayout's cells of the study networks in tests/cases/lclayout through `signoff run signoff/lclayout.toml --only drc,lvs,abutment,lef,original`, pytest and `signoff run signoff/tunedgatecells.toml`, with each step's time |
 | `make accept` | copies the built CDL, LEF, Liberty, Verilog, datasheets, noise bench and allcells report to their committed places after a build (never in CI) |
 
@@ -34,8 +35,9 @@ The project needs these on the machine:
 | `patch` | the tests and the sign-off faults that apply a deliberate test bug to a copy of the package |
 | ngspice | characterisation, and the tests' second simulations |
 | KLayout, Magic, Netgen | called by `signoff` |
-| Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog model and of the allcells RTL |
-| OpenROAD-flow-scripts under `$FLOW_HOME`, with the OpenROAD, Yosys and KLayout that it calls | the allcells block; OpenROAD alone for the test that compares our pin-access count with OpenROAD's on kit a21oi_1 |
+| Icarus Verilog (`iverilog`, `vvp`) | the tests of the Verilog model and of the allcells RTL, and peakfind's testbench on its RTL and on the routed netlist |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with the OpenROAD, Yosys and KLayout that it calls | the allcells and peakfind blocks; OpenROAD alone for the test that compares our pin-access count with OpenROAD's on kit a21oi_1 |
+| OpenSTA (`sta`) | peakfind's timing and power at typ and slow |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | rule values, layers, models and the kit's cells |
 
 `make setup` installs the Python packages from PyPI into .venv (the package with klayout and networkx, and pytest and NumPy for the tests) and into .venv-lclayout (lclayout 0.0.18). lclayout crashes in notch filling under klayout 0.30, so its environment has klayout 0.28.17.post1, the last 0.28 release that PyPI serves for Python 3.11. lclayout needs `setarch` (util-linux) to run with a fixed address layout, because its placer iterates over sets whose order otherwise changes between runs.
