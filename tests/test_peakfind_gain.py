@@ -131,8 +131,7 @@ def test_liberty_files_follow_the_run_and_corner(tmp_path):
 
 
 def slow_liberty():
-    return [Path("/opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib"),
-            Path("/work/main/build/views/lib/tunedgatecells_slow.lib")]
+    return [Path(path) for path in timing.read_sta(FIXTURES / "sta_slow.txt").liberty]
 
 
 def test_corner_figures_of_the_slow_fixture():

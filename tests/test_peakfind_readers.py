@@ -13,7 +13,9 @@ from tunedgatecells.block.timing import Stage, StaReport, TimingError, TimingPat
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures" / "peakfind"
 OURS = ["aoi222_1", "aoi32_1", "br5oi_1", "oai32_1"]
-LIBERTY = Path("/work/main/build/views/lib/tunedgatecells_typ.lib")
+# our typ Liberty where the fixture's run read it
+LIBERTY = Path(re.search(r"Executing Liberty frontend: (\S*/tunedgatecells_typ\.lib)",
+                         (FIXTURES / "1_1_yosys_canonicalize.log").read_text()).group(1))
 
 
 def edited(tmp_path, name, old, new, count=1):
@@ -215,9 +217,8 @@ def test_routed_netlist_matches_the_model(tmp_path, capsys):
 # checks around the readers
 
 def test_report_names_its_liberty_files():
-    assert timing.read_sta(FIXTURES / "sta_slow.txt").liberty == [
-        "/opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
-        "/work/main/build/views/lib/tunedgatecells_slow.lib"]
+    assert [Path(path).name for path in timing.read_sta(FIXTURES / "sta_slow.txt").liberty] == [
+        "sg13g2_stdcell_slow_1p08V_125C.lib", "tunedgatecells_slow.lib"]
 
 
 def test_report_without_liberty_files_fails(tmp_path):
@@ -259,3 +260,14 @@ def test_metrics_that_are_not_finite_fail(tmp_path, value):
     (tmp_path / "6_report.json").write_text(f'{{"finish__design__instance__area__stdcell": {value}}}')
     with pytest.raises(TimingError):
         timing.read_area(tmp_path / "6_report.json")
+
+
+def test_garbled_or_cut_synthesis_logs_fail(tmp_path):
+    text = (FIXTURES / "1_2_yosys.log").read_text()
+    first = text.index(" -liberty ")
+    (tmp_path / "cut.log").write_text(text[: text.index(" -liberty ", first + 1)])
+    with pytest.raises(TimingError, match="ABC never ran"):
+        timing.read_synthesis(FIXTURES / "1_1_yosys_canonicalize.log", tmp_path / "cut.log", LIBERTY, OURS)
+    (tmp_path / "binary.log").write_bytes(b"\xff\xfe\x00abc -liberty\n")
+    with pytest.raises(TimingError, match="cannot read"):
+        timing.read_synthesis(tmp_path / "binary.log", FIXTURES / "1_2_yosys.log", LIBERTY, OURS)

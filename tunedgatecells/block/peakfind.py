@@ -275,9 +275,6 @@ def number(value: float, unit: str) -> str:
     return f"{value:.0f}" if unit == "µm²" else f"{value:.3f}"
 
 
-SPREAD_RUN = "kit with routing seed 2 and placement density 0.61"
-
-
 def markdown(result: dict) -> str:
     runs, rows = result["runs"], result["comparison"]
     cells_run = runs["cells"]
@@ -286,8 +283,9 @@ def markdown(result: dict) -> str:
         "# peakfind",
         "",
         f"The client's peak finder (rtl/peakfind.v) routed by OpenROAD-flow-scripts on the installed ihp-sg13g2 "
-        f"platform, once with the kit's cells alone (kit), once with our cells added (cells), and once more as the "
-        f"{SPREAD_RUN} (spread run). Run: {result['run']}. Timing is OpenSTA's on each routed netlist with the "
+        f"platform, once with the kit's cells alone (kit), once with our cells added (cells), and once more with the "
+        f"kit's cells, routing seed 2 and placement density 0.61 (spread run). Run: {result['run']}. Timing is "
+        f"OpenSTA's on each routed netlist with the "
         f"flow's OpenRCX parasitics, at typ and slow with each corner's Liberty files. Power is OpenSTA's "
         f"report_power at typ with its default activity. A positive gain means the cells run is better. The spread "
         f"is the difference between the kit run and the spread run, and a gain counts only beyond it.",
