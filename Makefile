@@ -142,7 +142,7 @@ allcells: views | $(VENV)/.done
 	  --run "$$run" --minutes $$(awk "BEGIN {print ($$(date +%s) - $$start) / 60}") --output $(ALLCELLS)/allcells.md; \
 	exit $$status
 
-# peakfind: the kit run, the cells run and a second kit seed at once, sharing the cores; not part of `make test`
+# peakfind: the kit, cells and spread runs at once, sharing the cores; not part of `make test`
 PEAKFIND := build/blocks/peakfind
 
 peakfind: views | $(VENV)/.done
