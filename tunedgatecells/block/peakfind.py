@@ -215,11 +215,10 @@ def read_run(run: Run, root: Path, cells: list[str], digest: str) -> dict:
     period = clock_period(root / "blocks" / "peakfind" / "constraint.sdc")
     if clock_period(files["sdc"]) != period:
         raise timing.TimingError(f"{files['sdc']}: the run's clock period is not blocks/peakfind/constraint.sdc's {period} ns")
-    logs = [router_check.read_log(files["pin_log"], routed=False), router_check.read_log(files["route_log"], routed=True)]
-    counts = router_check.count_cells(files["netlist"])
-    verdict = router_check.judge(logs, router_check.read_report(files["drc_report"]), counts, cells, copies=0)
+    verdict = router_check.check(files["pin_log"], files["route_log"], files["drc_report"], files["netlist"], cells,
+                                 copies=0)
     figures = {"router": {**asdict(verdict), "passed": verdict.passed},
-               "counts": {cell: counts.get(cell, 0) for cell in cells},
+               "counts": verdict.counts,
                "area": timing.read_area(files["metrics"])}
     figures["run"] = stamp["run"]
     flow_home = Path(os.environ.get("FLOW_HOME", ""))

@@ -262,9 +262,10 @@ def judge(logs: list[LogFigures], violations: list[dict], counts: dict[str, int]
     return Verdict(drt0073, pins_without_access + no_access_lines, len(violations), antenna, found, failures)
 
 
-def check(pin_log: Path, route_log: Path, report: Path, netlist: Path, cells: list[str]) -> Verdict:
+def check(pin_log: Path, route_log: Path, report: Path, netlist: Path, cells: list[str],
+          copies: int = COPIES) -> Verdict:
     logs = [read_log(pin_log, routed=False), read_log(route_log, routed=True)]
-    return judge(logs, read_report(report), count_cells(netlist), cells)
+    return judge(logs, read_report(report), count_cells(netlist), cells, copies)
 
 
 def main(argv=None) -> int:

@@ -1,6 +1,7 @@
 """Vectors, Python model and Icarus runs of peakfind, for the RTL and for a routed netlist."""
 
 import argparse
+import os
 import random
 import re
 import shutil
@@ -168,8 +169,6 @@ def check(sources: list[Path], folder: Path, count: int = RANDOM_VECTORS) -> tup
 
 
 def main(argv=None) -> int:
-    import os
-
     parser = argparse.ArgumentParser(prog="python -m tunedgatecells.block.testbench",
                                      description="Run peakfind's testbench on the RTL or on a routed netlist "
                                                  "against the Python model.")
