@@ -271,3 +271,25 @@ def test_garbled_or_cut_synthesis_logs_fail(tmp_path):
     (tmp_path / "binary.log").write_bytes(b"\xff\xfe\x00abc -liberty\n")
     with pytest.raises(TimingError, match="cannot read"):
         timing.read_synthesis(tmp_path / "binary.log", FIXTURES / "1_2_yosys.log", LIBERTY, OURS)
+
+
+@pytest.mark.parametrize("delay, passes", [("0.2052", True), ("0.2056", False)])
+def test_stage_sum_just_inside_and_past_its_rounding(tmp_path, delay, passes):
+    # 17 stages allow 0.00015 + 17 x 0.00005 = 0.001 ns; the stages already add to 0.0001 above the arrival
+    path = edited(tmp_path, "sta_typ.txt", "    0.2044    1.8045 ^ input1/X", f"    {delay}    1.8045 ^ input1/X")
+    if passes:
+        assert timing.read_sta(path).worst_slack == 0.5269
+    else:
+        with pytest.raises(TimingError, match="add to"):
+            timing.read_sta(path)
+
+
+@pytest.mark.parametrize("total, passes", [("1.544000e-03", True), ("1.546000e-03", False)])
+def test_power_groups_just_inside_and_past_their_rounding(tmp_path, total, passes):
+    # groups must add to the total within 0.1 %, 4.4e-6 W here
+    path = edited(tmp_path, "sta_typ.txt", "1.060676e-07 1.540752e-03", f"1.060676e-07 {total}")
+    if passes:
+        assert timing.read_sta(path).power.total == pytest.approx(4.418659e-3)
+    else:
+        with pytest.raises(TimingError, match="power groups add to"):
+            timing.read_sta(path)
