@@ -63,9 +63,13 @@ $(LCLAYOUT_VENV)/.done:
 # networks and layouts
 cells: $(CELLS:%=build/layout/%.gds)
 
-# A failing network (status 1) still goes on to the layout, so that LVS sees it.
+# A failing network (status 1, FAIL in its fresh report) still goes on to the layout, so that LVS
+# sees it. Python's status for an uncaught error is 1 too, hence the report.
 build/net/%.cdl: cells/%.toml $(NETWORK_SOURCES) | $(VENV)/.done
-	$(TOOL) net --name $* || [ $$? -eq 1 ]
+	rm -f build/net/$*.cdl build/net/$*.json; status=0; \
+	$(TOOL) net --name $* || status=$$?; \
+	if [ $$status -eq 1 ] && grep -qs '"verdict": "FAIL"' build/net/$*.json; then status=0; fi; \
+	exit $$status
 
 build/layout/%.gds: build/net/%.cdl tech/sg13g2_lclayout.py $(LAYOUT_SOURCES) | $(VENV)/.done $(LCLAYOUT_VENV)/.done
 	$(TOOL) layout $*

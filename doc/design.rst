@@ -24,7 +24,7 @@ The bridge style builds br5oi_1 = !(a*b + a*e*d + c*d + c*e*b) from f_pd = AB + 
    * - pull-up, PMOS
      - A: Y-net3, C: net3-VDD, B: Y-net4, E: net4-net3, D: net4-VDD
 
-The exhaustive check walks all 2^n vectors. For each vector the pull-down must conduct exactly when f_pd is 1, and the pull-up exactly when f_pd is 0. It reports the transistor count, the stack height of each plane (the longest simple output-to-rail path whose switches can all be on together) and every failing vector. A network that fails is still written, with ``net`` exiting with status 1, so that a damaged network reaches LVS. ``make networks`` then fails unless the cell is a listed miss in tests/cases/misses.toml.
+The exhaustive check walks all 2^n vectors. For each vector the pull-down must conduct exactly when f_pd is 1, and the pull-up exactly when f_pd is 0. It reports the transistor count, the stack height of each plane (the longest simple output-to-rail path whose switches can all be on together) and every failing vector. A network that fails is still written, with ``net`` exiting with status 1, so that a damaged network reaches LVS. ``make networks`` then fails unless the cell is a listed miss in tests/cases/misses.toml. Python exits with status 1 on an uncaught exception too, so every command turns an unexpected error into status 2 with a one-line reason, and the Makefile's rule for a network deletes the cell's CDL and report first and goes on past status 1 only when the fresh report says FAIL.
 
 ``net`` refuses, with status 2 and nothing written, a garbled expression, an unknown style, more than 8 inputs, a gate without the outer inversion, a function that is not negative unate in every input, and a function that the kit already has at the same drive (``!(a*b + c)`` named foo_1 is sg13g2_a21oi_1). When cells/N.toml exists and the command names another expression, style or drive, ``net`` also stops with status 2, because the next ``make`` would silently rebuild the old function. ``--replace`` rewrites the TOML. A new cell also gets cells/N.cdl, the schematic that LVS uses, so that extraction works before the first ``make accept``.
 
@@ -262,7 +262,7 @@ A scratch sweep of 22 networks of 3 to 6 inputs, as built, drew 21 of them, and 
 
 lclayout_post.py puts lclayout's GDS into the template. It keeps lclayout's diffusion, pSD, poly, contacts, Metal1, Via1 and Metal2, adds the template's rails, taps and pSD as the placer-router draws them, and replaces lclayout's outline, NWell, pins and labels with the template's. Diffusion without a gate outside the template's taps, such as a well tap of lclayout's own under the PMOS pSD, is refused. The template's pSD overhangs the outline by less than pSD.c, so P+ diffusion nearer a side than the difference moves inwards, and the width is then padded up to the next site. Each signal's pin is the Metal1 under lclayout's label.
 
-``layout`` runs the generator named in cells/N.toml first. When the placer-router raises an error, lclayout fails its own LVS, its routing or the post-processing, or the cell that a generator drew has a signal pin with fewer than 2 access points, the other generator draws the cell and ``layout`` prints the reason. A drawing that fails the pin check is removed with its LEF and pin report. When no generator gives a cell that passes, no GDS, LEF or pin report is left in build/layout, the command names every generator's reason and exits with status 1 if one of them drew the cell and 2 if none did. build/layout/N.generator.json records the generator that drew the kept cell, or none, and every reason. A netlist that cannot be read stops before either generator.
+``layout`` runs the generator named in cells/N.toml first. When the placer-router raises an error, lclayout fails its own LVS, its routing or the post-processing, or the cell that a generator drew has a signal pin with fewer than 2 access points, the other generator draws the cell and ``layout`` prints the reason. A drawing that fails the pin check is removed with its LEF and pin report. When no generator gives a cell that passes, no GDS, LEF or pin report is left in build/layout, the command names every generator's reason and exits with status 1 if one of them drew the cell and 2 if none did. build/layout/N.generator.json records the generator that drew the kept cell, or none, and every reason. A netlist that cannot be read stops before either generator. The reason for an lclayout run that made no cell is read from its log: the router's iteration limit only when every routing in the log ended on lclayout's limit warning and lclayout then stopped with "Failed to create layout", a crash with the exception line of lclayout's traceback otherwise, and "lclayout log not understood" when the log shows neither. A run that exits 0 also needs its last routing finished in the log.
 
 ``layout N --generator lclayout --netlist tests/cases/lclayout/N.cdl --out build/lclayout`` runs lclayout alone on a study network, which needs no cells/N.toml, and keeps its cell in that folder even when the pins fail, with exit status 1, so signoff/lclayout.toml can sign off lclayout's cells from there, with the study networks as schematics. ``make lclayout`` builds every study network this way and runs drc, lvs, abutment, lef and original of that configuration. Its rule goes on past status 1 only for a cell whose pins have a ``library:generator:lclayout:pins:N`` row in signoff/pending and whose generator record, deleted before the run, shows lclayout's cell with failing pins. It asks for the row to be removed when the pins pass and stops on any other status. Python also exits 1 on an uncaught exception, so ``layout`` turns any unexpected error into status 2, and the record guards against a crash before ``layout`` starts. The LEF gives lclayout's Metal2 as OBS. For aoi32_1, lclayout draws the gates in the order B1 B2 A3 A2 A1 in 3.06 µm, which moves 5 nm to the right and fills 7 sites, as wide as the placer-router's cell. Y crosses from the NMOS to the PMOS row on one Metal2 jumper.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. Findings 63 to 72 come from one fresh reviewer of the peakfind comparison before its first full run. They changed the plan in two ways: the installed OpenROAD has no placement seed, so the run that gives the spread also nudges placement density, and the testbench also reads the outputs before each clock edge. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. Findings 63 to 72 come from one fresh reviewer of the peakfind comparison before its first full run. They changed the plan in two ways: the installed OpenROAD has no placement seed, so the run that gives the spread also nudges placement density, and the testbench also reads the outputs before each clock edge. Finding 73 comes from a reading of the Makefile's rule for a network, and finding 74 from runs of ``layout`` on eight networks with a repeated literal, as a new user would run it; their repairs keep the plan. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +372,13 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - low
      - the column says better, worse or within
      - test_a_gain_counts_only_beyond_the_spread
+   * - 73
+     - a crash of ``net`` exits with Python's status 1, which the Makefile's rule for a network took for a failing network, so the build went on to layout with whatever CDL build/net held
+     - high
+     - every command turns an unexpected error into status 2 with a one-line reason; the rule deletes the cell's CDL and report first and goes on past status 1 only when the fresh report says FAIL
+     - test_unexpected_error_exits_2_with_one_line, test_make_rule_goes_on_after_a_passing_or_failing_network, test_net_crash_exits_2_with_one_line_and_make_rule_stops, test_status_1_without_a_fresh_failing_report_stops_make_rule
+   * - 74
+     - ``layout`` named every lclayout run that started routing and did not finish the 200-iteration limit, also the runs that crashed within seconds with "Graph has been disconnected by removal of reserved nodes"; and a run that reached the limit on its first placement and routed its second was refused
+     - medium
+     - the reason is read from lclayout's log: the limit only when every routing ended on lclayout's limit warning and lclayout then stopped with "Failed to create layout", a crash with the traceback's exception line otherwise, and "lclayout log not understood" when the log shows neither; a run that exits 0 needs its last routing finished
+     - test_limit_log_names_the_limit, test_crash_log_names_the_exception, test_garbled_empty_or_cut_log_is_not_understood, test_a_run_is_routed_when_its_last_routing_finished, test_bridge_network_crash_is_named, test_sp5oi_1_is_refused_with_both_reasons

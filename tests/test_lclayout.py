@@ -15,14 +15,18 @@ from tunedgatecells.layout import (
 from tunedgatecells.layout.gdsread import LayoutError
 from tunedgatecells.layout.lclayout_runner import (
     CdlError,
+    ending,
+    exception_line,
     lvs_verdict,
     rename_device_classes,
-    unfinished_routings,
+    routed,
+    routings,
     write_lclayout_cdl,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
+LOGS = Path(__file__).parent / "fixtures" / "lclayout"
 AOI32 = CASES / "aoi32_1.cdl"
 INVERTER = CASES / "placer_internal_inverter.cdl"
 PORTS = ["Y", "A1", "A2", "A3", "B1", "B2", "VDD", "VSS"]
@@ -254,10 +258,64 @@ def test_lvs_verdict_missing_or_repeated_is_none():
     assert lvs_verdict("LVS result: FAILED\nLVS result: SUCCESS\n") is None
 
 
-def test_unfinished_routing_counts_one_past_finished():
-    done = "Start global routing.\nGlobal routing done in 3 iterations\n"
-    assert unfinished_routings(done) == 0
-    assert unfinished_routings(done + "Start global routing.\nRouting iteration 200\n") == 1
+LIMIT = "router stopped at 200 iterations with conflicts left on 2 placements"
+CRASH = "lclayout crashed: Exception: Graph has been disconnected by removal of reserved nodes (D)."
+NOT_UNDERSTOOD = "lclayout log not understood"
+TRACEBACK = "Traceback (most recent call last):\n"
+PASSED = ("pathfinder INFO: Start global routing.\npathfinder INFO: Global routing done in 83 iterations\n"
+          "pathfinder INFO: Start global routing.\npathfinder INFO: Global routing done in 0 iterations\n")
+
+
+def log(name):
+    return (LOGS / name).read_text()
+
+
+def test_routings_read_each_ending():
+    assert routings(PASSED) == ["routed", "routed"]
+    assert routings(log("sp5oi_1_limit.log")) == ["limit 200", "limit 200"]
+    assert routings(log("bx5oi_1_crash.log")) == ["open"]
+    assert routings("") == []
+
+
+def test_a_run_is_routed_when_its_last_routing_finished():
+    limit = "Start global routing.\nFailed to route: reached maximum iterations (200)\n"
+    assert routed(PASSED)
+    assert routed(limit + PASSED)
+    assert not routed(PASSED + limit)
+    assert not routed(PASSED + "Start global routing.\n")
+    assert not routed("Start global routing.\n" + PASSED)
+    assert not routed("")
+
+
+def test_limit_log_names_the_limit():
+    assert ending(log("sp5oi_1_limit.log")) == LIMIT
+
+
+def test_crash_log_names_the_exception():
+    assert exception_line(log("bx5oi_1_crash.log")) == CRASH.removeprefix("lclayout crashed: ")
+    assert ending(log("bx5oi_1_crash.log")) == CRASH
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\x00\x13 not a log\n" * 3,
+    log("sp5oi_1_limit.log").split(TRACEBACK)[0],
+    log("bx5oi_1_crash.log").split(TRACEBACK)[0],
+    log("sp5oi_1_limit.log").replace("Exception: Failed to create layout", "  Failed to create layout"),
+])
+def test_garbled_empty_or_cut_log_is_not_understood(text):
+    assert ending(text) == NOT_UNDERSTOOD
+
+
+def test_limit_then_crash_is_a_crash():
+    placements = log("sp5oi_1_limit.log").split(TRACEBACK)[0]
+    text = placements + "pathfinder INFO: Start global routing.\n" + TRACEBACK + "  File x\nKeyError: 'D'\n"
+    assert ending(text) == "lclayout crashed: KeyError: 'D'"
+
+
+def test_limit_without_its_warning_is_not_a_limit():
+    text = log("sp5oi_1_limit.log").replace("Failed to route: reached maximum iterations (200)", "", 1)
+    assert ending(text) == "lclayout crashed: Exception: Failed to create layout"
 
 
 # Runner
@@ -520,11 +578,25 @@ def test_sp5oi_1_is_refused_with_both_reasons(tmp_path):
     assert result.returncode == build.ERROR, result.stderr
     assert "klayout: this generator needs at most one NMOS device per input" in result.stderr
     assert "lclayout: lclayout did not pass: " in result.stderr
-    assert f"router stopped at {lclayout_runner.ROUTE_ITERATIONS} iterations" in result.stderr
+    assert f"lclayout exited with status 1, {LIMIT}" in result.stderr
     paths = written(root, "sp5oi_1")
     assert [paths[key].exists() for key in ("gds", "lef", "pins")] == [False, False, False]
     assert len(json.loads(paths["generator"].read_text())["failures"]) == 2
 
+
+
+# lclayout stops within 5 s on this bridge-style network.
+def test_bridge_network_crash_is_named(tmp_path):
+    environment = {**os.environ, "PYTHONHASHSEED": "0", "PYTHONPATH": str(ROOT)}
+    command = [sys.executable, "-m", "tunedgatecells", "net", "!(a*b*d + c*e + c*d)", "--style", "bridge",
+               "--name", "bx5oi_1"]
+    assert subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True).returncode == 0
+
+    result = layout_command(tmp_path, "bx5oi_1")
+
+    assert result.returncode == build.ERROR, result.stderr
+    assert f"lclayout: lclayout did not pass: lclayout exited with status 1, {CRASH}" in result.stderr
+    assert "router stopped" not in result.stderr
 
 def test_layout_command_takes_generator_and_folder(tmp_path):
     root = project(tmp_path)

@@ -5,6 +5,7 @@ import json
 import re
 import sys
 import tomllib
+import traceback
 from pathlib import Path
 
 from tunedgatecells import expr, kit, network
@@ -228,7 +229,10 @@ def parser():
     top = argparse.ArgumentParser(prog="tunedgatecells", description="Complex CMOS cells for IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    net = commands.add_parser("net", help="build and check the networks of a cell, write its CDL")
+    net = commands.add_parser(
+        "net", help="build and check the networks of a cell, write its CDL",
+        epilog="Exit status 1: the network was built and written, and its check fails. "
+               "Exit status 2: anything else that stops it, an unexpected error included.")
     net.add_argument("expression", nargs="?", help='gate expression such as "!(a1*a2*a3 + b1*b2)"')
     net.add_argument("--name", required=True, help="cell name ending in the drive, such as aoi32_1")
     net.add_argument("--style", help="network style: sp or bridge (bdd is not built yet)")
@@ -236,7 +240,9 @@ def parser():
     net.add_argument("--kit-cell", dest="kit_cell", help="kit cell the datasheet compares with")
     net.set_defaults(handler=command_net)
 
-    check = commands.add_parser("check", help="check a network file from build/net again")
+    check = commands.add_parser(
+        "check", help="check a network file from build/net again",
+        epilog="Exit status 1: the check fails. Exit status 2: anything else that stops it.")
     check.add_argument("file")
     check.set_defaults(handler=command_check)
 
@@ -264,7 +270,7 @@ def parser():
     block = commands.add_parser(
         "block", help="route a block with the kit's cells and with ours, and compare them",
         epilog="Exit status 1: a flow, router check or netlist simulation failed. "
-               "Exit status 2: a report is missing or cannot be read.")
+               "Exit status 2: a report is missing or cannot be read, or an unexpected error.")
     block.add_argument("name", help="the block: peakfind")
     block.add_argument("--no-flows", dest="no_flows", action="store_true",
                        help="read the runs already under build/blocks/peakfind instead of running the flows")
@@ -284,4 +290,10 @@ def main(argv=None):
         return arguments.handler(arguments)
     except InputError as error:
         print(f"tunedgatecells {arguments.command}: {error}", file=sys.stderr)
+        return 2
+    # Python's own exit status for a crash is 1, which `net` and `check` give a failing network.
+    except Exception as error:
+        frame = traceback.extract_tb(error.__traceback__)[-1]
+        print(f"tunedgatecells {arguments.command}: unexpected error at {Path(frame.filename).name}:{frame.lineno}: "
+              f"{type(error).__name__}: {error}", file=sys.stderr)
         return 2

@@ -95,10 +95,58 @@ def lvs_verdict(log_text):
     return verdicts[0] == "SUCCESS"
 
 
-def unfinished_routings(log_text):
-    started = log_text.count("Start global routing.")
-    finished = len(re.findall(r"Global routing done in \d+ iterations", log_text))
-    return started - finished
+ROUTING_START = "Start global routing."
+ROUTED = re.compile(r"Global routing done in \d+ iterations")
+LIMIT = re.compile(r"Failed to route: reached maximum iterations \((\d+)\)")
+TRACEBACK = "Traceback (most recent call last):"
+EXCEPTION_LINE = re.compile(r"[A-Za-z_][\w.]*(: .*)?")
+NO_LAYOUT = "Exception: Failed to create layout"
+
+
+def routings(log_text):
+    """How each global routing in the log ended: "routed", "limit N" or "open"."""
+    endings = []
+    for line in log_text.splitlines():
+        if ROUTING_START in line:
+            endings.append("open")
+        elif endings and endings[-1] == "open":
+            if ROUTED.search(line):
+                endings[-1] = "routed"
+            elif match := LIMIT.search(line):
+                endings[-1] = f"limit {match.group(1)}"
+    return endings
+
+
+def routed(log_text):
+    """True when the log's last global routing finished and none was left open."""
+    endings = routings(log_text)
+    return bool(endings) and endings[-1] == "routed" and "open" not in endings
+
+
+def exception_line(log_text):
+    """The exception line of the log's last Python traceback, or None."""
+    lines = log_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == TRACEBACK]
+    if not starts:
+        return None
+    for line in lines[starts[-1] + 1:]:
+        if line and not line[0].isspace():
+            return line if EXCEPTION_LINE.fullmatch(line) else None
+    return None
+
+
+def ending(log_text):
+    """Why an lclayout run that made no cell stopped, read from its log."""
+    endings = routings(log_text)
+    exception = exception_line(log_text)
+    if exception == NO_LAYOUT and endings and all(item.startswith("limit ") for item in endings):
+        limits = sorted({int(item.split()[1]) for item in endings})
+        placements = len(endings)
+        return (f"router stopped at {' and '.join(map(str, limits))} iterations with conflicts left "
+                f"on {placements} placement{'s' if placements > 1 else ''}")
+    if exception is not None:
+        return f"lclayout crashed: {exception}"
+    return "lclayout log not understood"
 
 
 def gds_holds_cell(gds_path, name):
@@ -166,7 +214,10 @@ def run(name, cdl_path, out_dir):
 
     # Verdicts
     if result.exit_code != 0:
-        result.reasons.append(f"lclayout exited with status {result.exit_code}")
+        result.reasons.append(f"lclayout exited with status {result.exit_code}, {ending(log_text)}")
+        return result
+    if not routed(log_text):
+        result.reasons.append("lclayout log not understood")
     result.wrote_gds = result.gds.is_file() and gds_holds_cell(result.gds, name)
     if not result.wrote_gds:
         result.reasons.append(f"no GDS with cell {name}")
@@ -176,6 +227,4 @@ def run(name, cdl_path, out_dir):
     elif not verdict:
         result.reasons.append("lclayout LVS failed")
     result.lvs_passed = bool(verdict)
-    if unfinished_routings(log_text) > 0:
-        result.reasons.append(f"router stopped at {ROUTE_ITERATIONS} iterations with conflicts left")
     return result

@@ -10,7 +10,7 @@ tunedgatecells views aoi32_1 --corners typ,slow
 
 The style is sp (series/parallel, from the factored form) or bridge (each plane from the irredundant SOP of its own set, which may give a Wheatstone bridge, as for `tunedgatecells net "!(a*b + a*e*d + c*d + c*e*b)" --style bridge --name br5oi_1`). The bdd style is not built yet.
 
-`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. For a cell of another style the datasheet also gives the transistor count and stack heights of the sp form of its function, from `net --style sp` on a scratch name in build/views/spform/NAME. `make allcells` places and routes every cell four times among kit cells with OpenROAD-flow-scripts and checks the router's work. `tunedgatecells block peakfind` routes the client's peak finder (rtl/peakfind.v) with the kit's cells alone, with ours added and with the kit's cells and a second seed, and reports the slack, area and power of each run and the gain of ours in build/blocks/peakfind/peakfind.md.
+`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. It exits with status 1 when the network's check fails, with the network still written, and 2 for anything else that stops it. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. For a cell of another style the datasheet also gives the transistor count and stack heights of the sp form of its function, from `net --style sp` on a scratch name in build/views/spform/NAME. `make allcells` places and routes every cell four times among kit cells with OpenROAD-flow-scripts and checks the router's work. `tunedgatecells block peakfind` routes the client's peak finder (rtl/peakfind.v) with the kit's cells alone, with ours added and with the kit's cells and a second seed, and reports the slack, area and power of each run and the gain of ours in build/blocks/peakfind/peakfind.md.
 
 ## Commands
 
