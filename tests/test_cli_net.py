@@ -196,7 +196,6 @@ def test_failing_network_exits_1_and_is_written(project, capsys, monkeypatch):
     assert (project / "build/net/aoi32_1.cdl").exists()
 
 
-
 def raise_memory_error(*arguments):
     raise MemoryError("no room")
 
@@ -212,6 +211,7 @@ def test_unexpected_error_exits_2_with_one_line(project, capsys, monkeypatch, ar
     assert err.splitlines() == [f"tunedgatecells {arguments[0]}: unexpected error at test_cli_net.py:"
                                 f"{raise_memory_error.__code__.co_firstlineno + 1}: MemoryError: no room"]
     assert not (project / "build").exists()
+
 
 @pytest.mark.parametrize("name, status", [
     ("aoi32_1_missing_switch.json", 1),

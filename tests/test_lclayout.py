@@ -584,7 +584,6 @@ def test_sp5oi_1_is_refused_with_both_reasons(tmp_path):
     assert len(json.loads(paths["generator"].read_text())["failures"]) == 2
 
 
-
 # lclayout stops within 5 s on this bridge-style network.
 def test_bridge_network_crash_is_named(tmp_path):
     environment = {**os.environ, "PYTHONHASHSEED": "0", "PYTHONPATH": str(ROOT)}
@@ -597,6 +596,7 @@ def test_bridge_network_crash_is_named(tmp_path):
     assert result.returncode == build.ERROR, result.stderr
     assert f"lclayout: lclayout did not pass: lclayout exited with status 1, {CRASH}" in result.stderr
     assert "router stopped" not in result.stderr
+
 
 def test_layout_command_takes_generator_and_folder(tmp_path):
     root = project(tmp_path)
