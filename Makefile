@@ -150,9 +150,9 @@ allcells: views | $(VENV)/.done
 PEAKFIND := build/blocks/peakfind
 
 peakfind: views | $(VENV)/.done
-	rm -f $(PEAKFIND)/peakfind.md
+	rm -f $(PEAKFIND)/peakfind.md $(PEAKFIND)/peakfind-cuts.md
 	status=0; $(TOOL) block peakfind || status=$$?; \
-	mkdir -p doc/blocks && cp $(PEAKFIND)/peakfind.md doc/blocks/; \
+	mkdir -p doc/blocks && cp $(PEAKFIND)/peakfind.md $(PEAKFIND)/peakfind-cuts.md doc/blocks/; \
 	exit $$status
 
 pytest: | $(VENV)/.done

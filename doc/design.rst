@@ -435,6 +435,21 @@ The readers in tunedgatecells/block/timing.py stop on a missing report, a line t
 
 The gain is the cells run's figure less the kit run's for slack and total negative slack, and the kit run's less the cells run's for area and power, so a positive gain is always better for our cells. The command writes build/blocks/peakfind/slack.json and the short report build/blocks/peakfind/peakfind.md, which ``make`` copies to doc/blocks. The report gives both runs, the gain, the spread run and the spread, whether the gain is better or worse beyond the spread or within it, each of our cells' count in the final netlist and on the cells run's worst path at each corner, each run's router figures and minutes, and the simulation's result. It names the commit and date of the run, and a failed run writes a report that lists its failures instead. The flows stay out of CI, and the readers and the gain arithmetic are tested there on committed fixtures of one run.
 
+Failing-path cuts
+~~~~~~~~~~~~~~~~~
+
+After the flows, ``block peakfind`` looks on the kit run's setup paths for two or three kit cells in a row that one complex gate could replace, as in the reference chapter's Section 9.1 (Transistor Networks and CMOS Logic Gates). OpenSTA reads the kit run's final netlist and SPEF at typ (blocks/peakfind/cuts.tcl) and reports the paths of the clock's path group: every endpoint with negative slack, at most 200 paths, or the worst path of each of the 200 worst endpoints when none fails. The first line of the report says which. Each stage gives its cell, input pin and slew, output pin and edge, load, fanout and delay. tunedgatecells/block/cuts.py reads it with the path reader of timing.py and reads the routed netlist for every pin's net.
+
+On each path, the cells from the startpoint's output on are stages. Buffers, inverters (any single-input cell whose function is A or !A), flip-flops and any cell without a single-output Liberty function end a run of logic stages, and every two or three consecutive logic stages of a run form a window. The window's inputs are the nets on its stages' input pins, other than the window's own inner nets, so one net on two pins is one variable. Its function is a truth table over those nets, evaluated from the kit Liberty's ``function`` strings, and inputs that it does not depend on are dropped. An inner net with a sink outside the window, or on an output port, would need the logic kept as well, so such a window is listed apart and not ranked; two pins of the window on one inner net do not set it apart.
+
+Functions equal up to the order of their inputs are one row: the row's key is the least truth table over all input orders. A row is refused when its function has more than 6 inputs or is not negative unate in every input. Otherwise ``find_match``, the kit matching that ``net`` uses, and a comparison with our cells at drive 1 from cells/*.toml decide whether the kit or our library already has it; such rows are listed with their cell and never go to ``net``. For the others the sp style builds the network in-process from the function's factored form, the exhaustive check runs on it, and a stack higher than 4 in either plane refuses the row.
+
+The gain of a window on one path is its stage delays, from its first input pin to its output, less an estimate of the merged gate's delay. The estimate is the kit Liberty's slowest cell_rise or cell_fall arc at the window's input slew and load, for the output edge of the path: for a rising output the nor with as many inputs as the merged gate's pull-up stack, for a falling one the nand with its pull-down stack (an inverter for a stack of one). A row of the kit is estimated with its kit cell, and a row of ours with our typ Liberty. A row's gain is the sum over the reported endpoints of the best gain of its windows on each endpoint's path, and its endpoints are those paths. Rows are ranked by gain, then by endpoints; rows without gain are listed below the table. The estimate leaves aside the load that the merged gate puts on its drivers.
+
+For the top ten, ``net --style sp`` and ``layout`` run on the names cut01_1 to cut10_1 in build/blocks/peakfind/cuts, which is emptied first, so their cells/ and build/ are under it and the project's cells/ is never written. The report gives their transistors, stacks and sites, or the refusal of either command, and the run stops when ``net``'s transistors or stacks differ from the in-process ones. ``block peakfind`` writes build/blocks/peakfind/peakfind-cuts.md, which ``make`` copies to doc/blocks, and prints the top five.
+
+The reader stops on a missing report, a line it cannot parse, a report cut off, a path count that is not the number of paths or is above 200, a slack of the wrong sign for the report's kind, two paths to one endpoint, a stage without its output row, an instance or cell that differs from the netlist, a fanout that differs from the netlist's sinks, a pin of a cell that the Liberty lacks, and a Liberty in other units than ns and pF. A failure of the cuts leaves the block's own report written and makes the command exit with status 2. The flows stay out of CI; the tests read a committed excerpt of the kit run's report and netlist, and small circuits in tests/cases/cuts/windows.v.
+
 Sign-off
 --------
 

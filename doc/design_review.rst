@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. Findings 63 to 72 come from one fresh reviewer of the peakfind comparison before its first full run. They changed the plan in two ways: the installed OpenROAD has no placement seed, so the run that gives the spread also nudges placement density, and the testbench also reads the outputs before each clock edge. Finding 73 comes from a reading of the Makefile's rule for a network, and finding 74 from runs of ``layout`` on eight networks with a repeated literal, as a new user would run it; their repairs keep the plan. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. Findings 63 to 72 come from one fresh reviewer of the peakfind comparison before its first full run. They changed the plan in two ways: the installed OpenROAD has no placement seed, so the run that gives the spread also nudges placement density, and the testbench also reads the outputs before each clock edge. Finding 73 comes from a reading of the Makefile's rule for a network, and finding 74 from runs of ``layout`` on eight networks with a repeated literal, as a new user would run it; their repairs keep the plan. Findings 75 to 79 are the shared design review's Failing-path cuts (C1 to C5), from one reviewer of the plan's failing-path cuts before they were built; the plan already holds their fixes. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -382,3 +382,28 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - medium
      - the reason is read from lclayout's log: the limit only when every routing ended on lclayout's limit warning and lclayout then stopped with "Failed to create layout", a crash with the traceback's exception line otherwise, and "lclayout log not understood" when the log shows neither; a run that exits 0 needs its last routing finished
      - test_limit_log_names_the_limit, test_crash_log_names_the_exception, test_garbled_empty_or_cut_log_is_not_understood, test_a_run_is_routed_when_its_last_routing_finished, test_bridge_network_crash_is_named, test_sp5oi_1_is_refused_with_both_reasons
+   * - 75
+     - or4_1 into nand2_1 merges to !((a+b+c+d)*e), kept at a four-high PMOS stack; at 39 fF the pair is faster than a four-high pull-up like nor4_1's, so a ranking by endpoints alone puts a slower gate first (C1)
+     - high
+     - the gain is the window's stage delays less the kit Liberty's delay of the nand or nor with the merged gate's stack in the plane that switches, at the window's input slew and load; rows without gain are listed below the table and not ranked
+     - test_or4_into_nand2_at_39_fF_has_no_gain, test_a_gain_just_past_zero_is_ranked, test_fixture_gain_by_hand
+   * - 76
+     - a scratch ``net`` on a new name writes cells/N.toml and cells/N.cdl, so the next ``make`` would build every scratch function as a library cell (C2)
+     - high
+     - stack heights come from the sp style and the exhaustive check in-process; the top ten's ``net`` and ``layout`` run in build/blocks/peakfind/cuts, never in cells/
+     - test_scratch_runs_leave_cells_unchanged, and the clean-clone ``make`` of this step
+   * - 77
+     - and2_1 into nand2_1 is !(a*b*c), the kit's nand3_1, which ``net`` refuses with status 2, so the row would fail or vanish (C3)
+     - medium
+     - the kit matching and a comparison with our cells run before any network; such windows are rows of their own, estimated with the cell that has the function
+     - test_and2_into_nand2_is_the_kits_nand3, test_and2_into_a22oi_is_our_aoi32, test_kit_and_library_rows_are_estimated_with_their_own_cell
+   * - 78
+     - or2_1(b, c) into A1 of a22oi_1 with B1 = b and B2 = c, counted by pin, is a 5-input function that no 3-input cut can map to (C4)
+     - medium
+     - inputs are nets, read from the routed netlist, one variable a net
+     - test_one_net_on_two_pins_is_one_input
+   * - 79
+     - when the kit run meets timing the report holds the 200 worst paths, but a ranking that counts failing endpoints scores every row 0 (C5)
+     - medium
+     - rows count the endpoints of the reported paths, failing or worst, and the report says which it holds
+     - test_fixture_paths_rank_the_wide_or_into_o21ai_first, test_failing_report_reads_only_negative_slack

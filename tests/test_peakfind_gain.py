@@ -206,3 +206,18 @@ def test_library_digest_follows_every_view(tmp_path):
 def test_failed_report_names_the_run_and_failures():
     text = peakfind.failed_markdown("commit 0000000, 2026-12-20", ["the kit flow ended with status 2"])
     assert "Run: commit 0000000, 2026-12-20." in text and "- the kit flow ended with status 2" in text
+
+
+@pytest.mark.parametrize("cuts_part, status, shown", [
+    ({"cuts_failure": "cannot read the cuts timing report x"}, 2, "The cuts failed: cannot read the cuts timing report x"),
+    ({"cuts": {"corner": "typ", "mode": "worst", "paths": 200, "ranked": [], "unranked": [], "has_it": [], "apart": [],
+               "refused": {}, "windows": 0, "apart_windows": 0}}, 0, "No row has a gain."),
+])
+def test_block_writes_the_cuts_page_and_fails_when_the_cuts_do(tmp_path, monkeypatch, capsys, cuts_part, status, shown):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(peakfind, "build", lambda *arguments: {**result({"aoi32_1": 1}), **cuts_part})
+    arguments = type("Arguments", (), {"no_flows": True, "no_simulation": True, "cores": 1})()
+    assert peakfind.main(arguments) == status
+    page = (tmp_path / peakfind.FOLDER / "peakfind-cuts.md").read_text()
+    assert "Run: commit 0000000, 2026-12-20" in page and shown in page
+    assert ("block peakfind: FAIL: cuts:" in capsys.readouterr().err) == (status == 2)

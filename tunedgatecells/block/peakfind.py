@@ -11,7 +11,7 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from tunedgatecells.block import router_check, testbench, timing
+from tunedgatecells.block import cuts, router_check, testbench, timing
 from tunedgatecells.expr import InputError
 
 FOLDER = Path("build/blocks/peakfind")
@@ -378,7 +378,20 @@ def build(root: Path, flows: bool, simulate: bool, cores: int) -> dict:
     result = {"run": names.pop(), "flows": results, "runs": runs, "comparison": comparison(runs),
               "simulation": simulation}
     result["failures"] = failures_of(runs, results, simulation)
+    try:
+        result["cuts"] = run_cuts(root, flow_home, cores)
+    except InputError as error:
+        result["cuts_failure"] = str(error)
     return result
+
+
+def run_cuts(root: Path, flow_home: Path, cores: int) -> dict:
+    """The failing-path cuts on the kit run's routed netlist at typ."""
+    run = RUNS[0]
+    folder = root / FOLDER / run.name
+    files = paths_of(folder)
+    report = cuts.run_sta(folder, liberty_files(run, "typ", root, flow_home), root, environment(), files)
+    return cuts.build(report, files["netlist"], root, root / OUR_LIBERTY["typ"], cores, root / cuts.SCRATCH)
 
 
 def name_of_run(root: Path) -> str:
@@ -396,6 +409,7 @@ def name_of_run(root: Path) -> str:
 def main(arguments) -> int:
     root = Path.cwd()
     folder = root / FOLDER
+    cuts_page = folder / "peakfind-cuts.md"
     try:
         result = build(root, not arguments.no_flows, not arguments.no_simulation,
                        arguments.cores or len(os.sched_getaffinity(0)))
@@ -403,19 +417,30 @@ def main(arguments) -> int:
         print(f"block peakfind: FAIL: {error}", file=sys.stderr)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "peakfind.md").write_text(failed_markdown("not known", [str(error)]))
+        cuts_page.write_text(cuts.failed_markdown("not known", f"the block failed before them: {error}"))
         return 2
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "slack.json").write_text(json.dumps(result, indent=2) + "\n")
     if "runs" not in result:
         (folder / "peakfind.md").write_text(failed_markdown(result["run"], result["failures"]))
+        cuts_page.write_text(cuts.failed_markdown(result["run"], "the block's flows failed before them"))
         for failure in result["failures"]:
             print(f"block peakfind: FAIL: {failure}")
         return 1
     text = markdown(result)
     (folder / "peakfind.md").write_text(text)
     print(text)
-    print(f"wrote {folder / 'slack.json'} {folder / 'peakfind.md'}")
+    status = 1 if result["failures"] else 0
+    if "cuts" in result:
+        cuts_page.write_text(cuts.markdown(result["cuts"], result["run"]))
+        print("block peakfind: the top five of the failing-path cuts:")
+        print("\n".join(cuts.top_lines(result["cuts"])) or "no row has a gain")
+    else:
+        cuts_page.write_text(cuts.failed_markdown(result["run"], result["cuts_failure"]))
+        print(f"block peakfind: FAIL: cuts: {result['cuts_failure']}", file=sys.stderr)
+        status = 2
+    print(f"wrote {folder / 'slack.json'} {folder / 'peakfind.md'} {cuts_page}")
     for failure in result["failures"]:
         print(f"block peakfind: FAIL: {failure}")
-    print(f"block peakfind: {'FAIL' if result['failures'] else 'PASS'}")
-    return 1 if result["failures"] else 0
+    print(f"block peakfind: {'PASS' if status == 0 else 'FAIL'}")
+    return status

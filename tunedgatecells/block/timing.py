@@ -39,6 +39,8 @@ class Stage:
     cell: str | None
     delay: float
     time: float
+    edge: str | None = None
+    values: tuple[float, ...] = ()
 
 
 @dataclass
@@ -171,7 +173,7 @@ def _path_section(lines: list[str], start: int, where) -> tuple[TimingPath, int]
         if not (pin or port or LABEL.match(description)):
             raise TimingError(f"{where(number)}: unparsed stage: {line}")
         path.stages.append(Stage(description if pin is None else f"{pin.group(1)}/{pin.group(2)}",
-                                 pin.group(3) if pin else None, values[-2], values[-1]))
+                                 pin.group(3) if pin else None, values[-2], values[-1], row.group(2), tuple(values)))
         if (pin or port) and row.group(2) is None:
             raise TimingError(f"{where(number)}: a pin without a transition: {line}")
     raise TimingError(f"{where(len(lines))}: the path to {endpoint} is cut off")

@@ -104,9 +104,9 @@ def cell_group(library, name, path=""):
     raise TableError(f"{path or 'the Liberty file'} has no cell {name}")
 
 
-def arcs(path, name, output=None):
-    """Timing and internal-power arcs of one cell's output."""
-    cell = cell_group(read_library(path), name, path)
+def arcs(path, name, output=None, library=None):
+    """Timing and internal-power arcs of one cell's output; LIBRARY is PATH already read."""
+    cell = cell_group(library or read_library(path), name, path)
     outputs = [pin for pin in cell.children("pin") if pin.attribute("direction") == "output"]
     if output is not None:
         outputs = [pin for pin in outputs if pin.arguments[0] == output]
