@@ -2,22 +2,8 @@
 # Every endpoint with negative slack, at most STA_PATHS paths, or the STA_PATHS worst endpoints when none fails.
 # Environment: STA_LIBERTY (Liberty files), STA_NETLIST, STA_SDC, STA_SPEF, STA_CORNER, STA_PATHS.
 
-foreach name {STA_LIBERTY STA_NETLIST STA_SDC STA_SPEF STA_CORNER STA_PATHS} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    puts "sta: $name is not set"
-    exit 2
-  }
-}
-
-puts "peakfind corner $::env(STA_CORNER)"
-foreach liberty $::env(STA_LIBERTY) {
-  read_liberty $liberty
-  puts "peakfind liberty [file normalize $liberty]"
-}
-read_verilog $::env(STA_NETLIST)
-link_design peakfind
-read_sdc $::env(STA_SDC)
-read_spef $::env(STA_SPEF)
+source [file join [file dirname [info script]] read.tcl]
+read_peakfind {STA_PATHS}
 
 set count $::env(STA_PATHS)
 set groups {}

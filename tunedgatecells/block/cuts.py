@@ -776,22 +776,7 @@ def failed_markdown(run: str, failure: str) -> str:
                       "# peakfind: failing-path cuts", "", f"Run: {run}. The cuts failed: {failure}", ""])
 
 
-# run
-
-def run_sta(folder: Path, liberty: list[Path], root: Path, environment: dict, files: dict) -> Path:
-    missing = [str(files[key]) for key in ("netlist", "sdc", "spef") if not files[key].is_file()]
-    if missing:
-        raise CutsError(f"missing {', '.join(missing)}")
-    report = folder / "cuts_typ.txt"
-    env = {**environment, "STA_LIBERTY": " ".join(str(path) for path in liberty), "STA_NETLIST": str(files["netlist"]),
-           "STA_SDC": str(files["sdc"]), "STA_SPEF": str(files["spef"]), "STA_CORNER": "typ", "STA_PATHS": str(PATHS)}
-    with open(report, "w") as output:
-        status = subprocess.run(["sta", "-no_splash", "-exit", str(root / SCRIPT)], env=env, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise CutsError(f"OpenSTA for the cuts ended with status {status}; see {report}")
-    return report
-
+# ranking of a run
 
 def build(report_path: Path, netlist_path: Path, root: Path, our_liberty: Path | None, cores: int,
           scratch_folder: Path | None) -> dict:

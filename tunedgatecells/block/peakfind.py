@@ -73,7 +73,7 @@ def liberty_files(run: Run, corner: str, root: Path, flow_home: Path) -> list[Pa
 
 
 def inputs_present(root: Path, cells: list[str]) -> None:
-    needed = [root / CONFIG, root / STA_SCRIPT, root / "rtl" / "peakfind.v", *(root / path for path in OUR_LIBERTY.values())]
+    needed = [root / CONFIG, root / STA_SCRIPT, root / cuts.SCRIPT, root / "rtl" / "peakfind.v", *(root / path for path in OUR_LIBERTY.values())]
     for cell in cells:
         needed += [root / "build" / "layout" / f"{cell}.lef", root / "build" / "layout" / f"{cell}.gds",
                    root / "build" / "views" / "verilog" / f"{cell}.v"]
@@ -169,22 +169,24 @@ def run_flows(runs, root: Path, cores: int, name: str, digest: str) -> dict[str,
     return results
 
 
-def run_sta(run: Run, corner: str, root: Path, flow_home: Path) -> Path:
+def run_sta(run: Run, corner: str, root: Path, flow_home: Path, script: Path = STA_SCRIPT, report_name: str = "",
+            settings: dict[str, str] | None = None) -> Path:
+    """OpenSTA on a run's final netlist and SPEF at one corner, with SCRIPT and its SETTINGS."""
     folder = root / FOLDER / run.name
     files = paths_of(folder)
     missing = [str(files[key]) for key in ("netlist", "sdc", "spef") if not files[key].is_file()]
     if missing:
         raise InputError(f"{run.name}: missing {', '.join(missing)}")
-    report = folder / f"sta_{corner}.txt"
+    report = folder / (report_name or f"sta_{corner}.txt")
     env = {**environment(),
            "STA_LIBERTY": " ".join(str(path) for path in liberty_files(run, corner, root, flow_home)),
            "STA_NETLIST": str(files["netlist"]), "STA_SDC": str(files["sdc"]), "STA_SPEF": str(files["spef"]),
-           "STA_CORNER": corner, "STA_POWER": "1" if corner == "typ" else "0"}
+           "STA_CORNER": corner, **(settings or {"STA_POWER": "1" if corner == "typ" else "0"})}
     with open(report, "w") as output:
-        status = subprocess.run(["sta", "-no_splash", "-exit", str(root / STA_SCRIPT)], env=env, stdout=output,
+        status = subprocess.run(["sta", "-no_splash", "-exit", str(root / script)], env=env, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     if status != 0:
-        raise InputError(f"{run.name}: OpenSTA at {corner} ended with status {status}; see {report}")
+        raise InputError(f"{run.name}: OpenSTA {script.name} at {corner} ended with status {status}; see {report}")
     return report
 
 
@@ -388,10 +390,9 @@ def build(root: Path, flows: bool, simulate: bool, cores: int) -> dict:
 def run_cuts(root: Path, flow_home: Path, cores: int) -> dict:
     """The failing-path cuts on the kit run's routed netlist at typ."""
     run = RUNS[0]
-    folder = root / FOLDER / run.name
-    files = paths_of(folder)
-    report = cuts.run_sta(folder, liberty_files(run, "typ", root, flow_home), root, environment(), files)
-    return cuts.build(report, files["netlist"], root, root / OUR_LIBERTY["typ"], cores, root / cuts.SCRATCH)
+    report = run_sta(run, "typ", root, flow_home, cuts.SCRIPT, "cuts_typ.txt", {"STA_PATHS": str(cuts.PATHS)})
+    return cuts.build(report, paths_of(root / FOLDER / run.name)["netlist"], root, root / OUR_LIBERTY["typ"], cores,
+                      root / cuts.SCRATCH)
 
 
 def name_of_run(root: Path) -> str:
