@@ -171,7 +171,8 @@ def ranked(found):
 
 
 def test_or4_into_nand2_at_39_fF_has_no_gain(cases, library, own):
-    # a falling or4_1 output and a rising nand2_1 output; the pair's delays are the kit Liberty's at this slew and load
+    # a falling or4_1 output and a rising nand2_1 output; 0.2105 and 0.1487 ns are the kit Liberty's delays of
+    # or4_1 falling into 4.3 fF and nand2_1 rising into 39 fF
     pair = path("r11", [stage("u20", "or4_1", ("A", "X"), delay=0.2105, edge="v", slew=0.0525),
                         stage("u21", "nand2_1", ("A", "Y"), delay=0.1487, edge="^", load=0.039)])
     found = cuts.rank(report_of(pair), cases, library, own, None)
@@ -401,6 +402,18 @@ def test_scratch_runs_leave_cells_unchanged(tmp_path, cases, library, own):
                         "refusal": None, "generator": "klayout"}]
     assert results[0]["sites"] > 0
     assert (folder / "cells" / "cut01_1.toml").is_file() and not (ROOT / "cells" / "cut01_1.toml").exists()
+
+
+def test_a_scratch_refusal_is_reported_and_a_differing_network_stops(tmp_path):
+    kit_function = cuts.Row(cuts.Function(2, 0b0111, "new", expression="!(a*b)", transistors=4,
+                                          stacks={network.PULL_DOWN: 2, network.PULL_UP: 1}))
+    results = cuts.scratch([kit_function], ROOT, tmp_path / "refused", 1)
+    assert results[0]["refusal"] == ("net: tunedgatecells net: the kit already has this function at drive 1: "
+                                     "sg13g2_nand2_1")
+    wrong = cuts.Row(cuts.Function(5, 0, "new", expression="!(e*(a + b + c + d))", transistors=10,
+                                   stacks={network.PULL_DOWN: 2, network.PULL_UP: 3}))
+    with pytest.raises(cuts.CutsError, match="cut01_1: net gives 10 transistors and stacks"):
+        cuts.scratch([wrong], ROOT, tmp_path / "differs", 1)
 
 
 def test_markdown_names_the_run_and_the_estimate(cases, library, own):
