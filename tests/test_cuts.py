@@ -238,6 +238,8 @@ def test_kit_and_library_rows_are_estimated_with_their_own_cell(cases, library, 
     assert data["ranked"] == [] and data["unranked"] == []
     assert {(entry["cell"], entry["estimated_with"][0]) for entry in data["has_it"]} == {
         ("nand3_1", "nand3_1 fall"), ("aoi32_1", "aoi32_1 fall")}
+    page = cuts.markdown(data, "commit 0000000, 2026-12-20")
+    assert "## Functions that the kit or our library has" in page and "| !(a*b*c) | nand3_1 | and2_1 → nand2_1 | 1 |" in page
     with pytest.raises(cuts.CutsError, match="our Liberty is needed for aoi32_1"):
         cuts.rank(report_of(ours), cases, library, own, None)
 

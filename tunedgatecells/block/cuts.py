@@ -729,33 +729,34 @@ def markdown(data: dict, run: str) -> str:
         lines.append("No row has a gain.")
     lines += ["", *wants(data), ""]
     if data["unranked"]:
-        lines += ["## Rows without gain", "",
-                  "These merged gates are no faster than the windows that they would replace, and are not ranked.", "",
-                  "| expression | kit cells | endpoints | gain (ns) | estimated with |", "| --- | --- | --- | --- | --- |"]
-        lines += [f"| {row['expression']} | {chains_text(row['chains'])} | {row['endpoints']} | {number(row['gain'])} | "
-                  f"{', '.join(row['estimated_with'])} |" for row in data["unranked"]]
-        lines.append("")
+        lines += table_section(
+            "Rows without gain", "These merged gates are no faster than the windows that they would replace, and are "
+            "not ranked.", ("expression", "kit cells", "endpoints", "gain (ns)", "estimated with"),
+            [(row["expression"], chains_text(row["chains"]), row["endpoints"], number(row["gain"]),
+              ", ".join(row["estimated_with"])) for row in data["unranked"]])
     if data["has_it"]:
-        lines += ["## Functions that the kit or our library has", "",
-                  "These are sizing or mapping questions and are not built. Their gain is estimated with the cell "
-                  "that has the function (our own typ Liberty for our cells).", "",
-                  "| expression | cell | kit cells | endpoints | gain (ns) |", "| --- | --- | --- | --- | --- |"]
-        lines += [f"| {row['expression']} | {row['cell']} | {chains_text(row['chains'])} | {row['endpoints']} | "
-                  f"{number(row['gain'])} |" for row in data["has_it"]]
-        lines.append("")
+        lines += table_section(
+            "Functions that the kit or our library has", "These are sizing or mapping questions and are not built. "
+            "Their gain is estimated with the cell that has the function (our own typ Liberty for our cells).",
+            ("expression", "cell", "kit cells", "endpoints", "gain (ns)"),
+            [(row["expression"], row["cell"], chains_text(row["chains"]), row["endpoints"], number(row["gain"]))
+             for row in data["has_it"]])
     if data["apart"]:
-        lines += ["## Windows whose inner net drives other logic", "",
-                  "Merging these would duplicate logic, so they are listed apart and not ranked.", "",
-                  "| expression | kit or library cell | kit cells | endpoints | windows |", "| --- | --- | --- | --- | --- |"]
-        lines += [f"| {row['expression']} | {row['cell'] or 'none'} | {chains_text(row['chains'])} | {row['endpoints']} | "
-                  f"{row['apart']} |" for row in data["apart"]]
-        lines.append("")
+        lines += table_section(
+            "Windows whose inner net drives other logic", "Merging these would duplicate logic, so they are listed "
+            "apart and not ranked.", ("expression", "kit or library cell", "kit cells", "endpoints", "windows"),
+            [(row["expression"], row["cell"] or "none", chains_text(row["chains"]), row["endpoints"], row["apart"])
+             for row in data["apart"]])
     if data["refused"]:
-        lines += ["## Refused windows", "", "| reason | windows | windows whose inner net drives other logic |",
-                  "| --- | --- | --- |"]
-        lines += [f"| {reason} | {counts[0]} | {counts[1]} |" for reason, counts in data["refused"].items()]
-        lines.append("")
+        lines += table_section("Refused windows", None,
+                               ("reason", "windows", "windows whose inner net drives other logic"),
+                               [(reason, *counts) for reason, counts in data["refused"].items()])
     return "\n".join(lines)
+
+
+def table_section(title: str, note: str | None, header: tuple[str, ...], rows: list[tuple]) -> list[str]:
+    return [f"## {title}", "", *([note, ""] if note else []), "| " + " | ".join(header) + " |",
+            "|" + " --- |" * len(header), *("| " + " | ".join(str(cell) for cell in row) + " |" for row in rows), ""]
 
 
 def wants(data: dict) -> list[str]:
