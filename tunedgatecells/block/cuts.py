@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -17,6 +16,7 @@ from pathlib import Path
 from tunedgatecells import expr, kit, network
 from tunedgatecells.block import timing
 from tunedgatecells.block.router_check import _statements, _text
+from tunedgatecells.cli import read_source
 from tunedgatecells.styles import sp
 from tunedgatecells.views import tables
 
@@ -481,13 +481,8 @@ def ours(root: Path) -> dict[str, expr.Gate]:
     """Our library's cells at drive 1, from their sources."""
     found = {}
     for path in sorted((root / "cells").glob("*.toml")):
-        try:
-            source = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise CutsError(f"cannot read {path}: {error}") from None
+        source = read_source(path)
         if kit.drive_of(path.stem) == DRIVE:
-            if not isinstance(source.get("expression"), str):
-                raise CutsError(f"{path}: no expression")
             found[path.stem] = expr.parse_gate(source["expression"])
     return found
 
