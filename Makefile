@@ -20,8 +20,13 @@ export XDG_CACHE_HOME := $(CURDIR)/build/cache
 
 comma := ,
 
-CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
-KIT_CELLS := $(sort $(shell sed -n 's/^kit_cell = "\(.*\)"/\1/p' cells/*.toml))
+# Every source gets its network; only the signed-off cells are drawn, characterised and routed.
+NETWORK_CELLS := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
+CELLS := $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -m tunedgatecells.library --cells)
+ifeq ($(strip $(CELLS)),)
+$(error no cells: $(CONFIG) gives no [library] cells)
+endif
+KIT_CELLS := $(sort $(shell sed -n 's/^kit_cell = "\(.*\)"/\1/p' $(CELLS:%=cells/%.toml)))
 CORNER_LIST := typ,slow
 CORNERS := $(subst $(comma), ,$(CORNER_LIST))
 NETWORK_SOURCES := $(wildcard tunedgatecells/*.py tunedgatecells/styles/*.py)
@@ -85,8 +90,8 @@ build/lclayout/%.gds: tests/cases/lclayout/%.cdl tech/sg13g2_lclayout.py $(LAYOU
 	$(TOOL) layout $* --generator lclayout --netlist $< --out build/lclayout || status=$$?; \
 	$(PY) -m tunedgatecells.pending $* $$status build/lclayout/$*.generator.json
 
-networks: $(CELLS:%=build/net/%.cdl)
-	$(PY) -m tunedgatecells.misses $(CELLS)
+networks: $(NETWORK_CELLS:%=build/net/%.cdl)
+	$(PY) -m tunedgatecells.misses $(NETWORK_CELLS)
 
 library: | $(VENV)/.done
 	$(PY) -m tunedgatecells.library
@@ -184,8 +189,8 @@ test:
 accept:
 	@if [ -n "$$CI" ]; then echo "accept: not in CI"; exit 2; fi
 	mkdir -p views/lef views/verilog views/lib doc/datasheets
+	for cell in $(NETWORK_CELLS); do cp build/net/$$cell.cdl cells/; done
 	for cell in $(CELLS); do \
-	  cp build/net/$$cell.cdl cells/; \
 	  cp build/layout/$$cell.lef views/lef/; \
 	  cp build/views/verilog/$$cell.v views/verilog/; \
 	  cp build/views/datasheets/$$cell.md doc/datasheets/; \
@@ -193,6 +198,7 @@ accept:
 	cp build/views/lib/tunedgatecells_*.lib views/lib/
 	cp build/benches/noise.sp benches/
 	mkdir -p doc/blocks && cp $(ALLCELLS)/allcells.md doc/blocks/
+	$(PY) -m tunedgatecells.styles.compare
 
 clean:
 	rm -rf build

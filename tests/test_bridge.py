@@ -215,17 +215,17 @@ def test_br5oi_planes_come_from_insertion():
 # product orders
 
 def test_six_products_try_every_order():
-    orders, total = bridge.product_orders(6)
+    orders, total = bridge.sample_orders(6)
     assert total == len(orders) == bridge.ORDER_LIMIT == 720
     assert len(set(orders)) == 720
 
 
 def test_seven_products_try_a_seeded_sample():
-    orders, total = bridge.product_orders(7)
+    orders, total = bridge.sample_orders(7)
     assert total == 5040 and len(orders) == len(set(orders)) == bridge.ORDER_LIMIT
     assert orders[0] == tuple(range(7))
     assert len({order[0] for order in orders}) == 7
-    assert bridge.product_orders(7) == (orders, total)
+    assert bridge.sample_orders(7) == (orders, total)
 
 
 def test_a_sampled_search_says_so():

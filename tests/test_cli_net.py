@@ -84,6 +84,30 @@ def test_drive_2_builds(project, capsys):
     assert tomllib.loads((project / "cells/aoi32_2.toml").read_text())["drive"] == 2
 
 
+def test_bdd_report_lists_candidates_and_loads_again(project, capsys):
+    status, out, err = run(capsys, "net", "!(a*b + c*d*e)", "--style", "bdd", "--name", "aoi23x_1")
+    assert status == 0, err
+    record = json.loads((project / "build/net/aoi23x_1.json").read_text())
+    assert record["style"] == "bdd"
+    lines = out.splitlines()
+    assert lines[0].startswith("aoi23x_1: PASS")
+    assert lines[1] == f"aoi23x_1: order {' '.join(record['notes']['order'])}, 120 of 120 orders tried"
+
+    entries = [entry for kind in ("pull-down", "pull-up") for entry in record["notes"][kind]["candidates"]]
+    assert entries and len([line for line in lines if " arc-" in line]) == len(entries)
+    for entry in entries:
+        assert {"plane", "arc", "node", "variable", "branch", "unateness", "verdict"} <= set(entry)
+        assert ("vector" in entry) == (entry["verdict"] == "switch")
+
+    assert run(capsys, "check", "build/net/aoi23x_1.json")[0] == 0
+    loaded = network.network_from_dict(record)
+    inverters = record["notes"]["inverters"]
+    devices = (project / "build/net/aoi23x_1.cdl").read_text()
+    switches = len(loaded.pull_down.switches) + len(loaded.pull_up.switches)
+    assert record["transistors"] == devices.count("\nM") == switches + 2 * len(inverters)
+    assert all(f" {pin}N {pin} VSS VSS sg13_lv_nmos" in devices for pin in inverters)
+
+
 # existing cell
 
 def test_identical_rerun_rebuilds_only_build(project, capsys):
@@ -150,8 +174,11 @@ def test_net_name_with_bad_toml_fails(project, capsys, source, message):
 @pytest.mark.parametrize("arguments, message", [
     (("!(a*b + c)", "--style", "sp", "--name", "foo_1"), "the kit already has this function at drive 1: sg13g2_a21oi_1"),
     (("!(c + a*b)", "--style", "sp", "--name", "foo_2"), "the kit already has this function at drive 2: sg13g2_a21oi_2"),
-    ((AOI32, "--style", "bdd", "--name", "aoi32_1"), "style bdd is not built yet"),
-    ((AOI32, "--style", "nokit", "--name", "aoi32_1"), "unknown style 'nokit'"),
+    (("!(a*b + c)", "--style", "bdd", "--name", "foo_1"), "the kit already has this function at drive 1"),
+    ((AOI32, "--style", "nokit", "--name", "aoi32_1"), "unknown style 'nokit' (styles: sp, bdd, bridge)"),
+    (("!(a*!b)", "--style", "bdd", "--name", "bad_1"), "positive unate in input B"),
+    (("!(a*!b + !a*b)", "--style", "bdd", "--name", "xnor_1"), "binate in input A"),
+    (("!(a + !a)", "--style", "bdd", "--name", "one_1"), "does not depend on input A"),
     ((AOI32, "--name", "aoi32_1"), "an expression needs --style"),
     ((AOI32, "--style", "sp", "--name", "aoi32"), "must be lower case letters, digits and underscores ending in _<drive>"),
     ((AOI32, "--style", "sp", "--name", "aoi32_4"), "drive 4, only _1 and _2 are built"),
@@ -241,7 +268,7 @@ def test_layout_without_network_exits_2(project, capsys):
     (("views", "aoi32_1", "--corners", "slow"), "the corners must include typ"),
     (("views", "nocell_1"), "cannot read cells/nocell_1.toml"),
     (("block", "noblock"), "unknown block 'noblock'"),
-    (("block", "peakfind", "--no-flows"), "no cells in"),
+    (("block", "peakfind", "--no-flows"), "cannot read [library] cells"),
 ])
 def test_commands_refused(project, capsys, arguments, message):
     status, _, err = run(capsys, *arguments)

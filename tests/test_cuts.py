@@ -1,4 +1,5 @@
 import hashlib
+import shutil
 from pathlib import Path
 
 import pytest
@@ -435,5 +436,17 @@ def test_markdown_names_the_run_and_the_estimate(cases, library, own):
 def test_a_garbled_cell_source_fails(tmp_path, text, reason):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "aoi21x_1.toml").write_text(text)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "tunedgatecells.toml").write_text('[library]\ncells = ["aoi21x_1"]\n')
     with pytest.raises(InputError, match=reason):
+        cuts.ours(tmp_path)
+
+
+def test_ours_holds_the_signed_off_cells_only(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "tunedgatecells.toml").write_text('[library]\ncells = ["aoi32_1"]\n')
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    assert list(cuts.ours(tmp_path)) == ["aoi32_1"]
+    (tmp_path / "signoff" / "tunedgatecells.toml").unlink()
+    with pytest.raises(InputError, match="cannot read \\[library\\] cells"):
         cuts.ours(tmp_path)

@@ -7,10 +7,15 @@ def test_agreeing_lists_pass():
     assert library.judge({"aoi32_1"}, {"aoi32_1"}, {"oai32_1"}) == []
 
 
-def test_built_cell_missing_from_sign_off():
+def test_source_neither_signed_off_nor_pending():
     assert library.judge({"aoi32_1", "aoi33_1"}, {"aoi32_1"}, set()) == [
-        "aoi33_1 has cells/aoi33_1.toml but is not in the sign-off [library] cells"
+        "aoi33_1 has cells/aoi33_1.toml but is neither in the sign-off [library] cells "
+        "nor pending as library:cell:aoi33_1"
     ]
+
+
+def test_network_of_a_pending_cell_may_stand_before_it_is_drawn():
+    assert library.judge({"aoi32_1", "bd5oi_1"}, {"aoi32_1"}, {"bd5oi_1", "nand5_1"}) == []
 
 
 def test_signed_off_cell_without_source():
@@ -19,10 +24,22 @@ def test_signed_off_cell_without_source():
     ]
 
 
-def test_built_cell_still_pending():
+def test_signed_off_cell_still_pending():
     assert library.judge({"aoi32_1"}, {"aoi32_1"}, {"aoi32_1"}) == [
-        "aoi32_1 is built but signoff/pending still says library:cell:aoi32_1"
+        "aoi32_1 is signed off but signoff/pending still says library:cell:aoi32_1"
     ]
+
+
+def test_cell_list_for_make(capsys, monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "tunedgatecells.toml").write_text('[library]\ncells = ["oai32_1", "aoi32_1"]\n')
+    assert library.main(["--cells"]) == 0
+    assert capsys.readouterr().out == "aoi32_1 oai32_1\n"
+    assert library.main(["--cell"]) == 2
+    (tmp_path / "signoff" / "tunedgatecells.toml").write_text("[library\n")
+    assert library.main(["--cells"]) == 2
+    assert "cannot read [library] cells" in capsys.readouterr().err
 
 
 def test_pending_rows_are_read(tmp_path):

@@ -10,11 +10,10 @@ from pathlib import Path
 
 from tunedgatecells import expr, kit, network
 from tunedgatecells.expr import InputError
-from tunedgatecells.styles import bridge, sp
+from tunedgatecells.styles import bdd, bridge, sp
 
 DEFAULT_GENERATOR = "klayout"
-STYLES = {"sp": sp.build, "bridge": bridge.build}
-PLANNED_STYLES = ("bdd",)
+STYLES = {"sp": sp.build, "bdd": bdd.build, "bridge": bridge.build}
 NET_DIRECTORY = Path("build") / "net"
 CELLS_DIRECTORY = Path("cells")
 SOURCE_FIELDS = (("expression", str), ("style", str), ("drive", int), ("generator", str), ("kit_cell", str))
@@ -31,10 +30,8 @@ def drive_of(name):
 
 
 def check_style(style):
-    if style in PLANNED_STYLES:
-        raise InputError(f"style {style} is not built yet")
     if style not in STYLES:
-        raise InputError(f"unknown style {style!r} (styles: {', '.join([*STYLES, *PLANNED_STYLES])})")
+        raise InputError(f"unknown style {style!r} (styles: {', '.join(STYLES)})")
 
 
 def same_expression(first, second):
@@ -235,7 +232,7 @@ def parser():
                "Exit status 2: anything else that stops it, an unexpected error included.")
     net.add_argument("expression", nargs="?", help='gate expression such as "!(a1*a2*a3 + b1*b2)"')
     net.add_argument("--name", required=True, help="cell name ending in the drive, such as aoi32_1")
-    net.add_argument("--style", help="network style: sp or bridge (bdd is not built yet)")
+    net.add_argument("--style", help="network style: sp, bdd or bridge")
     net.add_argument("--replace", action="store_true", help="rewrite cells/NAME.toml when it differs")
     net.add_argument("--kit-cell", dest="kit_cell", help="kit cell the datasheet compares with")
     net.set_defaults(handler=command_net)

@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass
+from functools import lru_cache
 
 MAX_INPUTS = 8
 OUTPUT = "Y"
@@ -162,6 +163,7 @@ def full_mask(count):
     return (1 << (1 << count)) - 1
 
 
+@lru_cache(maxsize=None)
 def pin_mask(index, count):
     """Vectors (bit v of the table) in which pin `index` is 1."""
     return sum(1 << vector for vector in range(1 << count) if vector >> index & 1)

@@ -180,6 +180,27 @@ def conducts(plane, vector, pins):
     return plane.rail in reached
 
 
+def plane_table(plane, pins):
+    """The vectors in which the plane joins Y to its rail, all vectors at once as the bits of one integer."""
+    count = len(pins)
+    full = expr.full_mask(count)
+    on = []
+    for switch in plane.switches:
+        mask = expr.pin_mask(pins.index(switch.gate), count)
+        on.append((switch.terminals, mask if switch.polarity == "n" else ~mask & full))
+    reached = {"Y": full}
+    changed = True
+    while changed:
+        changed = False
+        for (first, second), mask in on:
+            for here, there in ((first, second), (second, first)):
+                grown = reached.get(there, 0) | reached.get(here, 0) & mask
+                if grown != reached.get(there, 0):
+                    reached[there] = grown
+                    changed = True
+    return reached.get(plane.rail, 0)
+
+
 def stack_height(plane):
     """Most switches on one simple Y-to-rail path whose switches can all be on together."""
     polarities = {}
@@ -273,12 +294,11 @@ def cdl(network, drive):
     if drive not in (1, 2):
         raise InputError(f"drive {drive} has no sizing, only _1 and _2 are built")
     pins = list(network.pins)
-    used = [int(node[3:]) for plane in network.planes for node in plane.nodes if node.startswith("net")]
-    next_net = max(used, default=0) + 1
     inverter_nets = {}
     for pin in network.inverted_pins():
-        inverter_nets[pin] = f"net{next_net}"
-        next_net += 1
+        inverter_nets[pin] = f"{pin}N"
+        if inverter_nets[pin] in pins:
+            raise InputError(f"the inverter of {pin} drives net {pin}N, which is also an input")
 
     lines = [
         GENERATOR_LINE,

@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tunedgatecells import library
 from tunedgatecells.expr import InputError
 from tunedgatecells.layout import lef
 from tunedgatecells.layout.gdsread import LayoutError
@@ -22,11 +23,14 @@ class Cell:
     output: str
 
 
-def library_cells(folder: Path = Path("cells")) -> list[Cell]:
-    """Each cells/N.toml with the ports of cells/N.cdl, in name order."""
-    names = sorted(path.stem for path in folder.glob("*.toml"))
+def library_cells(folder: Path = Path("cells"), config: Path = library.CONFIG) -> list[Cell]:
+    """Each signed-off cell with the ports of cells/N.cdl, in name order."""
+    try:
+        names = sorted(library.signed_off(config))
+    except ValueError as error:
+        raise InputError(str(error)) from None
     if not names:
-        raise InputError(f"no cells in {folder}")
+        raise InputError(f"no cells in {config}")
     found = []
     for name in names:
         try:
@@ -101,10 +105,11 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tunedgatecells.block.allcells",
                                      description="Write the allcells RTL from the library's cell list.")
     parser.add_argument("--cells", type=Path, default=Path("cells"))
+    parser.add_argument("--config", type=Path, default=library.CONFIG, help="sign-off configuration with the cell list")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     arguments = parser.parse_args(argv)
     try:
-        text = rtl(library_cells(arguments.cells))
+        text = rtl(library_cells(arguments.cells, arguments.config))
     except InputError as error:
         print(f"allcells: {error}", file=sys.stderr)
         return 2

@@ -17,6 +17,8 @@ from tunedgatecells import expr, kit, network
 from tunedgatecells.block import timing
 from tunedgatecells.block.router_check import _statements, _text
 from tunedgatecells.cli import read_source
+from tunedgatecells.expr import InputError
+from tunedgatecells.library import CONFIG, signed_off
 from tunedgatecells.styles import sp
 from tunedgatecells.views import tables
 
@@ -478,12 +480,16 @@ class Row:
 
 
 def ours(root: Path) -> dict[str, expr.Gate]:
-    """Our library's cells at drive 1, from their sources."""
+    """Our library's signed-off cells at drive 1, from their sources."""
+    try:
+        names = sorted(signed_off(root / CONFIG))
+    except ValueError as error:
+        raise InputError(str(error)) from None
     found = {}
-    for path in sorted((root / "cells").glob("*.toml")):
-        source = read_source(path)
-        if kit.drive_of(path.stem) == DRIVE:
-            found[path.stem] = expr.parse_gate(source["expression"])
+    for name in names:
+        source = read_source(root / "cells" / f"{name}.toml")
+        if kit.drive_of(name) == DRIVE:
+            found[name] = expr.parse_gate(source["expression"])
     return found
 
 

@@ -11,6 +11,7 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from tunedgatecells import library
 from tunedgatecells.block import cuts, router_check, testbench, timing
 from tunedgatecells.expr import InputError
 
@@ -45,9 +46,12 @@ FIGURES = (
 
 
 def library_cells(root: Path) -> list[str]:
-    cells = sorted(path.stem for path in (root / "cells").glob("*.toml"))
+    try:
+        cells = sorted(library.signed_off(root / library.CONFIG))
+    except ValueError as error:
+        raise InputError(str(error)) from None
     if not cells:
-        raise InputError(f"no cells in {root / 'cells'}")
+        raise InputError(f"no cells in {root / library.CONFIG}")
     return cells
 
 

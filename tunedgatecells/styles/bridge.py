@@ -203,8 +203,8 @@ def grow(products, order, rail, steps=None):
     return edges
 
 
-def product_orders(count):
-    """Every order of the products, or past ORDER_LIMIT the SOP's own order and a seeded sample of others."""
+def sample_orders(count):
+    """Every order of `count` items, or past ORDER_LIMIT their own order and a seeded sample of others."""
     total = math.factorial(count)
     if total <= ORDER_LIMIT:
         return list(itertools.permutations(range(count))), total
@@ -226,7 +226,7 @@ def smallest_plane(products, rail, steps=None):
     """The fewest switches, then fewest nodes, over the product orders."""
     steps = steps or Steps()
     best = None
-    orders, total = product_orders(len(products))
+    orders, total = sample_orders(len(products))
     for order in orders:
         edges = grow(products, order, rail, steps)
         nodes = {node for edge in edges for node in edge[1:]}

@@ -8,7 +8,7 @@ tunedgatecells layout aoi32_1
 tunedgatecells views aoi32_1 --corners typ,slow
 ```
 
-The style is sp (series/parallel, from the factored form) or bridge (each plane from the irredundant SOP of its own set, which may give a Wheatstone bridge, as for `tunedgatecells net "!(a*b + a*e*d + c*d + c*e*b)" --style bridge --name br5oi_1`). The bdd style is not built yet.
+The style is sp (series/parallel, from the factored form), bridge (each plane from the irredundant SOP of its own set, which may give a Wheatstone bridge, as for `tunedgatecells net "!(a*b + a*e*d + c*d + c*e*b)" --style bridge --name br5oi_1`) or bdd (each plane from the ROBDD of its own function, with the unateness wire substitutions that pass the whole plane's check, and an inverter inside the cell for each complemented input that remains, as in bd5oi_1). `python -m tunedgatecells.styles.compare` writes the table of the three styles on br5oi's function that doc/design.rst includes.
 
 `net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. It exits with status 1 when the network's check fails, with the network still written, and 2 for anything else that stops it. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. For a cell of another style the datasheet also gives the transistor count and stack heights of the sp form of its function, from `net --style sp` on a scratch name in build/views/spform/NAME. `make allcells` places and routes every cell four times among kit cells with OpenROAD-flow-scripts and checks the router's work. `tunedgatecells block peakfind` routes the client's peak finder (rtl/peakfind.v) with the kit's cells alone, with ours added and with the kit's cells and a second seed, and reports the slack, area and power of each run and the gain of ours in build/blocks/peakfind/peakfind.md. It also ranks the complex gates that could each replace two or three kit cells on the kit run's setup paths, prints the top five and writes build/blocks/peakfind/peakfind-cuts.md.
 
@@ -16,7 +16,7 @@ The style is sp (series/parallel, from the factored form) or bridge (each plane 
 
 | command | does |
 | --- | --- |
-| `make` | the main job: rebuilds every cell's network, layout, extraction, Liberty, Verilog model and datasheet from cells/, the noise bench, allcells and peakfind |
+| `make` | the main job: rebuilds the network of every cells/N.toml and, for the cells of the sign-off list, the layout, extraction, Liberty, Verilog model and datasheet from cells/, the noise bench, allcells and peakfind |
 | `make allcells` | the allcells block: its RTL from cells/, the flow on the installed ihp-sg13g2 platform in build/block/allcells, the router check and the report build/block/allcells/allcells.md (also part of `make`) |
 | `make peakfind` | `tunedgatecells block peakfind` on the library as built, then a copy of its two reports in doc/blocks (also part of `make`, not of `make test`) |
 | `make test` | the tests: set-up, the build above with allcells, lclayout's cells of the study networks in tests/cases/lclayout through `signoff run signoff/lclayout.toml --only drc,lvs,abutment,lef,original`, pytest and `signoff run signoff/tunedgatecells.toml`, with each step's time |
