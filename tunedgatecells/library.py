@@ -4,6 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from tunedgatecells.expr import InputError
 from tunedgatecells.pending import PENDING, rows
 
 CONFIG = Path("signoff/tunedgatecells.toml")
@@ -17,9 +18,9 @@ def signed_off(config: Path = CONFIG) -> set[str]:
     try:
         cells = tomllib.loads(config.read_text())["library"]["cells"]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise ValueError(f"cannot read [library] cells from {config}: {error}") from None
+        raise InputError(f"cannot read [library] cells from {config}: {error}") from None
     if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
-        raise ValueError(f"{config}: [library] cells is not a list of names")
+        raise InputError(f"{config}: [library] cells is not a list of names")
     return set(cells)
 
 

@@ -25,10 +25,7 @@ class Cell:
 
 def library_cells(folder: Path = Path("cells"), config: Path = library.CONFIG) -> list[Cell]:
     """Each signed-off cell with the ports of cells/N.cdl, in name order."""
-    try:
-        names = sorted(library.signed_off(config))
-    except ValueError as error:
-        raise InputError(str(error)) from None
+    names = sorted(library.signed_off(config))
     if not names:
         raise InputError(f"no cells in {config}")
     found = []

@@ -17,7 +17,6 @@ from tunedgatecells import expr, kit, network
 from tunedgatecells.block import timing
 from tunedgatecells.block.router_check import _statements, _text
 from tunedgatecells.cli import read_source
-from tunedgatecells.expr import InputError
 from tunedgatecells.library import CONFIG, signed_off
 from tunedgatecells.styles import sp
 from tunedgatecells.views import tables
@@ -481,12 +480,8 @@ class Row:
 
 def ours(root: Path) -> dict[str, expr.Gate]:
     """Our library's signed-off cells at drive 1, from their sources."""
-    try:
-        names = sorted(signed_off(root / CONFIG))
-    except ValueError as error:
-        raise InputError(str(error)) from None
     found = {}
-    for name in names:
+    for name in sorted(signed_off(root / CONFIG)):
         source = read_source(root / "cells" / f"{name}.toml")
         if kit.drive_of(name) == DRIVE:
             found[name] = expr.parse_gate(source["expression"])

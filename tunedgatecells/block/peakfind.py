@@ -46,10 +46,7 @@ FIGURES = (
 
 
 def library_cells(root: Path) -> list[str]:
-    try:
-        cells = sorted(library.signed_off(root / library.CONFIG))
-    except ValueError as error:
-        raise InputError(str(error)) from None
+    cells = sorted(library.signed_off(root / library.CONFIG))
     if not cells:
         raise InputError(f"no cells in {root / library.CONFIG}")
     return cells
