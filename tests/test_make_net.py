@@ -19,6 +19,8 @@ def project_copy(folder, patch=None):
     shutil.copy(ROOT / "Makefile", folder)
     (folder / "cells").mkdir()
     shutil.copy(ROOT / "cells" / "br5oi_1.toml", folder / "cells")
+    (folder / "signoff").mkdir()
+    (folder / "signoff" / "tunedgatecells.toml").write_text('[library]\ncells = ["br5oi_1"]\n')
     if patch is not None:
         subprocess.run(["patch", "-p1", "--quiet", "-d", str(folder), "-i", str(patch)], check=True)
     return folder

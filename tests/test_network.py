@@ -214,9 +214,9 @@ def test_inverted_switch_counts_an_inverter():
     assert report.stack_height == {PULL_DOWN: 2, PULL_UP: 1}
 
     lines = network.cdl(built, 1).splitlines()
-    assert "MN3 net2 net4 net3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1" in lines
-    assert "MN5 net4 B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1" in lines
-    assert "MP2 net4 B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1" in lines
+    assert "MN3 net2 BN net3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1" in lines
+    assert "MN5 BN B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1" in lines
+    assert "MP2 BN B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1" in lines
 
 
 def test_both_planes_conducting_fails():

@@ -108,10 +108,16 @@ def test_failures_name_flows_routers_and_mismatches():
 def test_block_needs_the_built_library(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "aoi32_1.toml").write_text("")
+    (tmp_path / "signoff").mkdir()
+    config = tmp_path / "signoff" / "tunedgatecells.toml"
+    config.write_text('[library]\ncells = ["aoi32_1"]\n')
     with pytest.raises(peakfind.InputError, match="build the library first.*aoi32_1.lef"):
         peakfind.inputs_present(tmp_path, peakfind.library_cells(tmp_path))
-    (tmp_path / "cells" / "aoi32_1.toml").unlink()
+    config.write_text("[library]\ncells = []\n")
     with pytest.raises(peakfind.InputError, match="no cells"):
+        peakfind.library_cells(tmp_path)
+    config.unlink()
+    with pytest.raises(peakfind.InputError, match="cannot read \\[library\\] cells"):
         peakfind.library_cells(tmp_path)
 
 
