@@ -26,13 +26,13 @@ The bridge style builds br5oi_1 = !(a*b + a*e*d + c*d + c*e*b) from f_pd = AB + 
 
 The bdd style (Section 9.7) builds each plane from the ROBDD of its own function, the pull-down from f_pd and the pull-up from f. Every BDD node is a node of the plane, the root is Y, terminal 1 is the rail, and arcs to terminal 0 are dropped. Arc-1 of a node on x is a switch that conducts at x = 1, arc-0 one that conducts at x = 0. An NMOS switch that conducts at x = 0, or a PMOS switch that conducts at x = 1, takes its gate from an inverter inside the cell. There is one inverter for each input however many switches it feeds, and its output net is named after the literal (CN for !C).
 
-The Theorem lets one arc become a wire without changing the function of its own node. Read in each plane's own function, Table 9.4 makes arc-1 a candidate at a node that is negative unate in its variable, and arc-0 at a node that is positive unate in it. ``expr.unateness`` answers that for a node's truth table, and a binate node has no candidate. Our gates are negative unate in every input, so f_pd is positive unate in every input and the candidates are exactly the switches that would need an inverter: every arc-0 of the pull-down and every arc-1 of the pull-up. The Theorem looks at one node only, and the Corollary asks for every substitution to be checked on the whole network. We name the arcs T1, T2, ... in a depth-first walk from the root, 1-arc first, and try the candidates one at a time in that order. A candidate becomes a wire, which joins its node to its child, only if the plane then still conducts on exactly the vectors of its function. Otherwise it stays a switch, and the report gives a vector on which the wire would let the plane conduct wrongly. This check takes all vectors at once, as the bits of one integer (``network.plane_table``), and a test compares it with the vector-by-vector walk of the exhaustive check on 200 random planes. The finished network then goes through the exhaustive check like every other.
+The Theorem lets one arc become a wire without changing the function of its own node. Applied to each plane's own function, it makes arc-1 a candidate at a node that is negative unate in its variable, and arc-0 at a node that is positive unate in it. That is Table 9.4 with both of its columns read in the output f, because the pull-down's function f_pd has the opposite sense. ``expr.unateness`` answers that for a node's truth table, and a binate node has no candidate. Our gates are negative unate in every input, so f_pd is positive unate in every input and the candidates are exactly the switches that would need an inverter: every arc-0 of the pull-down and every arc-1 of the pull-up. The Theorem looks at one node only, and the Corollary asks for every substitution to be checked on the whole network. We name the arcs T1, T2, ... in a depth-first walk from the root, 1-arc first, and try the candidates one at a time in that order. A candidate becomes a wire, which joins its node to its child, only if the plane then still conducts on exactly the vectors of its function. Otherwise it stays a switch, and the report gives a vector on which the wire would let the plane conduct wrongly. This check takes all vectors at once, as the bits of one integer (``network.plane_table``), and a test compares it with the vector-by-vector walk of the exhaustive check on 200 random planes. The finished network then goes through the exhaustive check like every other.
 
-For !(a*b + c*d) in the order A, B, C, D the pull-down's candidates are T3, arc-0 of B, and T6, arc-0 of A. T3 as a wire would let B alone conduct (A=0, B=1, C=0, D=0), the false path that the chapter shows for its T3 in Figure 9.21, so it stays a switch on !B. T6 then becomes a wire. Both candidates of the pull-up become wires, and the network has 11 transistors.
+For !(a*b + c*d) in the order A, B, C, D the pull-down's candidates are T3, arc-0 of B, and T6, arc-0 of A. T3 as a wire would let B alone conduct (A=0, B=1, C=0, D=0), a false path of the kind that the chapter shows for its arc T3 in Figure 9.21, so it stays a switch on !B. T6 then becomes a wire. Both candidates of the pull-up become wires, and the network has 11 transistors.
 
-Both planes take one variable order. We try every order up to 6 inputs (720 orders), and past that the natural order and a seeded sample of 719 others, as the bridge style does, and ``net`` says so. The order kept has the fewest transistors, inverters included, then the lowest stack, then comes first. ``net`` prints the order and every candidate with its plane, node, arc, the node's unateness and its verdict, and build/net/N.json holds the same. A 7-input gate such as !(a*b*c + d*e + f*g) takes about 3 s here, and the 8-input !(a*b + c*d + e*f + g*h) about 7 s.
+Both planes take one variable order. We try every order up to 6 inputs (720 orders), and past that the natural order and a seeded sample of 719 others, as the bridge style does, and ``net`` says so. The order kept has the fewest transistors, inverters included, then the lowest stack, then comes first. ``net`` prints the order and every candidate with its plane, node, arc, the node's unateness and its verdict, and build/net/N.json holds the same. A 7-input gate such as !(a*b*c + d*e + f*g) takes about 3 s and the 8-input !(a*b + c*d + e*f + g*h) about 7 s, in runs of this change on one core.
 
-bd5oi_1 is br5oi's function in the bdd style. Its order is A, D, B, C, E, with 22 switches and an inverter for C, 24 transistors, and a stack of 4 in each plane. Of its ten candidates eight become wires. T6 of the pull-down (arc-0 of C) would conduct at A=0, B=1, C=1, D=0, E=0, and T13 of the pull-up (arc-1 of C) at A=1, B=0, C=0, D=1, E=1. Every one of the 120 orders leaves at least two candidates as switches, so no order gets by without an inverter. Node duplication, which the chapter gives as the remedy, is not built.
+bd5oi_1 is br5oi's function in the bdd style. Its order is A, D, B, C, E, with 22 switches and an inverter for C, 24 transistors, and a stack of 4 in each plane. Of its ten candidates eight become wires. T6 of the pull-down (arc-0 of C) would conduct at A=0, B=1, C=1, D=0, E=0, and T13 of the pull-up (arc-1 of C) at A=1, B=0, C=0, D=1, E=1. With substitutions alone, every one of the 120 orders leaves at least two candidates as switches, so no order gets by without an inverter. Node duplication, which the chapter gives as the remedy, is not built. Nor is the removal of switches that other paths dominate, which Section 9.7 also shows (its path P3). A scratch run of this change that removed switches one at a time, each kept out only when the whole plane still passed, brought bd5oi_1 to 16 transistors in the order A, B, C, E, D, with an inverter for B. tests/test_bdd.py keeps that as an expected failure.
 
 The table compares the three styles on br5oi's function. It is written by ``python -m tunedgatecells.styles.compare``, and a test holds it to a fresh run. sp5oi_1 will be drawn from the sp form, A*(B + D*E) + C*(B*E + D).
 
@@ -467,4 +467,4 @@ The reader stops on a missing report, a line it cannot parse, a report cut off, 
 Sign-off
 --------
 
-``make library`` first checks that cells/, the sign-off cell list and the cell rows of signoff/pending agree. A cells/N.toml must be in the sign-off cell list or pending as library:cell:N, and a signed-off cell must not be pending. ``make networks`` builds the network of every source, but layout, extraction, views, the noise bench and both blocks take the sign-off cell list, so a cell whose network stands before its layout (bd5oi_1 now) is built no further. ``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For every cell, drc, abutment, lvs with port order, pex, lef, original, logic, liberty and arcs at both corners, the noise-margin row, rebuilt and the lock pass. Five faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. The bridge-arc fault is a patch, tests/faults/drop_bridge_arc.patch, that makes the bridge style drop the arc across the bridge (E) from the pull-down. In the fault copy ``make build/layout/br5oi_1.gds`` rebuilds br5oi_1 alone, and LVS fails on the missing NMOS device. A second entry runs ``tunedgatecells net --name br5oi_1`` in the patched copy, which prints FAIL, and tests/test_network_faults.py shows the exhaustive check naming the two vectors on which the damaged pull-down no longer conducts. The T3 fault is a patch, tests/faults/t3_false_path.patch, that makes the bdd style take every candidate as a wire without the Corollary's check. Its entry runs ``tunedgatecells net --name bd5oi_1`` in the patched copy, which prints FAIL. The network kept there (order A, B, E, C, D) has 16 devices, three of them with drain and source on one net, and its planes conduct outside their functions on 9 vectors, 8 in the pull-down (B alone among them) and 1 in the pull-up. The LVS half of the T3 fault waits for bd5oi_1's layout. [routed] names the final ODB and GDS of allcells, so signoff judges that every cell is used as now drawn and runs the block's DRC and LVS.
+``make library`` first checks that cells/, the sign-off cell list and the cell rows of signoff/pending agree. A cells/N.toml must be in the sign-off cell list or pending as library:cell:N, and a signed-off cell must not be pending. ``make networks`` builds the network of every source, but layout, extraction, views, the noise bench and both blocks take the sign-off cell list, so a cell whose network stands before its layout (bd5oi_1 now) is built no further. ``signoff run signoff/tunedgatecells.toml`` judges the cells from build/, with the committed cells/N.cdl as the schematic and the committed views held to their rebuilt twins. For every cell, drc, abutment, lvs with port order, pex, lef, original, logic, liberty and arcs at both corners, the noise-margin row, rebuilt and the lock pass. Five faults are planted and caught. A build script swaps the A1 and B1 labels in the GDS, which LVS catches. Another swaps A1 and B1 in the model's assign statement, which the logic check catches. The bridge-arc fault is a patch, tests/faults/drop_bridge_arc.patch, that makes the bridge style drop the arc across the bridge (E) from the pull-down. In the fault copy ``make build/layout/br5oi_1.gds`` rebuilds br5oi_1 alone, and LVS fails on the missing NMOS device. A second entry runs ``tunedgatecells net --name br5oi_1`` in the patched copy, which prints FAIL, and tests/test_network_faults.py shows the exhaustive check naming the two vectors on which the damaged pull-down no longer conducts. The T3 fault is a patch, tests/faults/t3_false_path.patch, that makes the bdd style take every candidate as a wire without the Corollary's check. Its entry runs ``tunedgatecells net --name bd5oi_1`` in the patched copy, which prints FAIL. The patch leaves the order search as it is and builds the order kept (A, D, B, C, E) once more with every candidate as a wire. The damaged network has 20 devices and no inverter, and it conducts on exactly the two vectors that the product's report gives for its rejected candidates, T6 in the pull-down and T13 in the pull-up. The LVS half of the T3 fault waits for bd5oi_1's layout. [routed] names the final ODB and GDS of allcells, so signoff judges that every cell is used as now drawn and runs the block's DRC and LVS.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. Findings 63 to 72 come from one fresh reviewer of the peakfind comparison before its first full run. They changed the plan in two ways: the installed OpenROAD has no placement seed, so the run that gives the spread also nudges placement density, and the testbench also reads the outputs before each clock edge. Finding 73 comes from a reading of the Makefile's rule for a network, and finding 74 from runs of ``layout`` on eight networks with a repeated literal, as a new user would run it; their repairs keep the plan. Findings 75 to 79 are the shared design review's Failing-path cuts (C1 to C5), from one reviewer of the plan's failing-path cuts before they were built; the plan already holds their fixes. Finding 80 is the network half of the shared design review's D2 (steps 6b to 10), and finding 81 the false-path case that the plan gives for the bdd style; the bdd style as built carries both fixes. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. Findings 63 to 72 come from one fresh reviewer of the peakfind comparison before its first full run. They changed the plan in two ways: the installed OpenROAD has no placement seed, so the run that gives the spread also nudges placement density, and the testbench also reads the outputs before each clock edge. Finding 73 comes from a reading of the Makefile's rule for a network, and finding 74 from runs of ``layout`` on eight networks with a repeated literal, as a new user would run it; their repairs keep the plan. Findings 75 to 79 are the shared design review's Failing-path cuts (C1 to C5), from one reviewer of the plan's failing-path cuts before they were built; the plan already holds their fixes. Finding 80 is the network half of the shared design review's D2 (steps 6b to 10), and finding 81 the false-path case that the plan gives for the bdd style; the bdd style as built carries both fixes. Findings 82 to 85 come from one fresh reviewer of the bdd style and of the split of the build's cell lists as first built (cb9ce9f). They changed the T3 fault's patch, which now damages only the order kept, and the document's reading of Table 9.4. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -408,12 +408,32 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - rows count the endpoints of the reported paths, failing or worst, and the report says which it holds
      - test_fixture_paths_rank_the_wide_or_into_o21ai_first, test_failing_report_reads_only_negative_slack
    * - 80
-     - bd5oi_1's best BDD network over all 120 orders has 24 transistors with C on four devices in a row, and the network that the T3 fault leaves has devices whose drain and source are one net, so a placer that draws one device per input in a row, or refuses such a device, stops before LVS (D2, network half)
+     - bd5oi_1's best BDD network over all 120 orders has 24 transistors with C on four devices in a row, and a wrong substitution can leave a device whose drain and source are one net, so a placer that draws one device per input in a row, or refuses such a device, stops before LVS (D2, network half)
      - high
-     - ``net`` keeps such devices in the network and the CDL, and bd5oi_1 stays out of the sign-off cell list until the placer draws it
-     - test_bd5oi_passes_with_one_inverter, test_exhaustive_check_catches_the_t3_false_paths; pending rows library:cell:bd5oi_1 and library:fault:t3_false_path
+     - ``net`` keeps such a device in the network and the CDL, and bd5oi_1 stays out of the sign-off cell list until the placer draws it
+     - test_bd5oi_passes_with_one_inverter, test_bd5oi_cdl_names_the_inverter_net_after_its_literal; pending rows library:cell:bd5oi_1 and library:fault:t3_false_path
    * - 81
      - for AOI-type functions every variable order leaves at least one candidate whose wire opens a false path (!(a*b + c*d) in the order A, B, C, D lets B alone conduct), so a style that takes every candidate of Table 9.4 builds a wrong network
      - high
      - each candidate becomes a wire only when the whole plane still passes, tried one at a time in arc order (the Corollary); the fault entry bd5oi_1_t3_false_path_net takes that check out in a copy
      - test_one_candidate_accepted_and_one_rejected, test_every_order_of_bd5oi_keeps_two_candidates_as_switches, the fault bd5oi_1_t3_false_path_net in CI
+   * - 82
+     - the style keeps switches that other paths dominate, so bd5oi_1 comes out at 24 transistors with an inverter, where removing such switches one at a time, each checked on the whole plane, gives 16 (Section 9.7, path P3)
+     - medium
+     - none in this step: the bdd style is built as its issue gives it, with rejected candidates kept as switches on inverters, and the next steps draw bd5oi_1 with its inverter; the removal would change bd5oi_1's network and is stated in the design document
+     - test_bd5oi_needs_no_more_than_sixteen_transistors, an expected failure
+   * - 83
+     - the T3 patch took the check out of the order search too, so the patched ``net`` kept another order (A, B, E, C, D, 16 devices against the committed 24), and the planned LVS half would fail on the reordered network whatever the false path
+     - medium
+     - the patch leaves the order search alone and builds the kept order once more with every candidate as a wire; the damaged network differs only at T6 and T13 and fails on exactly their two vectors
+     - test_exhaustive_check_catches_the_t3_false_paths, the fault bd5oi_1_t3_false_path_net in CI
+   * - 84
+     - ``net`` can write a network with a switch whose two ends are one node, which ``check`` then refuses with status 2 instead of judging it
+     - low
+     - none: only the first T3 patch made such a switch, the unpatched style made none in about 2,800 generated networks of the review, and the present patch makes none
+     - test_exhaustive_check_catches_the_t3_false_paths runs ``check`` on the damaged network
+   * - 85
+     - the design document quoted Table 9.4 as read in each plane's own function, but its NMOS column read in f_pd makes arc-1 of B the candidate in !(a*b + c*d), which as a wire conducts on 6 vectors outside f_pd
+     - low
+     - the document and the code's comment say that the Theorem is applied to each plane's own function, which is Table 9.4 with both columns read in f
+     - test_a_node_of_each_kind_inside_a_bdd

@@ -47,7 +47,7 @@ def test_a_node_of_each_kind_inside_a_bdd():
     assert found == {("n1", "A"): "binate", ("n2", "C"): "negative", ("n3", "D"): "negative",
                      ("n4", "B"): "positive", ("n5", "C"): "positive"}
 
-    # Table 9.4 in the plane's own function: arc-0 of a positive node, arc-1 of a negative one, none of a binate one
+    # the Theorem in the plane's own function: arc-0 of a positive node, arc-1 of a negative one, none of a binate one
     chosen = [(arc.name, pins[arc.parent.variable], arc.branch) for arc in bdd.arcs(root) if bdd.is_candidate(arc, 4)[0]]
     assert chosen == [("T2", "C", 1), ("T7", "B", 0)]
 
@@ -153,6 +153,12 @@ def test_bd5oi_candidates_and_verdicts():
     assert all((entry["conducts"], entry["expected"]) == (1, 0) for entry in rejected)
     assert "pull-down T6, arc-0 of n4 on C (positive unate): switch, as a wire the plane conducts 1 at " \
            "A=0 B=1 C=1 D=0 E=0" in notes["remarks"]
+
+
+@pytest.mark.xfail(strict=True, reason="switches that other paths dominate (Section 9.7, path P3) are not removed")
+def test_bd5oi_needs_no_more_than_sixteen_transistors():
+    built, _ = bdd.build(expr.parse_gate(BR5OI), "bd5oi_1")
+    assert built.transistor_count() <= 16
 
 
 def test_every_order_of_bd5oi_keeps_two_candidates_as_switches():

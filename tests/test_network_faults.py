@@ -56,29 +56,30 @@ def test_exhaustive_check_catches_the_dropped_bridge_arc(tmp_path, patched, stat
         assert vectors == []
 
 
-@pytest.mark.parametrize("patched, status, verdict", [(False, 0, "PASS"), (True, 1, "FAIL")])
-def test_exhaustive_check_catches_the_t3_false_paths(tmp_path, patched, status, verdict):
-    _, work, made = net(tmp_path, T3 if patched else None, BR5OI, "--style", "bdd", "--name", "bd5oi_1")
-    assert made.returncode == status, made.stderr
-    assert made.stdout.startswith(f"bd5oi_1: {verdict}")
-    report = json.loads((work / "build/net/bd5oi_1.json").read_text())
-    failures = {("".join(str(value) for value in failure["vector"].values()), failure["plane"]):
-                (failure["conducts"], failure["expected"]) for failure in report["failing_vectors"]}
-    if not patched:
-        assert failures == {}
-        assert "switch" in {entry["verdict"] for entry in report["notes"]["pull-down"]["candidates"]}
-        return
+def test_exhaustive_check_catches_the_t3_false_paths(tmp_path):
+    _, clean, made = net(tmp_path / "clean", None, BR5OI, "--style", "bdd", "--name", "bd5oi_1")
+    assert made.returncode == 0 and made.stdout.startswith("bd5oi_1: PASS"), made.stderr
+    product = json.loads((clean / "build/net/bd5oi_1.json").read_text())
+    rejected = [(entry["vector"], entry["plane"]) for kind in ("pull-down", "pull-up")
+                for entry in product["notes"][kind]["candidates"] if entry["verdict"] == "switch"]
+    assert len(rejected) == 2
 
-    # every candidate became a wire, and each failure is a path that conducts outside the function
-    verdicts = {entry["verdict"] for kind in ("pull-down", "pull-up") for entry in report["notes"][kind]["candidates"]}
-    assert verdicts == {"wire"} and report["notes"]["inverters"] == []
-    assert set(failures.values()) == {(1, 0)}
-    assert failures[("01000", "pull-down")] == (1, 0)
-    assert sorted(failures) == [("00011", "pull-down"), ("00101", "pull-down"), ("01000", "pull-down"),
-                                ("01001", "pull-down"), ("01010", "pull-down"), ("01011", "pull-down"),
-                                ("01100", "pull-down"), ("10011", "pull-up"), ("10101", "pull-down")]
+    copy, work, made = net(tmp_path / "patched", T3, BR5OI, "--style", "bdd", "--name", "bd5oi_1")
+    assert made.returncode == 1 and made.stdout.startswith("bd5oi_1: FAIL"), made.stderr
+    damaged = json.loads((work / "build/net/bd5oi_1.json").read_text())
 
-    # devices whose drain and source are one net stay in the schematic
-    devices = [line.split() for line in (work / "build/net/bd5oi_1.cdl").read_text().splitlines() if line[:1] == "M"]
-    assert len(devices) == 16
-    assert sorted(device[2] for device in devices if device[1] == device[3]) == ["A", "B", "E"]
+    # the same order, every candidate a wire, and a false path where each rejected candidate was
+    assert damaged["notes"]["order"] == product["notes"]["order"]
+    verdicts = {entry["verdict"] for kind in ("pull-down", "pull-up") for entry in damaged["notes"][kind]["candidates"]}
+    assert verdicts == {"wire"} and damaged["notes"]["inverters"] == []
+    assert [(failure["vector"], failure["plane"]) for failure in damaged["failing_vectors"]] == rejected
+    assert all((failure["conducts"], failure["expected"]) == (1, 0) for failure in damaged["failing_vectors"])
+
+    checked = tool(copy, work, "check", "build/net/bd5oi_1.json")
+    assert checked.returncode == 1
+    assert [line.strip() for line in checked.stdout.splitlines()[1:]] == [
+        "A=0 B=1 C=1 D=0 E=0: pull-down conducts 1, expected 0",
+        "A=1 B=0 C=0 D=1 E=1: pull-up conducts 1, expected 0",
+    ]
+    devices = [line for line in (work / "build/net/bd5oi_1.cdl").read_text().splitlines() if line[:1] == "M"]
+    assert len(devices) == 20

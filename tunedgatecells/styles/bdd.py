@@ -11,7 +11,7 @@ from tunedgatecells.styles import bridge
 ZERO = 0
 ONE = 1
 
-# Table 9.4 read in each plane's own function: the arc that a unate sense lets become a wire
+# The Theorem on each plane's own function, which is Table 9.4 with its columns read in the output f
 CANDIDATE_BRANCH = {"negative": 1, "positive": 0}
 
 
