@@ -44,10 +44,15 @@ timed = start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || statu
 all: library cells networks pins extract views benches allcells peakfind
 
 TOOLS := signoff ngspice magic netgen klayout iverilog vvp setarch openroad sta yosys git patch
+# tools set-up installs, as tool:Debian package
+PACKAGED_TOOLS := patch:patch setarch:util-linux git:git
+MISSING_PACKAGES = $(strip $(foreach pair,$(PACKAGED_TOOLS),$(if $(shell command -v $(word 1,$(subst :, ,$(pair))) || true),,$(word 2,$(subst :, ,$(pair))))))
+APT_GET = $(if $(filter 0,$(shell id -u)),,sudo )apt-get
 
 setup: tools $(VENV)/.done $(LCLAYOUT_VENV)/.done
 
 tools:
+	$(if $(MISSING_PACKAGES),$(APT_GET) update && $(APT_GET) install -y $(MISSING_PACKAGES))
 	@for tool in $(TOOLS); do \
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; \
 	done
@@ -59,10 +64,11 @@ $(VENV)/.done: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# lclayout crashes in notch filling under klayout 0.30, so it keeps an environment of its own
+# lclayout crashes in notch filling under klayout 0.30, so it keeps an environment of its own.
+# pip would find tunedgatecells.egg-info through the exported PYTHONPATH and check our klayout>=0.30 there.
 $(LCLAYOUT_VENV)/.done:
 	$(PYTHON) -m venv $(LCLAYOUT_VENV)
-	$(LCLAYOUT_VENV)/bin/pip install --quiet lclayout==0.0.18 klayout==0.28.17.post1
+	env -u PYTHONPATH $(LCLAYOUT_VENV)/bin/pip install --quiet lclayout==0.0.18 klayout==0.28.17.post1
 	touch $@
 
 # networks and layouts
@@ -151,7 +157,7 @@ allcells: views | $(VENV)/.done
 	  --run "$$run" --minutes $$(awk "BEGIN {print ($$(date +%s) - $$start) / 60}") --output $(ALLCELLS)/allcells.md; \
 	exit $$status
 
-# peakfind: the kit, cells and spread runs at once, sharing the cores; not part of `make test`
+# peakfind: the kit, cells and spread runs side by side on the cores; not part of `make test`
 PEAKFIND := build/blocks/peakfind
 
 peakfind: views | $(VENV)/.done

@@ -439,15 +439,37 @@ peakfind is the client's peak finder, and rtl/peakfind.v is our implementation o
 
 The testbench, rtl/peakfind_tb.v, applies one vector a clock from a file. It writes peak and index 4 ns after each vector, which is before the next rising edge and so shows the asynchronous reset, and again 8 ns after the edge. ``python -m tunedgatecells.block.testbench`` writes the vectors and compares both reads with a Python model of the same two register stages. The vectors are a reset, the hand-made cases (all samples equal, the peak at index 0 and at 15, equal peaks at both ends, all zeros, all 4095, a peak that moves every cycle, ramps, two samples one bit apart at every weight, and a reset in the middle of a run) and 2,000 random vectors from seed 16. One random vector in four draws its samples from a range of four values, so ties are common. An unknown bit in an output is a failure. pytest runs the RTL against the model in CI and prints the vector count. It also applies two deliberate test bugs to a copy of the RTL, tests/faults/peakfind_highest_index.patch (ties go to the highest index) and tests/faults/peakfind_synchronous_reset.patch (the registers reset on the clock edge only), and checks that the testbench catches both.
 
-``tunedgatecells block peakfind`` (``make peakfind``, part of ``make``) runs OpenROAD-flow-scripts three times at once from blocks/peakfind/config.mk, each in a fresh folder under build/blocks/peakfind and on a third of the cores. The kit run uses the installed platform. The cells run adds our LEF, GDS and Liberty from build/ as allcells does. Both have placement density 0.60 and routing seed 1. The third run, the spread run, has the kit's cells, routing seed 2 and placement density 0.61. Its difference from the kit run is the spread that a gain has to exceed before it means anything. The installed OpenROAD has no placement seed (OR_SEED reaches detailed routing alone, and place_pins calls its random seed obsolete), so a seed alone would leave synthesis, placement and global routing unchanged, and we nudge the density to move the placement. All three have the same RTL, constraints, tracks file (blocks/tracks.tcl), die of 300 µm square, core from 20 to 280 µm and at most 64 detailed-routing iterations. Each run folder gets a stamp with the run's name (commit and date), its settings and a hash of our views, and the reader refuses a folder whose stamp differs from the run or from the views now built. The flow's ABC speed script maps with ``&nf`` against every Liberty file that it is given, so our cells compete with the kit's on delay and area at each cut.
+``tunedgatecells block peakfind`` (``make peakfind``, part of ``make``) runs OpenROAD-flow-scripts five times from blocks/peakfind/config.mk, each in a fresh folder under build/blocks/peakfind. The runs share a pool that gives each run two cores or more and holds at most five, and they start in a fixed order, the next when one ends. On 8 cores four runs start at once on two cores each and the fifth takes the place of the first to end. The kit run uses the installed platform with routing seed 1, placement density 0.60 and OpenROAD's default initial placement. The cells run adds our LEF, GDS and Liberty from build/ as allcells does, for the sign-off cell list, which the command passes to the flow. blocks/peakfind/config.mk refuses a cells run without that list, since a cell whose network stands before its layout has no LEF. Three spread runs have the kit's cells and change one setting of the kit run each. The seed run has routing seed 2, the density run placement density 0.61, and the iterations run stops the initial placement after 3 iterations (global_placement's ``-initial_place_max_iter``, given through GLOBAL_PLACEMENT_ARGS). The installed OpenROAD has no placement seed (OR_SEED reaches detailed routing alone, and place_pins calls its random seed obsolete), so the seed run keeps synthesis, placement and global routing as they are. OpenROAD allows the initial placement 20 iterations but stops it once converged from the fifth on, and our kit runs of this RTL stop at the fifth, so only a limit below five moves the placement. All five have the same RTL, constraints, tracks file (blocks/tracks.tcl), die of 300 µm square, core from 20 to 280 µm and at most 64 detailed-routing iterations. Each run folder gets a stamp with the run's name (commit and date), its settings and a hash of our views, and the reader refuses a folder whose stamp differs from the run or from the views now built. The flow's ABC speed script maps with ``&nf`` against every Liberty file that it is given, so our cells compete with the kit's on delay and area at each cut. It maps for the platform's load (ABC_LOAD_IN_FF, driven by ABC_DRIVER_CELL) whatever the clock period, and repair_timing closes the period afterwards in floorplan, CTS and global routing.
 
-The clock period in blocks/peakfind/constraint.sdc is 8.0 ns. We set it once from a kit run of this RTL at 10 ns, made on the working tree of commit 5d63321 with the peakfind files added (2026-12-20): its worst setup slack at typ was 2.0017 ns, so its critical path took 8.0 ns, and we rounded that to 0.1 ns. Inputs and outputs have 20 % of the period as external delay.
+The clock period in blocks/peakfind/constraint.sdc is 5.2 ns, where the kit run fails at typ by a few percent of the period. The platform's repair_timing works at typ alone, so at a period that typ meets no path is repaired, the resizer has no reason to take a faster cell and the cuts find no failing path. Kit runs of this RTL met typ at 8.0, 7.0, 6.0 and 5.5 ns and failed at 5.0 ns by 0.47 ns (the plan, The block). We then ran the kit run of blocks/peakfind/config.mk at three periods, each with the period set in a scratch copy of the SDC, on the tree of commit 6868edb (2026-12-21), with routing seed 1, placement density 0.60 and 2 cores each. The slacks are those of the flow's final report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - period (ns)
+     - worst setup slack at typ (ns)
+     - share of the period
+     - total negative slack at typ (ns)
+   * - 5.3
+     - -0.112
+     - 2.1 %
+     - -0.278
+   * - 5.2
+     - -0.248
+     - 4.8 %
+     - -0.651
+   * - 5.1
+     - -0.378
+     - 7.4 %
+     - -1.027
+
+We took 5.2 ns, whose failure is about twice that at 5.3 ns, so that every spread run is likely to fail at typ as well. The period is fixed there and is never tuned to favour our cells. Inputs and outputs have 20 % of the period as external delay.
 
 After the flows, OpenSTA reads each final netlist with the SPEF that the flow's OpenRCX extraction wrote (blocks/peakfind/sta.tcl). At typ it reads the kit's sg13g2_stdcell_typ_1p20V_25C Liberty and, in the cells run, our tunedgatecells_typ. At slow it reads sg13g2_stdcell_slow_1p08V_125C and our tunedgatecells_slow. The parasitics are OpenRCX's single corner at both. The report holds the worst setup path of each path group with every stage, the worst slack, the total negative slack and, at typ, report_power with OpenSTA's default activity. The block's design area is the flow's final standard-cell area, fill cells apart.
 
 The readers in tunedgatecells/block/timing.py stop on a missing report, a line they cannot parse, a report cut off before its end line, a report that names other Liberty files than the run's at that corner, a worst slack that is not the least path slack, a TNS that is not zero without negative slack or is above the worst slack with it, a path whose stage delays do not add to its arrival time or whose slack is not required less arrival time, a power table whose groups do not add to its total, and a run whose clock period is not the one in blocks/peakfind/constraint.sdc. The cells run's synthesis must show our typ Liberty read by Yosys (its Liberty frontend, in the canonicalisation log) and given to ABC with none of our cells matched by a dont_use pattern (the abc command, followed by its completion). Every run must pass allcells' router check, without its four-instance count. The cells run's final netlist is simulated in Icarus Verilog with the kit's Verilog models and ours against the same vectors as the RTL, and every output must match. A failure of any of these fails the command, and a report it cannot read stops it with status 2.
 
-The gain is the cells run's figure less the kit run's for slack and total negative slack, and the kit run's less the cells run's for area and power, so a positive gain is always better for our cells. The command writes build/blocks/peakfind/slack.json and the short report build/blocks/peakfind/peakfind.md, which ``make`` copies to doc/blocks. The report gives both runs, the gain, the spread run and the spread, whether the gain is better or worse beyond the spread or within it, each of our cells' count in the final netlist and on the cells run's worst path at each corner, each run's router figures and minutes, and the simulation's result. It names the commit and date of the run, and a failed run writes a report that lists its failures instead. The flows stay out of CI, and the readers and the gain arithmetic are tested there on committed fixtures of one run.
+The gain is the cells run's figure less the kit run's for slack and total negative slack, and the kit run's less the cells run's for area and power, so a positive gain is always better for our cells. The spread of a figure is the largest deviation of a spread run's figure from the kit run's, and a gain counts only beyond it, so a gain equal to the spread is within. The command writes build/blocks/peakfind/slack.json and the short report build/blocks/peakfind/peakfind.md, which ``make`` copies to doc/blocks. The report gives the kit and cells runs, the gain, each spread run's figure, the spread and the run that set it, and whether the gain is better or worse beyond the spread or within it. It states the platform's synthesis load as installed. For every run it gives the setup-violating endpoints that each repair_timing call started from, read from the call's verbose output in the floorplan, CTS and global routing logs. For the cells run it counts the instances of our cells in the synthesis netlist that the final netlist holds as another cell or lacks, and the kit instances that became ours. This counts every resize between synthesis and the final netlist, repair_design's in placement as well as repair_timing's. A resize count of zero reads "not exercised" when repair_timing found no violating endpoint in the cells run. A missing log, a log without its repair_timing call, a call without its setup count and a count line that the reader cannot parse stop the command. The report also gives each of our cells' count in the final netlist and on the cells run's worst path at each corner, each run's router figures, minutes and cores, and the simulation's result. It names the commit and date of the run, and a failed run writes a report that lists its failures instead. The flows stay out of CI, and the readers and the gain arithmetic are tested there on committed fixtures of flow runs.
 
 Failing-path cuts
 ~~~~~~~~~~~~~~~~~
@@ -458,11 +480,13 @@ On each path, the cells from the startpoint's output on are stages. Buffers, inv
 
 Functions equal up to the order of their inputs are one row: the row's key is the least truth table over all input orders. A row is refused when its function has more than 6 inputs or is not negative unate in every input. Otherwise ``find_match``, the kit matching that ``net`` uses, and a comparison with our cells at drive 1 from cells/*.toml decide whether the kit or our library already has it; such rows are listed with their cell and never go to ``net``. For the others the sp style builds the network in-process from the function's factored form, the exhaustive check runs on it, and a stack higher than 4 in either plane refuses the row.
 
-The gain of a window on one path is its stage delays, from its first input pin to its output, less an estimate of the merged gate's delay. The estimate is the kit Liberty's slowest cell_rise or cell_fall arc at the window's input slew and load, for the output edge of the path: for a rising output the nor with as many inputs as the merged gate's pull-up stack, for a falling one the nand with its pull-down stack (an inverter for a stack of one). A row of the kit is estimated with its kit cell, and a row of ours with our typ Liberty. A row's gain is the sum over the reported endpoints of the best gain of its windows on each endpoint's path, and its endpoints are those paths. Rows are ranked by gain, then by endpoints; rows without gain are listed below the table. The estimate leaves aside the load that the merged gate puts on its drivers.
+The gain of a window on one path is its stage delays, from its first input pin to its output, less an estimate of the merged gate's delay, and less the change that the merged gate's output slew makes in the next stage. The estimate is the kit Liberty's slowest cell_rise or cell_fall arc at the window's input slew and load, for the output edge of the path: for a rising output the nor with as many inputs as the merged gate's pull-up stack, for a falling one the nand with its pull-down stack (an inverter for a stack of one). The next stage's change is its Liberty delay from the path's pin at that nand or nor's output slew, less its delay at the last kit cell's output slew, both slews read from the transition tables at the same input slew and load. Where the path ends at a flip-flop, the change is that of its setup time, from the D pin's setup_rising table at the capture clock's slew in the report, and at an output port it is zero. The other output edge is estimated the same way against the nand or nor of the other plane, with the kit cells' Liberty delays on the same pins, slews and loads in place of the report's delays. A row of the kit is estimated with its kit cell, and a row of ours with our typ Liberty. A row's gain is the sum over the reported endpoints of the best gain of its windows on each endpoint's path, and its endpoints are those paths. Rows are ranked by gain, then by endpoints. Rows without gain, and rows whose other edge loses more than the path edge gains, are listed below the table with the reason. The estimate leaves aside the load that the merged gate puts on its drivers.
+
+The estimate is compared once with ngspice (tunedgatecells/block/cuts_bench.py). The rank-1 row's best window is simulated at typ in two circuits, the kit cells as the netlist wires them and the merged gate that ``layout`` drew as cut01_1. Both come from ``signoff extract``, the merged gate through a configuration written beside it. Each circuit drives the path's next cell, extracted as well, and the loads are the report's less the pin capacitances of the simulated cells. The path's input is a ramp at the report's slew. The window's other inputs take every state that lets the path's input switch the output, and the slowest is kept for each circuit, while the next cell's other inputs take its first sensitizing state. Delays and slews are read at the last 50 % crossing. At a flip-flop the simulated slews go into its setup table. Each output edge's gain and next-stage term must agree with the estimate within the specification's limit, and so must the two output slews that make the term, the last kit cell's and the merged gate's, so that a factor of 2 in a term of a few picoseconds still shows. At an output port the term is zero on both sides and has no row. The cuts page shows both sides, and a comparison that cannot run fails the command. Each figure that disagrees stands in signoff/pending as library:block:cuts_estimate:FIGURE (path_next_stage, for example), and the command fails when a disagreeing figure has no row or a row's figure agrees.
 
 For the top ten, ``net --style sp`` and ``layout`` run on the names cut01_1 to cut10_1 in build/blocks/peakfind/cuts, which is emptied first, so their cells/ and build/ are under it and the project's cells/ is never written. The report gives their transistors, stacks and sites, or the refusal of either command, and the run stops when ``net``'s transistors or stacks differ from the in-process ones. ``block peakfind`` writes build/blocks/peakfind/peakfind-cuts.md, which ``make`` copies to doc/blocks, and prints the top five.
 
-The reader stops on a missing report, a line it cannot parse, a report cut off, a path count that is not the number of paths or is above 200, a slack of the wrong sign for the report's kind, two paths to one endpoint, a stage without its output row, an instance or cell that differs from the netlist, a fanout that differs from the netlist's sinks, a pin of a cell that the Liberty lacks, and a Liberty in other units than ns and pF. A failure of the cuts leaves the block's own report written and makes the command exit with status 2. The flows stay out of CI; the tests read a committed excerpt of the kit run's report and netlist, and small circuits in tests/cases/cuts/windows.v.
+The reader stops on a missing report, a line it cannot parse, a report cut off, a path count that is not the number of paths or is above 200, a slack of the wrong sign for the report's kind, two paths to one endpoint, a stage without its output row, an instance or cell that differs from the netlist, a fanout that differs from the netlist's sinks, a pin of a cell that the Liberty lacks, and a Liberty in other units than ns and pF. A failure of the cuts leaves the block's own report written and makes the command exit with status 2. The flows stay out of CI. The tests read a committed excerpt of the kit run's report and netlist, the figures of the comparison's run (tests/fixtures/peakfind/bench.json), and small circuits in tests/cases/cuts/windows.v and edges.v.
 
 Sign-off
 --------

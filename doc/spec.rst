@@ -138,6 +138,9 @@ Limits
    * - Liberty delays and slews against a fresh ngspice run
      - within 5 % or 2 ps
      - ``signoff run``
+   * - the failing-path cuts' estimate of the rank-1 window, each output edge's gain and next-stage term, against ngspice
+     - within 35 % of the simulated figure plus 3 ps
+     - ``block peakfind``, in ``make``
 
 An access point is a crossing of a Metal2 track and a horizontal track at which the Metal1 enclosure of the technology LEF's default Via1, in either orientation, lies wholly inside the pin's Metal1.
 

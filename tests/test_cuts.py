@@ -1,11 +1,12 @@
 import hashlib
+import os
 import shutil
 from pathlib import Path
 
 import pytest
 
 from tunedgatecells import network
-from tunedgatecells.block import cuts, timing
+from tunedgatecells.block import cuts, peakfind, timing
 from tunedgatecells.block.timing import Stage, TimingPath
 from tunedgatecells.expr import InputError
 
@@ -13,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures" / "peakfind"
 CASES = ROOT / "tests" / "cases" / "cuts"
 REPORT = FIXTURES / "cuts_typ.txt"
-LIBERTY = REPORT.read_text().splitlines()[1].split()[2]
+FLOW_HOME = Path(os.environ.get("FLOW_HOME") or pytest.fail("FLOW_HOME is unset, so the kit Liberty cannot be found"))
+LIBERTY = str(peakfind.liberty_files(peakfind.KIT_RUN, "typ", ROOT, FLOW_HOME)[0])
 OUR_LIBERTY = ROOT / "views" / "lib" / "tunedgatecells_typ.lib"
 
 
@@ -36,18 +38,27 @@ def stage(instance, cell, pins, delay=0.2, edge="v", slew=0.05, load=0.004, fano
     return (instance, f"sg13g2_{cell}", *pins, slew, load, fanout, delay, edge)
 
 
+POSITIVE = {f"sg13g2_{name}" for name in ("and2_1", "and3_1", "and4_1", "or2_1", "or3_1", "or4_1", "a21o_1", "buf_1")}
+
+
+def input_edge(cell, edge):
+    """The input edge that gives EDGE at the output of CELL, which is unate in every input here."""
+    return edge if cell in POSITIVE else {"^": "v", "v": "^"}[edge]
+
+
 def path(endpoint, stages, slack=1.0, start="a"):
     """A setup path from input port START through STAGES to ENDPOINT/D, as the report reader gives it."""
     time = 1.6
     rows = [Stage("input external delay", None, 1.6, time),
             Stage(f"{start} (in)", None, 0.0, time, "^", (1, 0.005, 0.0, 0.0, time))]
     for instance, cell, pin_in, pin_out, slew, load, fanout, delay, edge in stages:
-        rows.append(Stage(f"{instance}/{pin_in}", cell, 0.0, time, "^", (slew, 0.0, time)))
+        rows.append(Stage(f"{instance}/{pin_in}", cell, 0.0, time, input_edge(cell, edge), (slew, 0.0, time)))
         time = round(time + delay, 4)
         rows.append(Stage(f"{instance}/{pin_out}", cell, delay, time, edge, (fanout, load, 0.1, delay, time)))
     rows.append(Stage(f"{endpoint}/D", "sg13g2_dfrbpq_1", 0.0, time, "v", (0.1, 0.0, time)))
+    capture = [Stage(f"{endpoint}/CLK", "sg13g2_dfrbpq_1", 0.0, 8.3, "^", (0.038, 0.0, 8.3))]
     return TimingPath(f"{start} (input port clocked by core_clock)", endpoint, "core_clock", rows, time,
-                      time + slack, slack)
+                      time + slack, slack, capture)
 
 
 def report_of(*paths, mode="worst"):
@@ -182,7 +193,13 @@ def test_or4_into_nand2_at_39_fF_has_no_gain(cases, library, own):
     row = next(row for row in found["rows"] if row.occurrences)
     estimate = library.delay("sg13g2_nor4_1", "^", 0.0525, 0.039)
     assert 0.5 < estimate < 0.65
-    assert row.gain == pytest.approx(0.2105 + 0.1487 - estimate)
+    # the path ends at r11/D, so the next stage is the flip-flop's setup at the nor4_1's slower rising slew
+    slews = (library.transition("sg13g2_nor4_1", "^", 0.0525, 0.039),
+             library.transition("sg13g2_nand2_1", "^", 0.05, 0.039, "A"))
+    setup = [library.setup("sg13g2_dfrbpq_1", "D", "CLK", "^", slew, 0.038) for slew in slews]
+    assert slews[0] > slews[1] and setup[0] - setup[1] > 0.1
+    assert row.next_stage == pytest.approx(setup[0] - setup[1])
+    assert row.gain == pytest.approx(0.2105 + 0.1487 - estimate - (setup[0] - setup[1]))
     assert row.occurrences[0].estimated_with == "nor4_1 rise"
     data = cuts.summary(found, report_of(pair))
     assert [entry["expression"] for entry in data["unranked"]] == ["!(e*(a + b + c + d))"]
@@ -213,8 +230,10 @@ def test_permuted_functions_are_one_row(cases, library, own):
 @pytest.mark.parametrize("gains", [(0.05, 0.02), (0.02, 0.05)])
 def test_an_endpoint_counts_its_best_window(gains):
     def occurrence(gain):
-        window = cuts.Window("r1", (cuts.CellStage("u", "c", "A", "Y", 0, 0, 1, 0, "v", 1.0, 1.1 + gain),), (), 0, [])
-        return cuts.Occurrence(window, 0.1, "nand2_1 fall")
+        window = cuts.Window("r1", (cuts.CellStage("u", "c", "A", "Y", 0, 0, 1, 0, "v", 1.0, 1.1 + gain, "^"),), (),
+                             0, [], cuts.Following("port", "y"))
+        return cuts.Occurrence(window, cuts.EdgeEstimate("v", window.delay, 0.1, 0.0, 0.05, 0.05),
+                               cuts.EdgeEstimate("^", 0.2, 0.1, 0.0, 0.05, 0.05), "nand2_1 fall")
 
     row = cuts.Row(cuts.Function(2, 0, "new"), [occurrence(gain) for gain in gains])
     assert row.endpoints == 1 and row.gain == pytest.approx(0.05)
@@ -222,10 +241,14 @@ def test_an_endpoint_counts_its_best_window(gains):
 
 @pytest.mark.parametrize("offset, is_ranked", [(-0.0002, False), (0.0002, True)])
 def test_a_gain_just_past_zero_is_ranked(cases, library, own, offset, is_ranked):
-    # nand2_1's slowest fall at 0.05 ns and 4 fF is the estimate; the window is 0.2 ps faster or slower
+    # nand2_1's slowest fall at 0.05 ns and 4 fF and the flip-flop's setup change are the estimate; the window is
+    # 0.2 ps faster or slower
     estimate = library.delay("sg13g2_nand2_1", "v", 0.05, 0.004)
+    probe = path("r1", [stage("u1", "or3_1", ("A", "X"), delay=0.02), stage("u2", "o21ai_1", ("A1", "Y"))])
+    setup = next(row for row in cuts.rank(report_of(probe), cases, library, own, None)["rows"] if row.occurrences)
     window = path("r1", [stage("u1", "or3_1", ("A", "X"), delay=0.02),
-                         stage("u2", "o21ai_1", ("A1", "Y"), delay=round(estimate + offset - 0.02, 4))])
+                         stage("u2", "o21ai_1", ("A1", "Y"),
+                               delay=round(estimate + setup.next_stage + offset - 0.02, 4))])
     found = cuts.rank(report_of(window), cases, library, own, None)
     assert bool(found["ranked"]) == is_ranked
     row = next(row for row in found["rows"] if row.occurrences)
@@ -276,10 +299,28 @@ def test_fixture_gain_by_hand(library, own):
     from_b = bilinear(0.0596944, 0.16506, 0.0739712, 0.196359)
     hand = window_delay - max(from_a, from_b)
     assert hand == pytest.approx(0.0793, abs=1e-4)
+
+    # the next stage, _3620_/A of a nor4_2 rising into 47.0 fF: nand2_1's fall_transition from A (the slower
+    # pin) against o21ai_1's from A2 at its input slew of 0.0300 ns
+    merged_slew = bilinear(0.0343447, 0.146448, 0.0467113, 0.163075)
+    slew_share = (0.0300 - 0.0186) / (0.0966 - 0.0186)
+    kit_slew = (0.0188672 + load_share * (0.142381 - 0.0188672)) * (1 - slew_share) + slew_share * (
+        0.0277319 + load_share * (0.1458 - 0.0277319))
+    nor4_share = (0.047 - 0.0468) / (0.078 - 0.0468)
+
+    def nor4_rise(slew, rows):
+        share = (slew - rows[0][0]) / (rows[1][0] - rows[0][0])
+        at = [low + nor4_share * (high - low) for _, low, high in rows]
+        return at[0] + share * (at[1] - at[0])
+
+    next_stage = (nor4_rise(merged_slew, [(0.0966, 0.41212, 0.597162), (0.174, 0.431654, 0.616906)])
+                  - nor4_rise(kit_slew, [(0.0186, 0.386114, 0.570494), (0.0966, 0.41212, 0.597162)]))
+    assert next_stage == pytest.approx(0.0034, abs=1e-4)
     report = cuts.read_report(REPORT)
     found = cuts.rank(report, cuts.read_netlist(FIXTURES / "kit_cuts.v"), library, own, None)
     best = found["ranked"][0].best()["index[0]$_DFF_PN0_"]
-    assert best.gain == pytest.approx(hand, abs=1e-6)
+    assert best.path.next_stage == pytest.approx(next_stage, abs=1e-6)
+    assert best.gain == pytest.approx(hand - next_stage, abs=1e-6)
     assert best.estimated_with == "nand2_1 fall"
     assert abs(window_delay - library.delay("sg13g2_nand2_1", "^", 0.1138, 0.0137) - hand) > 0.015
 

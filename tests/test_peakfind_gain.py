@@ -1,4 +1,5 @@
 import json
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -6,7 +7,7 @@ import pytest
 from tunedgatecells.block import peakfind, timing
 
 
-def figures(slack_typ, slack_slow, tns_typ, tns_slow, area, power, counts=None, ours=None):
+def figures(slack_typ, slack_slow, tns_typ, tns_slow, area, power, counts=None, ours=None, repair=(0, 0, 0)):
     path = lambda: {"startpoint": "a", "endpoint": "b", "group": "core_clock", "arrival": 7.5, "stages": 30,
                     "our_cells": dict(ours or {})}
     return {
@@ -15,6 +16,7 @@ def figures(slack_typ, slack_slow, tns_typ, tns_slow, area, power, counts=None, 
         "area": area,
         "counts": counts or {"aoi32_1": 0},
         "router": {"drt0073": 0, "pins_without_access": 0, "final_violations": 0, "passed": True, "failures": []},
+        "repair": dict(zip(("floorplan", "CTS", "global route"), repair)),
     }
 
 
@@ -38,10 +40,12 @@ def test_spread_takes_either_order(first, second):
     assert timing.spread(first, second) == pytest.approx(0.2)
 
 
-def comparison(cells_slack, second_slack):
-    runs = {"kit": figures(-0.10, -2.0, -0.5, -90.0, 30000.0, 3.9e-3),
+def comparison(cells_slack, seed_slack, density_slack=-0.10, iterations_slack=-0.10, kit_slack=-0.10):
+    runs = {"kit": figures(kit_slack, -2.0, -0.5, -90.0, 30000.0, 3.9e-3),
             "cells": figures(cells_slack, -1.9, -0.4, -80.0, 29500.0, 3.8e-3),
-            "kit_spread": figures(second_slack, -2.1, -0.6, -95.0, 30100.0, 3.95e-3)}
+            "seed": figures(seed_slack, -2.1, -0.6, -95.0, 30100.0, 3.95e-3),
+            "density": figures(density_slack, -2.05, -0.55, -91.0, 30050.0, 3.92e-3),
+            "iterations": figures(iterations_slack, -1.98, -0.52, -89.0, 29990.0, 3.91e-3)}
     return {row["figure"]: row for row in peakfind.comparison(runs)}
 
 
@@ -54,6 +58,9 @@ def test_comparison_rows_and_signs():
     assert rows["design area"]["gain"] == pytest.approx(500.0)
     assert rows["total power at typ"]["gain"] == pytest.approx(0.1)
     assert rows["total power at typ"]["kit"] == pytest.approx(3.9)
+    assert rows["worst slack at slow"]["spread_runs"] == {"seed": -2.1, "density": -2.05, "iterations": -1.98}
+    assert (rows["worst slack at slow"]["spread"], rows["worst slack at slow"]["spread_run"]) == (pytest.approx(0.1), "seed")
+    assert (rows["design area"]["spread"], rows["design area"]["spread_run"]) == (pytest.approx(100.0), "seed")
 
 
 @pytest.mark.parametrize("cells_slack, second_slack, beyond", [
@@ -69,13 +76,49 @@ def test_a_gain_counts_only_beyond_the_spread(cells_slack, second_slack, beyond)
     assert comparison(cells_slack, second_slack)["worst slack at typ"]["beyond_spread"] == beyond
 
 
-def result(counts, ours=None, failures=()):
-    runs = {"kit": figures(-0.1, -2.0, -0.5, -90.0, 30000.0, 3.9e-3),
-            "cells": figures(-0.05, -1.9, -0.4, -80.0, 29500.0, 3.8e-3, counts, ours),
-            "kit_spread": figures(-0.12, -2.1, -0.6, -95.0, 30100.0, 3.95e-3)}
+@pytest.mark.parametrize("deviations, spread, run", [
+    ((0.02, -0.05, 0.0), 0.05, "density"),
+    ((-0.05, 0.02, 0.0), 0.05, "seed"),
+    ((0.0, 0.02, -0.05), 0.05, "iterations"),
+    ((0.0, -0.05, 0.02), 0.05, "density"),
+    ((0.03, 0.0, -0.04), 0.04, "iterations"),
+    ((-0.04, 0.0, 0.03), 0.04, "seed"),
+    ((0.03, -0.03, 0.0), 0.03, "seed"),
+])
+def test_the_spread_is_the_largest_deviation_in_either_order(deviations, spread, run):
+    seed, density, iterations = (-0.10 + deviation for deviation in deviations)
+    row = comparison(-0.05, seed, density, iterations)["worst slack at typ"]
+    assert (row["spread"], row["spread_run"]) == (pytest.approx(spread), run)
+
+
+@pytest.mark.parametrize("spread_runs, beyond", [
+    ((-0.15, -0.10, -0.10), "within"),
+    ((-0.10, -0.05, -0.10), "within"),
+    ((-0.10, -0.10, -0.15), "within"),
+    ((-0.1499, -0.10, -0.10), "better"),
+    ((-0.10, -0.0501, -0.10), "better"),
+    ((-0.10, -0.10, -0.1499), "better"),
+])
+def test_a_gain_equal_to_the_spread_is_within_and_just_above_is_beyond(spread_runs, beyond):
+    # gain 0.05; an equal spread differs from it in the last bits after subtraction
+    assert comparison(-0.05, *spread_runs)["worst slack at typ"]["beyond_spread"] == beyond
+
+
+@pytest.mark.parametrize("cells, verdict", [(-0.15, "within"), (-0.1501, "worse")])
+def test_a_loss_equal_to_the_spread_is_within_and_just_below_is_worse(cells, verdict):
+    assert comparison(cells, -0.05, -0.10, -0.10)["worst slack at typ"]["beyond_spread"] == verdict
+
+
+def result(counts, ours=None, failures=(), cells_repair=(2, 3, 8), resized=None):
+    runs = {"kit": figures(-0.1, -2.0, -0.5, -90.0, 30000.0, 3.9e-3, repair=(3, 3, 8)),
+            "cells": figures(-0.05, -1.9, -0.4, -80.0, 29500.0, 3.8e-3, counts, ours, repair=cells_repair),
+            "seed": figures(-0.12, -2.1, -0.6, -95.0, 30100.0, 3.95e-3, repair=(3, 3, 7)),
+            "density": figures(-0.09, -2.05, -0.55, -91.0, 30050.0, 3.92e-3, repair=(3, 2, 8)),
+            "iterations": figures(-0.11, -1.98, -0.52, -89.0, 29990.0, 3.91e-3, repair=(3, 4, 9))}
+    runs["cells"]["resizing"] = {"ours": 44, "resized": resized or {}, "removed": [], "taken": {}}
     return {"run": "commit 0000000, 2026-12-20", "flows": {name: {"status": 0, "minutes": 6.0, "cores": 2} for name in runs},
             "runs": runs, "comparison": peakfind.comparison(runs), "simulation": {"vectors": 2045, "mismatches": []},
-            "failures": list(failures)}
+            "failures": list(failures), "synthesis_load": {"ABC_LOAD_IN_FF": "6.0", "ABC_DRIVER_CELL": "sg13g2_buf_4"}}
 
 
 def test_report_names_the_run_and_our_cells():
@@ -84,9 +127,25 @@ def test_report_names_the_run_and_our_cells():
     assert "commit 0000000, 2026-12-20" in text
     assert "| aoi32_1 | 7 | 2 | 2 |" in text and "| oai32_1 | 0 | 0 | 0 |" in text
     assert "none of our cells" not in text
-    assert "| worst slack at typ (ns) | -0.100 | -0.050 | 0.050 | -0.120 | 0.020 | better |" in text
-    assert "| design area (µm²) | 30000 | 29500 | 500 | 30100 | 100 | better |" in text
-    assert "| kit_spread | 6.0 | 2 | 0 | 0 | 0 | PASS |" in text
+    assert ("| worst slack at typ (ns) | -0.100 | -0.050 | 0.050 | -0.120 | -0.090 | -0.110 | 0.020 | seed | better |"
+            in text)
+    assert "| design area (µm²) | 30000 | 29500 | 500 | 30100 | 30050 | 29990 | 100 | seed | better |" in text
+    assert "| iterations | 6.0 | 2 | 0 | 0 | 0 | PASS |" in text
+    assert ("The seed run has routing seed 2, the density run has placement density 0.61 and the iterations run "
+            "has at most 3 initial placement iterations.") in text
+    assert "a load of 6.0 fF driven by sg13g2_buf_4" in text
+    assert "| kit | 3 | 3 | 8 | kit cells only |" in text and "| cells | 2 | 3 | 8 | 0 |" in text
+    assert ("Synthesis gave the cells run 44 instances of our cells. Of these, the final netlist holds 0 as another "
+            "cell and lacks 0. It holds 0 kit instances of synthesis as one of ours.") in text
+
+
+def test_report_counts_resized_instances_or_says_not_exercised():
+    resized = {"_10_": ["aoi32_1", "aoi32_2"], "_11_": ["aoi32_1", "aoi32_2"], "_12_": ["oai32_1", "oai32_2"]}
+    text = peakfind.markdown(result({"aoi32_1": 7}, resized=resized))
+    assert "| cells | 2 | 3 | 8 | 3 |" in text
+    assert "holds 3 as another cell (2 from aoi32_1 to aoi32_2, 1 from oai32_1 to oai32_2)" in text
+    text = peakfind.markdown(result({"aoi32_1": 7}, cells_repair=(0, 0, 0)))
+    assert "| cells | 0 | 0 | 0 | not exercised |" in text
 
 
 def test_report_says_plainly_when_no_cell_of_ours_is_used():
@@ -97,10 +156,10 @@ def test_report_says_plainly_when_no_cell_of_ours_is_used():
 
 def test_failures_name_flows_routers_and_mismatches():
     runs = result({"aoi32_1": 1})["runs"]
-    runs["kit_spread"]["router"]["failures"] = ["2 DRT-0073 lines, the first: x"]
+    runs["seed"]["router"]["failures"] = ["2 DRT-0073 lines, the first: x"]
     failures = peakfind.failures_of(runs, {"kit": {"status": 2}, "cells": {"status": 0}},
                                     {"vectors": 10, "mismatches": ["vector 3: peak 1 index 0, model peak 2 index 0"]})
-    assert failures == ["the kit flow ended with status 2", "kit_spread run: 2 DRT-0073 lines, the first: x",
+    assert failures == ["the kit flow ended with status 2", "seed run: 2 DRT-0073 lines, the first: x",
                         "the cells run's netlist differs from the model on 1 vectors, the first: "
                         "vector 3: peak 1 index 0, model peak 2 index 0"]
 
@@ -169,7 +228,7 @@ def test_corner_figures_at_typ_need_the_power_table():
 
 def test_clock_period_of_the_constraints_and_the_run():
     root = Path(__file__).resolve().parents[1]
-    assert peakfind.clock_period(root / "blocks" / "peakfind" / "constraint.sdc") == 8.0
+    assert peakfind.clock_period(root / "blocks" / "peakfind" / "constraint.sdc") == 5.2
     assert peakfind.clock_period(FIXTURES / "6_final.sdc") == 8.0
 
 
@@ -190,6 +249,11 @@ def test_stamp_must_match_the_run_and_the_views(tmp_path):
         peakfind.check_stamp(peakfind.Run("cells", "kit", 1, "0.60"), tmp_path, "abc")
     with pytest.raises(timing.TimingError, match="seed, density differ"):
         peakfind.check_stamp(peakfind.Run("cells", "cells", 2, "0.61"), tmp_path, "abc")
+    with pytest.raises(timing.TimingError, match="iterations differ"):
+        peakfind.check_stamp(peakfind.Run("cells", "cells", 1, "0.60", 3), tmp_path, "abc")
+    (tmp_path / "stamp.json").write_text(json.dumps({key: value for key, value in stamp.items() if key != "iterations"}))
+    with pytest.raises(timing.TimingError, match="iterations differ"):
+        peakfind.check_stamp(CELLS, tmp_path, "abc")
     (tmp_path / "stamp.json").write_text("{")
     with pytest.raises(timing.TimingError, match="cannot read"):
         peakfind.check_stamp(CELLS, tmp_path, "abc")
@@ -227,3 +291,87 @@ def test_block_writes_the_cuts_page_and_fails_when_the_cuts_do(tmp_path, monkeyp
     page = (tmp_path / peakfind.FOLDER / "peakfind-cuts.md").read_text()
     assert "Run: commit 0000000, 2026-12-20" in page and shown in page
     assert ("block peakfind: FAIL: cuts:" in capsys.readouterr().err) == (status == 2)
+
+
+# the five runs and their pool
+
+def test_each_spread_run_changes_one_setting_of_the_kit_run():
+    assert [run.name for run in peakfind.RUNS] == ["kit", "cells", "seed", "density", "iterations"]
+    assert {run.name: peakfind.changes(run) for run in peakfind.RUNS} == {
+        "kit": [], "cells": ["our cells added"], "seed": ["routing seed 2"], "density": ["placement density 0.61"],
+        "iterations": ["at most 3 initial placement iterations"]}
+    assert all(run.library == "kit" for run in peakfind.SPREAD_RUNS)
+
+
+@pytest.mark.parametrize("cores, side_by_side, share", [
+    (1, 1, 1), (2, 1, 2), (3, 1, 3), (4, 2, 2), (7, 3, 2), (8, 4, 2), (9, 4, 2), (10, 5, 2), (11, 5, 2), (15, 5, 3),
+    (16, 5, 3),
+])
+def test_pool_gives_each_run_two_cores_or_more(cores, side_by_side, share):
+    assert peakfind.pool_of(cores, 5) == (side_by_side, share)
+
+
+def test_pool_never_holds_more_runs_than_there_are():
+    assert peakfind.pool_of(64, 2) == (2, 32)
+
+
+def test_flows_run_in_a_pool_in_a_fixed_order(tmp_path, monkeypatch):
+    pools, commands = [], []
+
+    class Pool(peakfind.ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            pools.append(max_workers)
+            super().__init__(max_workers=max_workers)
+
+    def run(command, **options):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0 if "PEAKFIND_SEED=2" not in command else 2)
+
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    monkeypatch.setattr(peakfind, "environment", lambda: {})
+    monkeypatch.setattr(peakfind, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(peakfind.subprocess, "run", run)
+    results = peakfind.run_flows(peakfind.RUNS, tmp_path, 8, "commit 0000000, 2026-12-20", "abc", ["aoi32_1"])
+    assert pools == [4]
+    assert list(results) == ["kit", "cells", "seed", "density", "iterations"]
+    assert [result["status"] for result in results.values()] == [0, 0, 2, 0, 0]
+    assert all(result["cores"] == 2 for result in results.values())
+    assert sorted(command[-1] for command in commands) == ["NUM_CORES=2"] * 5
+    stamp = json.loads((tmp_path / peakfind.FOLDER / "iterations" / "stamp.json").read_text())
+    assert (stamp["iterations"], stamp["seed"], stamp["density"]) == (3, 1, "0.60")
+
+
+def test_flow_command_passes_every_setting(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", "/flow")
+    kit = peakfind.flow_command(peakfind.RUNS[0], tmp_path, 2, ["aoi32_1", "oai32_1"])
+    iterations = peakfind.flow_command(peakfind.RUNS[4], tmp_path, 2, ["aoi32_1", "oai32_1"])
+    assert "PEAKFIND_ITERATIONS=" in kit and "PEAKFIND_ITERATIONS=3" in iterations
+    assert "PEAKFIND_CELLS=aoi32_1 oai32_1" in kit
+    assert [word for word in iterations if word not in kit] == [
+        f"WORK_HOME={tmp_path / peakfind.FOLDER / 'iterations'}", "PEAKFIND_ITERATIONS=3"]
+
+
+def make_variables(*settings):
+    root = Path(__file__).resolve().parents[1]
+    shown = "show:\n\t@echo 'LEFS=$(ADDITIONAL_LEFS)'\n\t@echo 'ARGUMENTS=$(GLOBAL_PLACEMENT_ARGS)'\n"
+    return subprocess.run(["make", "-s", "-f", str(root / peakfind.CONFIG), "-f", "-", "show", "TUNEDGATECELLS_ROOT=/r",
+                           *settings], input=shown, capture_output=True, text=True)
+
+
+def test_config_takes_the_cells_and_iterations_given():
+    found = make_variables("PEAKFIND_LIBRARY=cells", "PEAKFIND_CELLS=aoi32_1 oai32_1", "PEAKFIND_ITERATIONS=3")
+    assert found.returncode == 0, found.stderr
+    assert found.stdout.splitlines() == ["LEFS=/r/build/layout/aoi32_1.lef /r/build/layout/oai32_1.lef",
+                                         "ARGUMENTS=-initial_place_max_iter 3"]
+
+
+def test_config_keeps_the_default_iterations_when_none_is_given():
+    found = make_variables("PEAKFIND_LIBRARY=kit", "PEAKFIND_ITERATIONS=")
+    assert found.returncode == 0, found.stderr
+    assert found.stdout.splitlines() == ["LEFS=", "ARGUMENTS="]
+
+
+@pytest.mark.parametrize("cells", ["PEAKFIND_CELLS=", "PEAKFIND_CELLS= "])
+def test_config_refuses_a_cells_run_without_cells(cells):
+    found = make_variables("PEAKFIND_LIBRARY=cells", cells)
+    assert found.returncode != 0 and "PEAKFIND_CELLS is empty" in found.stderr

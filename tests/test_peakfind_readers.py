@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tunedgatecells.block import testbench, timing
+from tunedgatecells.block import peakfind, testbench, timing
 from tunedgatecells.block.router_check import RouterError, count_cells
 from tunedgatecells.block.timing import Stage, StaReport, TimingError, TimingPath
 
@@ -293,3 +293,45 @@ def test_power_groups_just_inside_and_past_their_rounding(tmp_path, total, passe
     else:
         with pytest.raises(TimingError, match="power groups add to"):
             timing.read_sta(path)
+
+
+# the platform's synthesis load
+
+PLATFORM = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "config.mk"
+
+
+def platform_copy(tmp_path, old="", new=""):
+    text = PLATFORM.read_text()
+    assert text.count(old) == 1 or not old, old
+    path = tmp_path / "platforms" / "ihp-sg13g2" / "config.mk"
+    path.parent.mkdir(parents=True)
+    path.write_text(text.replace(old, new) if old else text)
+    return tmp_path
+
+
+def test_synthesis_load_of_the_installed_platform():
+    assert peakfind.synthesis_load(Path(os.environ["FLOW_HOME"])) == {"ABC_LOAD_IN_FF": "6.0",
+                                                                       "ABC_DRIVER_CELL": "sg13g2_buf_4"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("export ABC_LOAD_IN_FF = 6.0\n", "", "0 settings of ABC_LOAD_IN_FF"),
+    ("export ABC_DRIVER_CELL = sg13g2_buf_4\n", "", "0 settings of ABC_DRIVER_CELL"),
+    ("export ABC_LOAD_IN_FF = 6.0\n", "export ABC_LOAD_IN_FF = 6.0\nexport ABC_LOAD_IN_FF = 15\n", "2 settings"),
+    ("export ABC_LOAD_IN_FF = 6.0\n", "export ABC_LOAD_IN_FF = 6 fF\n", "not a load"),
+    ("export ABC_LOAD_IN_FF = 6.0\n", "export ABC_LOAD_IN_FF =\n", "with a value"),
+    ("export ABC_DRIVER_CELL = sg13g2_buf_4\n", "export ABC_DRIVER_CELL = sg13g2_buf_4 X\n", "not a cell name"),
+])
+def test_missing_or_garbled_synthesis_load_fails(tmp_path, old, new, message):
+    with pytest.raises(peakfind.InputError, match=message):
+        peakfind.synthesis_load(platform_copy(tmp_path, old, new))
+
+
+def test_synthesis_load_reads_a_conditional_setting(tmp_path):
+    home = platform_copy(tmp_path, "export ABC_LOAD_IN_FF = 6.0\n", "export ABC_LOAD_IN_FF ?= 15\n")
+    assert peakfind.synthesis_load(home)["ABC_LOAD_IN_FF"] == "15"
+
+
+def test_missing_platform_configuration_fails(tmp_path):
+    with pytest.raises(peakfind.InputError, match="cannot read the platform configuration"):
+        peakfind.synthesis_load(tmp_path)

@@ -10,13 +10,13 @@ from pathlib import Path
 
 from tunedgatecells import expr, kit, network
 from tunedgatecells.expr import InputError
+from tunedgatecells.source import SOURCE_FIELDS, read_source
 from tunedgatecells.styles import bdd, bridge, sp
 
 DEFAULT_GENERATOR = "klayout"
 STYLES = {"sp": sp.build, "bdd": bdd.build, "bridge": bridge.build}
 NET_DIRECTORY = Path("build") / "net"
 CELLS_DIRECTORY = Path("cells")
-SOURCE_FIELDS = (("expression", str), ("style", str), ("drive", int), ("generator", str), ("kit_cell", str))
 
 
 def drive_of(name):
@@ -39,22 +39,6 @@ def same_expression(first, second):
 
 
 # cell source
-
-def read_source(path):
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(f"{path} is missing, give an expression and --style to create it") from None
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise InputError(f"{path} is not valid TOML: {error}") from None
-    for key, kind in SOURCE_FIELDS:
-        value = data.get(key)
-        if not isinstance(value, kind) or isinstance(value, bool):
-            raise InputError(f"{path}: {key} is missing or not a {kind.__name__}")
-    return data
-
 
 def source_text(source):
     lines = ["# Created by tunedgatecells net. This file is the cell's hand-kept source."]
@@ -182,7 +166,9 @@ def command_layout(arguments):
 def command_views(arguments):
     from tunedgatecells.views import characterise, datasheet, liberty, verilog
 
-    corners = [name for name in arguments.corners.split(",") if name]
+    corners = arguments.corners.split(",")
+    if "" in corners:
+        raise InputError(f"--corners {arguments.corners!r} has an empty corner name")
     if "typ" not in corners:
         raise InputError("the corners must include typ, from which the Verilog delays are read")
     source = Path("cells") / f"{arguments.name}.toml"
@@ -190,6 +176,7 @@ def command_views(arguments):
         kit_cell = tomllib.loads(source.read_text()).get("kit_cell")
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise InputError(f"cannot read {source}: {error}") from None
+    characterise.corners(corners)
 
     characterise.extract([arguments.name, *([kit_cell] if kit_cell else [])])
     figures = characterise.characterise(arguments.name, corners, jobs=arguments.jobs)

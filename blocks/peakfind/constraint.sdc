@@ -2,7 +2,7 @@ current_design peakfind
 
 set clk_name core_clock
 set clk_port_name clk
-set clk_period 8.0
+set clk_period 5.2
 set clk_io_pct 0.2
 
 set clk_port [get_ports $clk_port_name]

@@ -14,14 +14,17 @@ from functools import lru_cache
 from pathlib import Path
 
 from tunedgatecells import expr, kit, network
+from tunedgatecells.expr import InputError
 from tunedgatecells.block import timing
 from tunedgatecells.block.router_check import _statements, _text
-from tunedgatecells.cli import read_source
 from tunedgatecells.library import CONFIG, signed_off
+from tunedgatecells.source import read_source
 from tunedgatecells.styles import sp
 from tunedgatecells.views import tables
 
 PATHS = 200
+RELATIVE = 0.35
+ABSOLUTE_NS = 0.003
 WINDOW_STAGES = (2, 3)
 MAX_INPUTS = 6
 MAX_STACK = 4
@@ -31,8 +34,10 @@ DRIVE = 1
 PREFIX = "sg13g2_"
 SCRIPT = Path("blocks/peakfind/cuts.tcl")
 SCRATCH = Path("build/blocks/peakfind/cuts")
+BENCH = Path("build/blocks/peakfind/cuts_bench")
 COUNT_LINE = re.compile(r"^peakfind cuts (failing|worst) (\d+) of at most (\d+)$")
 EDGES = {"^": "rise", "v": "fall"}
+OTHER = {"^": "v", "v": "^"}
 UNITS = {"time_unit": "1ns", "capacitive_load_unit": "1,pf"}
 LETTERS = "abcdef"
 CONSTANTS = ("1'b0", "1'b1")
@@ -131,6 +136,7 @@ class CellStage:
     edge: str
     time_in: float
     time_out: float
+    input_edge: str
 
 
 def cell_stages(path: timing.TimingPath) -> list[CellStage]:
@@ -158,11 +164,11 @@ def cell_stages(path: timing.TimingPath) -> list[CellStage]:
         second = stages[index + 1]
         instance, input_pin = first.pin.rsplit("/", 1)
         if (second.cell != first.cell or second.pin.rsplit("/", 1)[0] != instance or len(first.values) != 3
-                or len(second.values) != 5 or second.edge is None):
+                or len(second.values) != 5 or second.edge is None or first.edge is None):
             raise CutsError(f"the path to {path.endpoint}: the stage at {first.pin} has no output row")
         fanout, load, _, delay, _ = second.values
         found.append(CellStage(instance, first.cell, input_pin, second.pin.rsplit("/", 1)[1], first.values[0], load,
-                               int(fanout), delay, second.edge, first.time, second.time))
+                               int(fanout), delay, second.edge, first.time, second.time, first.edge))
         index += 2
     return found
 
@@ -241,14 +247,63 @@ class Library:
     group: kit.Group
     functions: dict[str, kit.KitCell]
     directions: dict[str, dict[str, str]]
+    setups: dict = field(default_factory=dict)
 
     def arcs(self, cell: str):
+        if cell not in self.directions:
+            raise CutsError(f"cell {cell} is not in {self.path}")
         return tables.arcs(self.path, cell, library=self.group)
 
-    def delay(self, cell: str, edge: str, slew: float, load: float) -> float:
-        """The slowest input's delay to this output edge at SLEW and LOAD."""
-        value, _ = tables.worst(self.arcs(cell), f"cell_{EDGES[edge]}", slew, load)
+    def delay(self, cell: str, edge: str, slew: float, load: float, pin: str | None = None,
+              input_edge: str | None = None) -> float:
+        """The slowest input's delay, or PIN's, to this output edge at SLEW and LOAD, from arcs whose sense
+        allows INPUT_EDGE when it is given."""
+        value, _ = tables.worst(self.sensed(cell, edge, input_edge), f"cell_{EDGES[edge]}", slew, load, pin)
         return value
+
+    def transition(self, cell: str, edge: str, slew: float, load: float, pin: str | None = None,
+                   input_edge: str | None = None) -> float:
+        """The output slew of this edge, the slowest input's or PIN's, at SLEW and LOAD."""
+        value, _ = tables.worst(self.sensed(cell, edge, input_edge), f"{EDGES[edge]}_transition", slew, load, pin)
+        return value
+
+    def sensed(self, cell: str, edge: str, input_edge: str | None) -> list[tables.Arc]:
+        found = self.arcs(cell)
+        if input_edge is None:
+            return found
+        allowed = ("positive_unate" if input_edge == edge else "negative_unate", "non_unate")
+        return [arc for arc in found if arc.sense in allowed]
+
+    def setup(self, cell: str, pin: str, clock: str, edge: str, slew: float, clock_slew: float) -> float:
+        """The setup time of a data EDGE on PIN before the rising CLOCK, at both pins' slews."""
+        key = (cell, pin, clock, EDGES[edge])
+        if key not in self.setups:
+            self.setups[key] = setup_table(self, *key)
+        return self.setups[key].at(slew, clock_slew)
+
+
+def setup_table(library: "Library", cell: str, pin: str, clock: str, kind: str) -> tables.Table:
+    where = f"{library.path}: {cell}/{pin} setup to {clock}"
+    group = tables.cell_group(library.group, cell, library.path)
+    pins = [child for child in group.children("pin") if child.arguments and child.arguments[0] == pin]
+    if len(pins) != 1:
+        raise CutsError(f"{where}: {len(pins)} pins named {pin}")
+    timings = [child for child in pins[0].children("timing")
+               if kit.unquote(child.attribute("timing_type") or "") == "setup_rising"
+               and kit.unquote(child.attribute("related_pin") or "") == clock]
+    if len(timings) != 1:
+        raise CutsError(f"{where}: {len(timings)} setup_rising groups")
+    found = timings[0].children(f"{kind}_constraint")
+    if len(found) != 1:
+        raise CutsError(f"{where}: {len(found)} {kind}_constraint tables")
+    template = next((child for child in library.group.children("lu_table_template")
+                     if child.arguments == found[0].arguments), None)
+    variables = template and (kit.unquote(template.attribute("variable_1") or ""),
+                              kit.unquote(template.attribute("variable_2") or ""))
+    if variables != ("constrained_pin_transition", "related_pin_transition"):
+        raise CutsError(f"{where}: the table's template {found[0].arguments} is not indexed by the data pin's and "
+                        f"then the clock's transition")
+    return tables.read_table(found[0], where)
 
 
 @lru_cache(maxsize=4)
@@ -337,6 +392,19 @@ def expression_of(gate: expr.Gate) -> str:
     return gate.text.lower()
 
 
+@dataclass(frozen=True)
+class Following:
+    """What the window's output drives on the path: a cell's input, a flip-flop's data pin or an output port."""
+    kind: str
+    name: str
+    cell: str | None = None
+    pin: str | None = None
+    edge: str | None = None
+    load: float = 0.0
+    clock: str | None = None
+    clock_slew: float | None = None
+
+
 @dataclass
 class Window:
     endpoint: str
@@ -344,6 +412,7 @@ class Window:
     nets: tuple[str, ...]
     table: int
     apart: list[str]
+    following: Following
 
     @property
     def delay(self) -> float:
@@ -354,7 +423,8 @@ class Window:
         return " → ".join(short(stage.cell) for stage in self.stages)
 
 
-def window_of(endpoint: str, stages: tuple[CellStage, ...], netlist: Netlist, library: Library) -> Window:
+def window_of(endpoint: str, stages: tuple[CellStage, ...], netlist: Netlist, library: Library,
+              following: Following) -> Window:
     """The window's function over its input nets, and the sinks of its inner nets outside it."""
     wiring = []
     for stage in stages:
@@ -381,7 +451,7 @@ def window_of(endpoint: str, stages: tuple[CellStage, ...], netlist: Netlist, li
     members = {f"{stage.instance}/{pin}" for stage, (function, _) in zip(stages, wiring) for pin in function.inputs}
     apart = [sink for net in outputs[:-1] for sink in fanout(netlist, library, net) if sink not in members]
     table, kept = support(values[outputs[-1]], count)
-    return Window(endpoint, stages, tuple(variables[index] for index in kept), table, apart)
+    return Window(endpoint, stages, tuple(variables[index] for index in kept), table, apart, following)
 
 
 def windows_of(path: timing.TimingPath, netlist: Netlist, library: Library) -> list[Window]:
@@ -393,18 +463,38 @@ def windows_of(path: timing.TimingPath, netlist: Netlist, library: Library) -> l
         if not net or net != netlist.instances[following.instance][1].get(following.input_pin):
             raise CutsError(f"the netlist does not connect {stage.instance}/{stage.output_pin} to "
                             f"{following.instance}/{following.input_pin} as the path to {path.endpoint} does")
-    runs: list[list[CellStage]] = [[]]
-    for stage in stages:
+    runs: list[list[int]] = [[]]
+    for index, stage in enumerate(stages):
         if is_logic(library.functions.get(stage.cell)):
-            runs[-1].append(stage)
+            runs[-1].append(index)
         elif runs[-1]:
             runs.append([])
     found = []
     for run in runs:
         for size in WINDOW_STAGES:
             for start in range(len(run) - size + 1):
-                found.append(window_of(path.endpoint, tuple(run[start:start + size]), netlist, library))
+                chosen = run[start:start + size]
+                found.append(window_of(path.endpoint, tuple(stages[index] for index in chosen), netlist, library,
+                                       following_of(path, stages, chosen[-1] + 1)))
     return found
+
+
+def following_of(path: timing.TimingPath, stages: list[CellStage], index: int) -> Following:
+    if index < len(stages):
+        stage = stages[index]
+        return Following("cell", f"{stage.instance}/{stage.input_pin}", stage.cell, stage.input_pin, stage.edge,
+                         stage.load)
+    last = path.stages[-1]
+    if last.cell is None:
+        if not last.pin.endswith(" (out)"):
+            raise CutsError(f"the path to {path.endpoint} ends at {last.pin}, neither a pin nor an output port")
+        return Following("port", last.pin.removesuffix(" (out)"))
+    instance, pin = last.pin.rsplit("/", 1)
+    clocks = [stage for stage in path.capture if stage.pin.rsplit("/", 1)[0] == instance]
+    if len(clocks) != 1 or clocks[0].cell != last.cell or len(clocks[0].values) != 3:
+        raise CutsError(f"the path to {path.endpoint} shows {len(clocks)} clock pins of {instance}, the cuts read one")
+    return Following("flip-flop", last.pin, last.cell, pin, last.edge, 0.0, clocks[0].pin.rsplit("/", 1)[1],
+                     clocks[0].values[0])
 
 
 def check_stage(stage: CellStage, netlist: Netlist, library: Library) -> None:
@@ -437,15 +527,31 @@ class Function:
     stacks: dict[str, int] = field(default_factory=dict)
 
 
+@dataclass(frozen=True)
+class EdgeEstimate:
+    """One output edge of a window against the merged gate, with the next stage's change from the gate's slew."""
+    edge: str
+    window: float
+    merged: float
+    next_stage: float
+    window_slew: float
+    merged_slew: float
+
+    @property
+    def gain(self) -> float:
+        return self.window - self.merged - self.next_stage
+
+
 @dataclass
 class Occurrence:
     window: Window
-    estimate: float
+    path: EdgeEstimate
+    other: EdgeEstimate
     estimated_with: str
 
     @property
     def gain(self) -> float:
-        return self.window.delay - self.estimate
+        return self.path.gain
 
 
 @dataclass
@@ -471,6 +577,22 @@ class Row:
     @property
     def gain(self) -> float:
         return sum(occurrence.gain for occurrence in self.best().values())
+
+    @property
+    def other(self) -> float:
+        return sum(occurrence.other.gain for occurrence in self.best().values())
+
+    @property
+    def next_stage(self) -> float:
+        return sum(occurrence.path.next_stage for occurrence in self.best().values())
+
+    @property
+    def loses_on_the_other_edge(self) -> bool:
+        return self.other < 0 and -self.other > self.gain
+
+    @property
+    def ranked(self) -> bool:
+        return self.function.kind == "new" and bool(self.occurrences) and self.gain > 0 and not self.loses_on_the_other_edge
 
     def chains(self, windows=None) -> list[str]:
         counted = Counter(window.chain for window in (windows if windows is not None
@@ -554,20 +676,53 @@ def rank(report: CutsReport, netlist: Netlist, library: Library, own: dict[str, 
         if function.kind == "refused":
             row.refused.append(window)
             continue
-        last = window.stages[-1]
-        if function.kind == "new":
-            cell, source = estimate_cell(function, last.edge), library
-        elif function.kind == "kit":
-            cell, source = function.cell, library
-        else:
-            if our_library is None:
-                raise CutsError(f"our Liberty is needed for {function.cell}")
-            cell, source = function.cell, our_library
-        estimate = source.delay(cell, last.edge, window.stages[0].slew, last.load)
-        row.occurrences.append(Occurrence(window, estimate, f"{short(cell)} {EDGES[last.edge]}"))
-    ranked = sorted((row for row in rows.values() if row.function.kind == "new" and row.occurrences and row.gain > 0),
+        if function.kind == "library" and our_library is None:
+            raise CutsError(f"our Liberty is needed for {function.cell}")
+        source = our_library if function.kind == "library" else library
+        edges = [estimate_edge(window, function, source, library, flipped) for flipped in (False, True)]
+        cell = function.cell if function.kind != "new" else estimate_cell(function, window.stages[-1].edge)
+        row.occurrences.append(Occurrence(window, *edges, f"{short(cell)} {EDGES[window.stages[-1].edge]}"))
+    ranked = sorted((row for row in rows.values() if row.ranked),
                     key=lambda row: (-row.gain, -row.endpoints, row.function.expression))
     return {"windows": windows, "rows": list(rows.values()), "ranked": ranked}
+
+
+def estimate_edge(window: Window, function: Function, source: Library, library: Library,
+                  flipped: bool) -> EdgeEstimate:
+    """The window's path edge (FLIPPED false) or its other edge against the merged gate.
+
+    The path edge's window delay is the report's, wires included; the other edge's is the sum of the kit cells'
+    Liberty delays from the same pins at the same slews and loads. Both edges' output slews come from Liberty."""
+    first, last = window.stages[0], window.stages[-1]
+    turn = OTHER if flipped else {"^": "^", "v": "v"}
+    edge = turn[last.edge]
+    cell = function.cell if function.kind != "new" else estimate_cell(function, edge)
+    if flipped:
+        delay = sum(library.delay(stage.cell, turn[stage.edge], stage.slew, stage.load, stage.input_pin,
+                                  turn[stage.input_edge]) for stage in window.stages)
+    else:
+        delay = window.delay
+    merged = source.delay(cell, edge, first.slew, last.load)
+    merged_slew = source.transition(cell, edge, first.slew, last.load)
+    window_slew = library.transition(last.cell, edge, last.slew, last.load, last.input_pin, turn[last.input_edge])
+    following = window.following
+    return EdgeEstimate(edge, delay, merged, next_stage_change(following, edge, following.edge and turn[following.edge],
+                                                               window_slew, merged_slew, library),
+                        window_slew, merged_slew)
+
+
+def next_stage_change(following: Following, edge: str, output: str | None, window_slew: float, merged_slew: float,
+                      library: Library) -> float:
+    """How much later the next stage's OUTPUT edge comes, or how much more setup its flip-flop needs, when the
+    window's EDGE has the merged gate's slew."""
+    if following.kind == "port":
+        return 0.0
+    if following.kind == "flip-flop":
+        setup = lambda slew: library.setup(following.cell, following.pin, following.clock, edge, slew,
+                                           following.clock_slew)
+        return setup(merged_slew) - setup(window_slew)
+    delay = lambda slew: library.delay(following.cell, output, slew, following.load, following.pin, edge)
+    return delay(merged_slew) - delay(window_slew)
 
 
 # scratch cells
@@ -647,6 +802,9 @@ def summary(found: dict, report: CutsReport) -> dict:
                 "reason": function.reason, "cell": function.cell and short(function.cell),
                 "transistors": function.transistors, "stacks": function.stacks or None,
                 "endpoints": row.endpoints, "gain": round(row.gain, 4) if row.occurrences else None,
+                "other": round(row.other, 4) if row.occurrences else None,
+                "next_stage": round(row.next_stage, 4) if row.occurrences else None,
+                "ends": dict(sorted(Counter(occurrence.window.following.kind for occurrence in best.values()).items())),
                 "windows": len(row.occurrences), "apart": len(row.apart), "chains": row.chains(),
                 "estimated_with": sorted({occurrence.estimated_with for occurrence in best.values()})}
 
@@ -654,7 +812,9 @@ def summary(found: dict, report: CutsReport) -> dict:
     for data, result in zip(ranked, found.get("scratch", [])):
         data["scratch"] = result
     chosen = {id(row) for row in found["ranked"]}
-    unranked = [row_data(row) for row in rows if row.function.kind == "new" and row.occurrences and id(row) not in chosen]
+    unranked = [{**row_data(row), "why": "loses more on the other edge" if row.loses_on_the_other_edge and row.gain > 0
+                 else "no gain"}
+                for row in rows if row.function.kind == "new" and row.occurrences and id(row) not in chosen]
     has_it = [row_data(row) for row in rows if row.function.kind in ("kit", "library") and row.occurrences]
     apart = [{**row_data(row), "chains": row.chains(row.apart), "endpoints": len({window.endpoint for window in row.apart})}
              for row in rows if row.apart and row.function.kind != "refused"]
@@ -694,10 +854,16 @@ def markdown(data: dict, run: str) -> str:
         f"{mode}. Run: {run}. On each path, every two or three consecutive logic stages form a window; buffers, "
         f"inverters and flip-flops bound it. A window's function is a truth table over its input nets, from the "
         f"kit's Liberty functions. Functions equal up to the order of their inputs are one row. The gain of a row is "
-        f"summed over its endpoints: on each endpoint's path, the window's stage delays less the Liberty delay of "
-        f"the kit nand or nor cell with the merged gate's stack in the plane that switches (nor for a rising output, "
-        f"nand for a falling one), at the window's input slew and load, slowest input. The estimate leaves aside the "
-        f"change in the load that the merged gate puts on its drivers.",
+        f"summed over its endpoints. On each endpoint's path it is the window's stage delays less the Liberty delay "
+        f"of the kit nand or nor cell with the merged gate's stack in the plane that switches (nor for a rising "
+        f"output, nand for a falling one), at the window's input slew and load, slowest input, and less the next "
+        f"stage's change. That change is the next cell's Liberty delay at the nand or nor's output slew less its "
+        f"delay at the last kit cell's output slew. Where the path ends at a flip-flop it is the change in the setup "
+        f"time from the D pin's setup table at the capture clock's slew, and where it ends at an output port it is "
+        f"zero. The other output edge is estimated the same way, from the kit cells' Liberty delays on the same pins, "
+        f"slews and loads against the nand or nor of the other plane, and a row whose other edge loses more than its "
+        f"path edge gains is not ranked. The estimate leaves aside the change in the load that the merged gate puts "
+        f"on its drivers.",
         "",
         "| windows on the paths | inner net drives other logic | refused | kit or library function | new function |",
         "| --- | --- | --- | --- | --- |",
@@ -709,27 +875,38 @@ def markdown(data: dict, run: str) -> str:
         "",
     ]
     if data["ranked"]:
-        lines += ["| rank | expression | kit cells replaced | endpoints | gain (ns) | estimated with | transistors | "
-                  "stacks (pull-down / pull-up) | sites |",
-                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        lines += ["| rank | expression | kit cells replaced | endpoints | gain (ns) | next stage (ns) | other edge (ns) | "
+                  "estimated with | transistors | stacks (pull-down / pull-up) | sites |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         for place, row in enumerate(data["ranked"][:TOP], start=1):
             result = row.get("scratch") or {}
             sites = result.get("sites") if result.get("refusal") is None else result["refusal"]
             lines.append(f"| {place} | {row['expression']} | {chains_text(row['chains'])} | {row['endpoints']} | "
-                         f"{number(row['gain'])} | {', '.join(row['estimated_with'])} | "
+                         f"{number(row['gain'])} | {number(row['next_stage'])} | {number(row['other'])} | "
+                         f"{', '.join(row['estimated_with'])} | "
                          f"{result.get('transistors', row['transistors'])} | {stacks_text(row['stacks'])} | "
                          f"{sites if sites is not None else 'not run'} |")
-        lines += ["", "Transistors and stacks are those of `tunedgatecells net --style sp` on a scratch name in "
+        ends = Counter()
+        for row in data["ranked"][:TOP]:
+            ends.update(row["ends"])
+        lines += ["", "The gain is on the path's own edge, with the next stage's change, which its own column gives "
+                  "apart, already taken off. The other edge's column is that edge's gain, and a negative figure is a "
+                  f"loss. Of these rows' endpoints, {ends['cell']} drive a next cell, {ends['flip-flop']} a "
+                  f"flip-flop's D pin and {ends['port']} an output port.",
+                  "", "Transistors and stacks are those of `tunedgatecells net --style sp` on a scratch name in "
                   "build/blocks/peakfind/cuts; sites are those of `tunedgatecells layout` there, or its refusal."]
     else:
         lines.append("No row has a gain.")
     lines += ["", *wants(data), ""]
     if data["unranked"]:
         lines += table_section(
-            "Rows without gain", "These merged gates are no faster than the windows that they would replace, and are "
-            "not ranked.", ("expression", "kit cells", "endpoints", "gain (ns)", "estimated with"),
+            "Rows not ranked", "These merged gates are no faster than the windows that they would replace, or lose "
+            "more on the other edge than they gain on the path's.",
+            ("expression", "kit cells", "endpoints", "gain (ns)", "next stage (ns)", "other edge (ns)",
+             "estimated with", "reason"),
             [(row["expression"], chains_text(row["chains"]), row["endpoints"], number(row["gain"]),
-              ", ".join(row["estimated_with"])) for row in data["unranked"]])
+              number(row["next_stage"]), number(row["other"]), ", ".join(row["estimated_with"]), row["why"])
+             for row in data["unranked"]])
     if data["has_it"]:
         lines += table_section(
             "Functions that the kit or our library has", "These are sizing or mapping questions and are not built. "
@@ -743,11 +920,51 @@ def markdown(data: dict, run: str) -> str:
             "apart and not ranked.", ("expression", "kit or library cell", "kit cells", "endpoints", "windows"),
             [(row["expression"], row["cell"] or "none", chains_text(row["chains"]), row["endpoints"], row["apart"])
              for row in data["apart"]])
+    if "bench" in data:
+        lines += bench_lines(data["bench"])
     if data["refused"]:
         lines += table_section("Refused windows", None,
                                ("reason", "windows", "windows whose inner net drives other logic"),
                                [(reason, *counts) for reason, counts in data["refused"].items()])
     return "\n".join(lines)
+
+
+def bench_lines(result: dict) -> list[str]:
+    lines = ["## The estimate against a simulation", ""]
+    if "failure" in result:
+        return lines + [f"The rank-1 window was not simulated: {result['failure']}. The comparison fails.", ""]
+    following = {"cell": f"the path's next cell ({short(result['next_cell'] or '')})",
+                 "flip-flop": "the flip-flop's D pin, whose setup table takes each circuit's simulated slew",
+                 "port": "the output port"}[result["following"]]
+    lines += [
+        f"We simulated the rank-1 row's window on the path to {result['endpoint']} once in ngspice at typ. The kit "
+        f"cells ({' → '.join(short(cell) for cell in result['kit'])}) and the merged gate {result['cell']}, drawn by "
+        f"`layout` on its scratch name, were each extracted by `signoff extract` and drive {following}, with the "
+        f"path's loads, from the path's input slew of {1000 * result['slew']:.1f} ps. The window's other inputs take "
+        f"each circuit's slowest state that lets the path's input switch the output, with the next cell's other "
+        f"inputs in a state that switches it as the path does, and every delay and slew is read at the last "
+        f"crossing. Beside each edge's gain and next-stage term, the two output slews that make the term are "
+        f"compared, the last kit cell's and the merged gate's. A figure agrees when the estimate lies within "
+        f"{100 * RELATIVE:.0f} % of the simulated figure plus {1000 * ABSOLUTE_NS:.0f} ps (Specification, Limits)."
+        + (" At an output port the next stage adds nothing, so it has no row." if result["following"] == "port" else ""),
+        "",
+        "| edge | output | figure | estimate (ns) | simulated (ns) | agrees |",
+        "| --- | --- | --- | --- | --- | --- |",
+        *(f"| {entry['edge']} | {entry['output']} | {entry['figure']} | {entry['estimate']:.4f} | "
+          f"{entry['simulated']:.4f} | {'yes' if entry['agrees'] else 'no'} |" for entry in result["rows"]),
+        "",
+        "| output | circuit | window (ns) | next stage (ns) | output slew (ns) |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for edge, circuits in sorted(result["simulated"].items(), key=lambda item: EDGES[item[0]], reverse=True):
+        for circuit in ("kit", "merged"):
+            figures = circuits[circuit]
+            lines.append(f"| {EDGES[edge]} | {circuit} | {figures['window']:.4f} | {figures['next']:.4f} | "
+                         f"{figures['slew']:.4f} |")
+    disagreeing = [f"the {entry['edge']} edge's {entry['figure']}" for entry in result["rows"] if not entry["agrees"]]
+    lines += ["", "The estimate agrees on every figure." if not disagreeing else
+              f"The estimate disagrees on {' and '.join(disagreeing)}.", ""]
+    return lines
 
 
 def table_section(title: str, note: str | None, header: tuple[str, ...], rows: list[tuple]) -> list[str]:
@@ -776,7 +993,7 @@ def failed_markdown(run: str, failure: str) -> str:
 # ranking of a run
 
 def build(report_path: Path, netlist_path: Path, root: Path, our_liberty: Path | None, cores: int,
-          scratch_folder: Path | None) -> dict:
+          scratch_folder: Path | None, bench_folder: Path | None = None) -> dict:
     report = read_report(report_path)
     if report.corner != "typ":
         raise CutsError(f"{report_path}: a report of corner {report.corner}, the cuts read typ")
@@ -785,7 +1002,28 @@ def build(report_path: Path, netlist_path: Path, root: Path, our_liberty: Path |
     library = read_library(report.liberty[0])
     own = ours(root)
     our = read_library(str(our_liberty)) if our_liberty is not None and own else None
-    found = rank(report, read_netlist(netlist_path), library, own, our)
+    netlist = read_netlist(netlist_path)
+    found = rank(report, netlist, library, own, our)
     if scratch_folder is not None:
         found["scratch"] = scratch(found["ranked"][:TOP], root, scratch_folder, cores)
-    return summary(found, report)
+    data = summary(found, report)
+    if bench_folder is not None:
+        data["bench"] = bench(found, netlist, library, root, scratch_folder, bench_folder)
+    return data
+
+
+def bench(found: dict, netlist: Netlist, library: Library, root: Path, scratch_folder: Path | None,
+          folder: Path) -> dict:
+    """The rank-1 row's estimate against ngspice, or why it could not be simulated."""
+    from tunedgatecells.block import cuts_bench
+
+    if not found["ranked"]:
+        return {"failure": "no row is ranked, so there is no rank-1 window to simulate"}
+    drawn = (found.get("scratch") or [{}])[0]
+    if scratch_folder is None or drawn.get("sites") is None:
+        return {"failure": f"the rank-1 merged gate was not drawn: {drawn.get('refusal') or 'no scratch run'}"}
+    shutil.rmtree(folder, ignore_errors=True)
+    try:
+        return cuts_bench.run(found["ranked"][0], netlist, library, root, scratch_folder, drawn["name"], folder)
+    except InputError as error:
+        return {"failure": str(error)}

@@ -1,4 +1,5 @@
-"""peakfind routed with the kit's cells and with ours: flow runs, timing at two corners, the gain and its report."""
+"""peakfind routed with the kit's cells and with ours: flow runs, timing at two corners, the gain, the repair counts
+and the report."""
 
 import hashlib
 import json
@@ -8,11 +9,12 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from tunedgatecells import library
-from tunedgatecells.block import cuts, router_check, testbench, timing
+from tunedgatecells import library, pending
+from tunedgatecells.block import cuts, cuts_bench, router_check, testbench, timing
 from tunedgatecells.expr import InputError
 
 FOLDER = Path("build/blocks/peakfind")
@@ -22,6 +24,10 @@ BASE = "ihp-sg13g2/peakfind/base"
 CORNERS = ("typ", "slow")
 KIT_LIBERTY = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 OUR_LIBERTY = {corner: Path(f"build/views/lib/tunedgatecells_{corner}.lib") for corner in CORNERS}
+PLATFORM_CONFIG = Path("platforms/ihp-sg13g2/config.mk")
+SYNTHESIS_LOAD = ("ABC_LOAD_IN_FF", "ABC_DRIVER_CELL")
+MINIMUM_CORES = 2
+REPAIR_STAGES = (("floorplan", "floorplan_log"), ("CTS", "cts_log"), ("global route", "pin_log"))
 
 
 @dataclass(frozen=True)
@@ -30,11 +36,17 @@ class Run:
     library: str
     seed: int
     density: str
+    iterations: int | None = None
 
 
-# The installed OpenROAD has no placement seed (OR_SEED reaches detailed routing only), so the spread
-# run also nudges placement density to move the placement.
-RUNS = (Run("kit", "kit", 1, "0.60"), Run("cells", "cells", 1, "0.60"), Run("kit_spread", "kit", 2, "0.61"))
+# The installed OpenROAD has no placement seed, so the spread runs change the routing seed, the placement
+# density and the initial placement's iteration limit, one each. Initial placement stops once converged
+# from its fifth iteration on, where the kit run stops, so only a limit below five changes it.
+RUNS = (Run("kit", "kit", 1, "0.60"), Run("cells", "cells", 1, "0.60"),
+        Run("seed", "kit", 2, "0.60"), Run("density", "kit", 1, "0.61"), Run("iterations", "kit", 1, "0.60", 3))
+KIT_RUN, CELLS_RUN, SPREAD_RUNS = RUNS[0], RUNS[1], RUNS[2:]
+# equal figures can differ in the last bits after a subtraction
+ROUNDING = 1e-9
 FIGURES = (
     ("worst slack at typ", "ns", "higher"),
     ("worst slack at slow", "ns", "higher"),
@@ -52,10 +64,28 @@ def library_cells(root: Path) -> list[str]:
     return cells
 
 
+def changes(run: Run, base: Run = KIT_RUN) -> list[str]:
+    """What RUN sets otherwise than BASE, in words."""
+    found = []
+    if run.library != base.library:
+        found.append("our cells added" if run.library == "cells" else f"library {run.library}")
+    if run.seed != base.seed:
+        found.append(f"routing seed {run.seed}")
+    if run.density != base.density:
+        found.append(f"placement density {run.density}")
+    if run.iterations != base.iterations:
+        found.append("OpenROAD's default initial placement iterations" if run.iterations is None
+                     else f"at most {run.iterations} initial placement iterations")
+    return found
+
+
 def paths_of(folder: Path) -> dict[str, Path]:
     return {
         "canonicalize_log": folder / "logs" / BASE / "1_1_yosys_canonicalize.log",
         "yosys_log": folder / "logs" / BASE / "1_2_yosys.log",
+        "synthesis_netlist": folder / "results" / BASE / "1_2_yosys.v",
+        "floorplan_log": folder / "logs" / BASE / "2_1_floorplan.log",
+        "cts_log": folder / "logs" / BASE / "4_1_cts.log",
         "pin_log": folder / "logs" / BASE / "5_1_grt.log",
         "route_log": folder / "logs" / BASE / "5_2_route.log",
         "drc_report": folder / "reports" / BASE / "5_route_drc.rpt",
@@ -93,11 +123,32 @@ def environment() -> dict[str, str]:
     return {**os.environ, "TMPDIR": "/tmp"}
 
 
-def flow_command(run: Run, root: Path, cores: int) -> list[str]:
+def flow_command(run: Run, root: Path, cores: int, cells: list[str]) -> list[str]:
     return ["make", "--no-print-directory", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
             f"DESIGN_CONFIG={root / CONFIG}", f"WORK_HOME={root / FOLDER / run.name}",
-            f"TUNEDGATECELLS_ROOT={root}", f"PEAKFIND_LIBRARY={run.library}", f"PEAKFIND_SEED={run.seed}",
-            f"PEAKFIND_DENSITY={run.density}", f"NUM_CORES={cores}"]
+            f"TUNEDGATECELLS_ROOT={root}", f"PEAKFIND_LIBRARY={run.library}", f"PEAKFIND_CELLS={' '.join(cells)}",
+            f"PEAKFIND_SEED={run.seed}", f"PEAKFIND_DENSITY={run.density}",
+            f"PEAKFIND_ITERATIONS={'' if run.iterations is None else run.iterations}", f"NUM_CORES={cores}"]
+
+
+def synthesis_load(flow_home: Path) -> dict[str, str]:
+    """The load that the platform's synthesis maps for, as the installed platform sets it."""
+    path = Path(flow_home) / PLATFORM_CONFIG
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"cannot read the platform configuration {path}: {error}") from None
+    found = {}
+    for name in SYNTHESIS_LOAD:
+        values = re.findall(rf"^\s*(?:export\s+)?{name}\s*[:?]?=[ \t]*(.*?)\s*$", text, re.MULTILINE)
+        if len(values) != 1 or not values[0]:
+            raise InputError(f"{path}: {len(values)} settings of {name}, the reader takes one with a value")
+        found[name] = values[0]
+    if not re.fullmatch(r"\d+(?:\.\d+)?", found["ABC_LOAD_IN_FF"]):
+        raise InputError(f"{path}: ABC_LOAD_IN_FF {found['ABC_LOAD_IN_FF']} is not a load in fF")
+    if not re.fullmatch(r"\w+", found["ABC_DRIVER_CELL"]):
+        raise InputError(f"{path}: ABC_DRIVER_CELL {found['ABC_DRIVER_CELL']} is not a cell name")
+    return found
 
 
 def library_digest(root: Path, cells: list[str]) -> str:
@@ -113,7 +164,8 @@ def library_digest(root: Path, cells: list[str]) -> str:
 
 
 def stamp_of(run: Run, name: str, digest: str) -> dict:
-    return {"run": name, "library": run.library, "seed": run.seed, "density": run.density, "views": digest}
+    return {"run": name, "library": run.library, "seed": run.seed, "density": run.density,
+            "iterations": run.iterations, "views": digest}
 
 
 def check_stamp(run: Run, folder: Path, digest: str) -> dict:
@@ -126,7 +178,7 @@ def check_stamp(run: Run, folder: Path, digest: str) -> dict:
     if not isinstance(stamp, dict) or not isinstance(stamp.get("run"), str):
         raise timing.TimingError(f"{path}: not a stamp of a run")
     expected = stamp_of(run, stamp["run"], digest)
-    differing = [key for key in expected if stamp.get(key) != expected[key]]
+    differing = [key for key in expected if key not in stamp or stamp[key] != expected[key]]
     if differing:
         raise timing.TimingError(f"{path}: {', '.join(differing)} differ from this build; run the flows again")
     return stamp
@@ -144,30 +196,38 @@ def clock_period(path: Path) -> float:
     return float(found[0])
 
 
-def run_flows(runs, root: Path, cores: int, name: str, digest: str) -> dict[str, dict]:
-    """Every run at once in a fresh folder of its own, the cores shared between them."""
-    share = max(1, cores // len(runs))
+def pool_of(cores: int, runs: int) -> tuple[int, int]:
+    """How many runs go side by side, each on at least MINIMUM_CORES, and the cores that each gets."""
+    side_by_side = max(1, min(runs, cores // MINIMUM_CORES))
+    return side_by_side, max(1, cores // side_by_side)
+
+
+def run_flows(runs, root: Path, cores: int, name: str, digest: str, cells: list[str]) -> dict[str, dict]:
+    """The runs in a fixed-size pool in their order, each in a fresh folder, the next starting when one ends."""
+    side_by_side, share = pool_of(cores, len(runs))
     env = {**environment(), "KLAYOUT_HOME": str(root / "build" / "cache" / "klayout")}
     Path(env["KLAYOUT_HOME"]).mkdir(parents=True, exist_ok=True)
-    started = {}
     for run in runs:
         folder = root / FOLDER / run.name
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
         (folder / "stamp.json").write_text(json.dumps(stamp_of(run, name, digest), indent=2) + "\n")
-        output = open(folder / "flow.txt", "w")
-        process = subprocess.Popen(flow_command(run, root, share), cwd=root, env=env, stdout=output,
-                                   stderr=subprocess.STDOUT)
-        started[run.name] = (process, output, time.monotonic())
+
+    def flow(run: Run) -> dict:
+        folder = root / FOLDER / run.name
         print(f"block peakfind: {run.name} run started on {share} cores, output in {folder / 'flow.txt'}", flush=True)
-    results = {}
-    for name, (process, output, start) in started.items():
-        status = process.wait()
-        output.close()
+        start = time.monotonic()
+        with open(folder / "flow.txt", "w") as output:
+            status = subprocess.run(flow_command(run, root, share, cells), cwd=root, env=env, stdout=output,
+                                    stderr=subprocess.STDOUT).returncode
         minutes = (time.monotonic() - start) / 60
-        results[name] = {"status": status, "minutes": round(minutes, 2), "cores": share}
-        print(f"block peakfind: {name} run ended with status {status} after {minutes:.1f} minutes", flush=True)
-    return results
+        print(f"block peakfind: {run.name} run ended with status {status} after {minutes:.1f} minutes", flush=True)
+        return {"status": status, "minutes": round(minutes, 2), "cores": share}
+
+    print(f"block peakfind: {len(runs)} runs, {side_by_side} side by side on {share} cores each", flush=True)
+    with ThreadPoolExecutor(max_workers=side_by_side) as pool:
+        started = [(run.name, pool.submit(flow, run)) for run in runs]
+        return {run_name: future.result() for run_name, future in started}
 
 
 def run_sta(run: Run, corner: str, root: Path, flow_home: Path, script: Path = STA_SCRIPT, report_name: str = "",
@@ -224,6 +284,7 @@ def read_run(run: Run, root: Path, cells: list[str], digest: str) -> dict:
                "counts": verdict.counts,
                "area": timing.read_area(files["metrics"])}
     figures["run"] = stamp["run"]
+    figures["repair"] = {stage: timing.read_repair(files[key]) for stage, key in REPAIR_STAGES}
     flow_home = Path(os.environ.get("FLOW_HOME", ""))
     for corner in CORNERS:
         where = folder / f"sta_{corner}.txt"
@@ -232,6 +293,7 @@ def read_run(run: Run, root: Path, cells: list[str], digest: str) -> dict:
     if run.library == "cells":
         read = timing.read_synthesis(files["canonicalize_log"], files["yosys_log"], root / OUR_LIBERTY["typ"], cells)
         figures["synthesis"] = {"yosys": read.yosys, "abc": read.abc}
+        figures["resizing"] = asdict(timing.resizing(files["synthesis_netlist"], files["netlist"], cells))
     return figures
 
 
@@ -247,16 +309,31 @@ def value_of(figures: dict, name: str) -> float:
 
 
 def comparison(runs: dict[str, dict]) -> list[dict]:
-    """One row a figure: both runs, the gain of the cells run and the spread between the two kit seeds."""
+    """One row a figure: the kit and cells runs, the gain, the spread runs and the spread, which is the largest
+    deviation of a spread run from the kit run (the first in RUNS order on a tie)."""
     rows = []
     for name, unit, sense in FIGURES:
-        kit, cells, second = (value_of(runs[run], name) for run in ("kit", "cells", "kit_spread"))
+        kit, cells = value_of(runs[KIT_RUN.name], name), value_of(runs[CELLS_RUN.name], name)
         found = timing.gain(kit, cells, sense)
-        noise = timing.spread(kit, second)
-        verdict = "within" if abs(found) <= noise else ("better" if found > 0 else "worse")
+        spread_values = {run.name: value_of(runs[run.name], name) for run in SPREAD_RUNS}
+        deviations = {run_name: timing.spread(kit, value) for run_name, value in spread_values.items()}
+        widest = max(deviations, key=deviations.get)
+        noise = deviations[widest]
+        within = abs(found) <= noise + ROUNDING * max(1.0, abs(kit), abs(cells))
+        verdict = "within" if within else ("better" if found > 0 else "worse")
         rows.append({"figure": name, "unit": unit, "kit": kit, "cells": cells, "gain": found,
-                     "kit_spread": second, "spread": noise, "beyond_spread": verdict})
+                     "spread_runs": spread_values, "spread": noise, "spread_run": widest, "beyond_spread": verdict})
     return rows
+
+
+def repair_cell(figures: dict) -> str:
+    """Our instances that the resizer changed in a cells run, or why there is no count."""
+    if "resizing" not in figures:
+        return "kit cells only"
+    changed = len(figures["resizing"]["resized"])
+    if changed == 0 and not any(figures["repair"].values()):
+        return "not exercised"
+    return str(changed)
 
 
 def failures_of(runs: dict[str, dict], flows: dict[str, dict], simulation: dict | None) -> list[str]:
@@ -277,29 +354,62 @@ def number(value: float, unit: str) -> str:
     return f"{value:.0f}" if unit == "µm²" else f"{value:.3f}"
 
 
+def described(runs) -> str:
+    parts = [f"the {run.name} run has {' and '.join(changes(run))}" for run in runs]
+    text = ", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else "".join(parts)
+    return text[:1].upper() + text[1:]
+
+
+def pairs(changed: dict[str, list[str]]) -> str:
+    counted: dict[tuple[str, str], int] = {}
+    for before, after in changed.values():
+        counted[(before, after)] = counted.get((before, after), 0) + 1
+    return ", ".join(f"{count} from {before} to {after}" for (before, after), count in sorted(counted.items()))
+
+
 def markdown(result: dict) -> str:
     runs, rows = result["runs"], result["comparison"]
     cells_run = runs["cells"]
+    load = result["synthesis_load"]
     lines = [
         "<!-- Generated by tunedgatecells block peakfind from the runs named below; do not edit. -->",
         "# peakfind",
         "",
         f"The client's peak finder (rtl/peakfind.v) routed by OpenROAD-flow-scripts on the installed ihp-sg13g2 "
-        f"platform, once with the kit's cells alone (kit), once with our cells added (cells), and once more with the "
-        f"kit's cells, routing seed 2 and placement density 0.61 (spread run). Run: {result['run']}. Timing is "
-        f"OpenSTA's on each routed netlist with the "
-        f"flow's OpenRCX parasitics, at typ and slow with each corner's Liberty files. Power is OpenSTA's "
-        f"report_power at typ with its default activity. A positive gain means the cells run is better. The spread "
-        f"is the difference between the kit run and the spread run, and a gain counts only beyond it.",
+        f"platform in {len(RUNS)} runs. Run: {result['run']}. The kit run has the kit's cells alone, routing seed "
+        f"{KIT_RUN.seed}, placement density {KIT_RUN.density} and OpenROAD's default initial placement iterations. The "
+        f"cells run adds our cells. The spread runs have the kit's cells and change one setting of the kit run each. "
+        f"{described(SPREAD_RUNS)}. Synthesis maps every run for a load of {load['ABC_LOAD_IN_FF']} fF driven by "
+        f"{load['ABC_DRIVER_CELL']} (the platform's ABC_LOAD_IN_FF and ABC_DRIVER_CELL), whatever the clock period. "
+        f"Timing is OpenSTA's on each routed netlist with the flow's OpenRCX parasitics, at typ and slow with each "
+        f"corner's Liberty files. Power is OpenSTA's report_power at typ with its default activity. A positive gain "
+        f"means the cells run is better. The spread is the largest deviation of a spread run from the kit run, and a "
+        f"gain counts only beyond it.",
         "",
-        "| figure | kit | cells | gain | spread run | spread | beyond the spread |",
-        "| --- | --- | --- | --- | --- | --- | --- |",
+        "| figure | kit | cells | gain | " + " | ".join(f"{run.name} run" for run in SPREAD_RUNS)
+        + " | spread | spread from | beyond the spread |",
+        "| --- | --- | --- | --- | " + "--- | " * len(SPREAD_RUNS) + "--- | --- | --- |",
     ]
     for row in rows:
         unit = row["unit"]
+        spread_values = " | ".join(number(row["spread_runs"][run.name], unit) for run in SPREAD_RUNS)
         lines.append(f"| {row['figure']} ({unit}) | {number(row['kit'], unit)} | {number(row['cells'], unit)} | "
-                     f"{number(row['gain'], unit)} | {number(row['kit_spread'], unit)} | {number(row['spread'], unit)} | "
-                     f"{row['beyond_spread']} |")
+                     f"{number(row['gain'], unit)} | {spread_values} | {number(row['spread'], unit)} | "
+                     f"{row['spread_run']} | {row['beyond_spread']} |")
+    lines += ["", "| run | setup-violating endpoints at " + " | at ".join(stage for stage, _ in REPAIR_STAGES)
+              + " | our instances resized |", "| --- | " + "--- | " * len(REPAIR_STAGES) + "--- |"]
+    for run in RUNS:
+        figures = runs[run.name]
+        counts = " | ".join(str(figures["repair"][stage]) for stage, _ in REPAIR_STAGES)
+        lines.append(f"| {run.name} | {counts} | {repair_cell(figures)} |")
+    resizing = cells_run["resizing"]
+    lines += ["", f"The setup-violating endpoints are those that each repair_timing call started from. Synthesis gave "
+                  f"the cells run {resizing['ours']} instances of our cells. Of these, the final netlist holds "
+                  f"{len(resizing['resized'])} as another cell"
+                  f"{' (' + pairs(resizing['resized']) + ')' if resizing['resized'] else ''} and lacks "
+                  f"{len(resizing['removed'])}. It holds {len(resizing['taken'])} kit instances of synthesis as one "
+                  f"of ours"
+                  f"{' (' + pairs(resizing['taken']) + ')' if resizing['taken'] else ''}."]
     used = {cell: count for cell, count in cells_run["counts"].items() if count}
     lines += ["", "| cell | in the final netlist | on the worst path at typ | on the worst path at slow |",
               "| --- | --- | --- | --- |"]
@@ -353,11 +463,12 @@ def build(root: Path, flows: bool, simulate: bool, cores: int) -> dict:
     inputs_present(root, cells)
     digest = library_digest(root, cells)
     flow_home = Path(os.environ.get("FLOW_HOME", ""))
+    load = synthesis_load(flow_home)
     run_name = None
     results = {}
     if flows:
         run_name = name_of_run(root)
-        results = run_flows(RUNS, root, cores, run_name, digest)
+        results = run_flows(RUNS, root, cores, run_name, digest, cells)
     if any(result["status"] != 0 for result in results.values()):
         return {"run": run_name, "flows": results,
                 "failures": [f"the {name} flow ended with status {result['status']}"
@@ -379,13 +490,21 @@ def build(root: Path, flows: bool, simulate: bool, cores: int) -> dict:
         applied, found = testbench.check(sources, root / FOLDER / "testbench" / "cells")
         simulation = {"vectors": applied, "mismatches": found}
     result = {"run": names.pop(), "flows": results, "runs": runs, "comparison": comparison(runs),
-              "simulation": simulation}
+              "simulation": simulation, "synthesis_load": load}
     result["failures"] = failures_of(runs, results, simulation)
     try:
         result["cuts"] = run_cuts(root, flow_home, cores)
+        result["failures"] += cuts_bench.failures(result["cuts"]["bench"], pending_rows(root))
     except InputError as error:
         result["cuts_failure"] = str(error)
     return result
+
+
+def pending_rows(root: Path) -> dict[str, str]:
+    try:
+        return pending.rows(root / pending.PENDING)
+    except ValueError as error:
+        raise InputError(str(error)) from None
 
 
 def run_cuts(root: Path, flow_home: Path, cores: int) -> dict:
@@ -393,7 +512,7 @@ def run_cuts(root: Path, flow_home: Path, cores: int) -> dict:
     run = RUNS[0]
     report = run_sta(run, "typ", root, flow_home, cuts.SCRIPT, "cuts_typ.txt", {"STA_PATHS": str(cuts.PATHS)})
     return cuts.build(report, paths_of(root / FOLDER / run.name)["netlist"], root, root / OUR_LIBERTY["typ"], cores,
-                      root / cuts.SCRATCH)
+                      root / cuts.SCRATCH, root / cuts.BENCH)
 
 
 def name_of_run(root: Path) -> str:

@@ -1,4 +1,4 @@
-"""Readers of a routed block's timing, power, synthesis and metrics reports, and the gain between two runs."""
+"""Readers of a routed block's timing, power, synthesis, repair and metrics reports, and the gain between two runs."""
 
 import fnmatch
 import json
@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tunedgatecells.block.router_check import RouterError
+from tunedgatecells.block.router_check import DECLARATIONS, RouterError, _statements
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 ROW = re.compile(rf"^\s*((?:{NUMBER}\s+){{0,4}}{NUMBER})\s+(?:([\^v])\s+)?(\S.*)$")
@@ -27,6 +27,11 @@ RULE = re.compile(r"^-{20,}$")
 TOLERANCE = 1.5e-4
 METRIC_AREA = "finish__design__instance__area__stdcell"
 LIBERTY_FRONTEND = re.compile(r"^\d+(?:\.\d+)*\. Executing Liberty frontend: (\S+)$")
+REPAIR_COMMAND = re.compile(r"^repair_timing(?:\s|$)")
+SETUP_FOUND = re.compile(r"^\[INFO RSZ-0094\] Found (\d+) endpoints with setup violations\.$")
+SETUP_NONE = re.compile(r"^\[INFO RSZ-0098\] No setup violations found$")
+REPAIRING = re.compile(r"^\[INFO RSZ-0099\] Repairing (\d+) out of (\d+) \(\d+\.\d+%\) violating endpoints\.\.\.$")
+IDENTIFIER = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*")
 
 
 class TimingError(RouterError):
@@ -52,6 +57,7 @@ class TimingPath:
     arrival: float | None = None
     required: float | None = None
     slack: float | None = None
+    capture: list[Stage] = field(default_factory=list)
 
     def instances(self) -> dict[str, str]:
         """Each instance on the data path with its cell, in path order."""
@@ -84,11 +90,15 @@ class StaReport:
         return min(self.paths, key=lambda path: path.slack)
 
 
-def _lines(path: Path, what: str) -> list[str]:
+def _text(path: Path, what: str) -> str:
     try:
-        return Path(path).read_text().splitlines()
+        return Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise TimingError(f"cannot read the {what} {path}: {error}") from None
+
+
+def _lines(path: Path, what: str) -> list[str]:
+    return _text(path, what).splitlines()
 
 
 def _path_section(lines: list[str], start: int, where) -> tuple[TimingPath, int]:
@@ -165,6 +175,10 @@ def _path_section(lines: list[str], start: int, where) -> tuple[TimingPath, int]
         if section != "arrival" or path.arrival is not None:
             if section == "summary":
                 raise TimingError(f"{where(number)}: unparsed summary line: {line}")
+            pin = PIN.match(description)
+            if section == "required" and pin and len(values) >= 2:
+                path.capture.append(Stage(f"{pin.group(1)}/{pin.group(2)}", pin.group(3), values[-2], values[-1],
+                                          row.group(2), tuple(values)))
             continue
         if len(values) < 2:
             raise TimingError(f"{where(number)}: a stage without delay and time: {line}")
@@ -327,6 +341,92 @@ def read_area(path: Path) -> float:
     if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
         raise TimingError(f"{path}: no positive figure {METRIC_AREA}")
     return float(value)
+
+
+def read_repair(path: Path) -> int:
+    """The violating setup endpoints that the one repair_timing call of an OpenROAD log started from."""
+    count = None
+    pending = False
+    for number, line in enumerate(_lines(path, "log"), start=1):
+        where = f"{path}:{number}"
+        if REPAIR_COMMAND.match(line):
+            if pending or count is not None:
+                raise TimingError(f"{where}: a second repair_timing in the log, the reader takes one")
+            pending = True
+        elif "RSZ-0094" in line or "RSZ-0098" in line:
+            found, none = SETUP_FOUND.match(line), SETUP_NONE.match(line)
+            if found is None and none is None:
+                raise TimingError(f"{where}: unparsed setup count: {line}")
+            if not pending:
+                raise TimingError(f"{where}: a setup count outside repair_timing")
+            count, pending = int(found.group(1)) if found else 0, False
+        elif "RSZ-0099" in line:
+            repairing = REPAIRING.match(line)
+            if repairing is None:
+                raise TimingError(f"{where}: unparsed repair line: {line}")
+            if count is None:
+                raise TimingError(f"{where}: a repair line before the setup count")
+            if int(repairing.group(2)) != count:
+                raise TimingError(f"{where}: repairs {repairing.group(2)} endpoints, the setup count says {count}")
+    if pending:
+        raise TimingError(f"{path}: repair_timing gives no setup count; the log stops early")
+    if count is None:
+        raise TimingError(f"{path}: no repair_timing in the log")
+    return count
+
+
+def instance_cells(path: Path) -> dict[str, str]:
+    """Each instance of a flat gate-level Verilog netlist with its cell, escaped names without their backslash."""
+    cells: dict[str, str] = {}
+    modules = 0
+    inside = False
+    for statement in _statements(_text(path, "netlist"), path):
+        head = statement[0]
+        if head == "module":
+            if inside:
+                raise TimingError(f"{path}: module {statement[1]} starts inside another")
+            modules, inside = modules + 1, True
+        elif head == "endmodule":
+            if not inside:
+                raise TimingError(f"{path}: endmodule without a module")
+            inside = False
+        elif not inside:
+            raise TimingError(f"{path}: statement outside a module: {' '.join(statement[:6])}")
+        elif head in DECLARATIONS:
+            continue
+        elif (len(statement) >= 4 and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", head)
+              and IDENTIFIER.fullmatch(statement[1]) and statement[2] == "(" and statement[-2] == ")"):
+            name = statement[1].removeprefix("\\")
+            if name in cells:
+                raise TimingError(f"{path}: instance {name} twice")
+            cells[name] = head
+        else:
+            raise TimingError(f"{path}: unparsed statement: {' '.join(statement[:8])}")
+    if inside:
+        raise TimingError(f"{path}: the last module has no endmodule")
+    if modules != 1:
+        raise TimingError(f"{path}: {modules} modules, the reader takes one flat module")
+    return cells
+
+
+@dataclass
+class Resizing:
+    ours: int
+    resized: dict[str, list[str]]
+    removed: list[str]
+    taken: dict[str, list[str]]
+
+
+def resizing(synthesis: Path, final: Path, cells: list[str]) -> Resizing:
+    """Our instances of the synthesis netlist that the final netlist holds as another cell or not at all, and the
+    instances that became one of ours."""
+    before, after = instance_cells(synthesis), instance_cells(final)
+    ours = sorted(name for name, cell in before.items() if cell in cells)
+    resized = {name: [before[name], after[name]] for name in ours if name in after and after[name] != before[name]}
+    removed = [name for name in ours if name not in after]
+    taken = {name: [before[name], cell] for name, cell in sorted(after.items())
+             if cell in cells and name in before and before[name] not in cells}
+    return Resizing(len(ours), resized, removed, taken)
 
 
 def gain(kit: float, cells: float, sense: str) -> float:

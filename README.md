@@ -10,7 +10,7 @@ tunedgatecells views aoi32_1 --corners typ,slow
 
 The style is sp (series/parallel, from the factored form), bridge (each plane from the irredundant SOP of its own set, which may give a Wheatstone bridge, as for `tunedgatecells net "!(a*b + a*e*d + c*d + c*e*b)" --style bridge --name br5oi_1`) or bdd (each plane from the ROBDD of its own function, with the unateness wire substitutions that pass the whole plane's check, and an inverter inside the cell for each complemented input that remains, as in bd5oi_1). `python -m tunedgatecells.styles.compare` writes the table of the three styles on br5oi's function that doc/design.rst includes.
 
-`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. It exits with status 1 when the network's check fails, with the network still written, and 2 for anything else that stops it. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. For a cell of another style the datasheet also gives the transistor count and stack heights of the sp form of its function, from `net --style sp` on a scratch name in build/views/spform/NAME. `make allcells` places and routes every cell four times among kit cells with OpenROAD-flow-scripts and checks the router's work. `tunedgatecells block peakfind` routes the client's peak finder (rtl/peakfind.v) with the kit's cells alone, with ours added and with the kit's cells and a second seed, and reports the slack, area and power of each run and the gain of ours in build/blocks/peakfind/peakfind.md. It also ranks the complex gates that could each replace two or three kit cells on the kit run's setup paths, prints the top five and writes build/blocks/peakfind/peakfind-cuts.md.
+`net` writes build/net/aoi32_1.cdl and its check report, and creates cells/aoi32_1.toml and cells/aoi32_1.cdl when the cell is new. It exits with status 1 when the network's check fails, with the network still written, and 2 for anything else that stops it. `layout` writes build/layout/aoi32_1.gds, its LEF and its pin-access report, with the generator that cells/aoi32_1.toml names, or with the other one when that fails. A cell with a signal pin that has fewer than 2 on-grid access points is refused: no GDS, LEF or pin report is left in build/layout, and the command exits with status 1 when a generator drew it and 2 when none did. `views` extracts the layout with `signoff extract`, characterises it with ngspice at both corners, and writes build/views/lib/CORNER/aoi32_1.lib, build/views/verilog/aoi32_1.v and the datasheet build/views/datasheets/aoi32_1.md. For a cell of another style the datasheet also gives the transistor count and stack heights of the sp form of its function, from `net --style sp` on a scratch name in build/views/spform/NAME. `make allcells` places and routes every cell four times among kit cells with OpenROAD-flow-scripts and checks the router's work. `tunedgatecells block peakfind` routes the client's peak finder (rtl/peakfind.v) with the kit's cells alone, with ours added and in three spread runs of the kit's cells that each change one setting, and reports the slack, area, power and repair counts of each run and the gain of ours in build/blocks/peakfind/peakfind.md. It also ranks the complex gates that could each replace two or three kit cells on the kit run's setup paths, simulates the first of them once against its estimate, prints the top five and writes build/blocks/peakfind/peakfind-cuts.md.
 
 ## Commands
 
