@@ -480,9 +480,9 @@ On each path, the cells from the startpoint's output on are stages. Buffers, inv
 
 Functions equal up to the order of their inputs are one row: the row's key is the least truth table over all input orders. A row is refused when its function has more than 6 inputs or is not negative unate in every input. Otherwise ``find_match``, the kit matching that ``net`` uses, and a comparison with our cells at drive 1 from cells/*.toml decide whether the kit or our library already has it; such rows are listed with their cell and never go to ``net``. For the others the sp style builds the network in-process from the function's factored form, the exhaustive check runs on it, and a stack higher than 4 in either plane refuses the row.
 
-The gain of a window on one path is its stage delays, from its first input pin to its output, less an estimate of the merged gate's delay, and less the change that the merged gate's output slew makes in the next stage. The estimate is the kit Liberty's slowest cell_rise or cell_fall arc at the window's input slew and load, for the output edge of the path: for a rising output the nor with as many inputs as the merged gate's pull-up stack, for a falling one the nand with its pull-down stack (an inverter for a stack of one). The next stage's change is its Liberty delay from the path's pin at that nand or nor's output slew, less its delay at the last kit cell's output slew, both slews read from the transition tables at the same input slew and load. Where the path ends at a flip-flop, the change is that of its setup time, from the D pin's setup_rising table at the capture clock's slew in the report, and at an output port it is zero. The other output edge is estimated the same way against the nand or nor of the other plane, with the kit cells' Liberty delays on the same pins, slews and loads in place of the report's delays. A row of the kit is estimated with its kit cell, and a row of ours with our typ Liberty. A row's gain is the sum over the reported endpoints of the best gain of its windows on each endpoint's path, and its endpoints are those paths. Rows are ranked by gain, then by endpoints. Rows without gain, and rows whose other edge loses more than the path edge gains, are listed below the table with the reason. The estimate leaves aside the load that the merged gate puts on its drivers.
+The gain of a window on one path is its stage delays, from its first input pin to its output, less an estimate of the merged gate's delay, and less the change that the merged gate's output slew makes in the next stage. The estimate is the kit Liberty's slowest cell_rise or cell_fall arc at the window's input slew and load, for the output edge of the path: for a rising output the nor with as many inputs as the merged gate's pull-up stack, for a falling one the nand with its pull-down stack (an inverter for a stack of one). The next stage's change is its Liberty delay from the path's pin at that nand or nor's output slew, less its delay at the last kit cell's output slew, both slews read from the transition tables at the same input slew and load. Where the path ends at a flip-flop, the change is that of its setup time, from the D pin's setup_rising table at the capture clock's slew in the report, and at an output port it is zero. The other output edge is estimated the same way against the nand or nor of the other plane, with the kit cells' Liberty delays on the same pins, slews and loads in place of the report's delays. Every Liberty arc is read only where its timing sense allows the input and output edges, so that a non-unate cell such as xor2 is read with the arc of the path's sense. A row of the kit is estimated with its kit cell, and a row of ours with our typ Liberty. A row's gain is the sum over the reported endpoints of the best gain of its windows on each endpoint's path, and its endpoints are those paths. Rows are ranked by gain, then by endpoints. Rows without gain, and rows whose other edge loses more than the path edge gains, are listed below the table with the reason. The estimate leaves aside the load that the merged gate puts on its drivers.
 
-The estimate is compared once with ngspice (tunedgatecells/block/cuts_bench.py). The rank-1 row's best window is simulated at typ in two circuits, the kit cells as the netlist wires them and the merged gate that ``layout`` drew as cut01_1. Both come from ``signoff extract``, the merged gate through a configuration written beside it. Each circuit drives the path's next cell, extracted as well, and the loads are the report's less the pin capacitances of the simulated cells. The path's input is a ramp at the report's slew. The window's other inputs take every state that lets the path's input switch the output, and the slowest is kept for each circuit, while the next cell's other inputs take its first sensitizing state. Delays and slews are read at the last 50 % crossing. At a flip-flop the simulated slews go into its setup table. Each output edge's gain and next-stage term must agree with the estimate within the specification's limit, and so must the two output slews that make the term, the last kit cell's and the merged gate's, so that a factor of 2 in a term of a few picoseconds still shows. At an output port the term is zero on both sides and has no row. The cuts page shows both sides, and a comparison that cannot run fails the command. Each figure that disagrees stands in signoff/pending as library:block:cuts_estimate:FIGURE (path_next_stage, for example), and the command fails when a disagreeing figure has no row or a row's figure agrees.
+The estimate is compared once with ngspice (tunedgatecells/block/cuts_bench.py). The rank-1 row's best window is simulated at typ in two circuits, the kit cells as the netlist wires them and the merged gate that ``layout`` drew as cut01_1. Both come from ``signoff extract``, the merged gate through a configuration written beside it. Each circuit drives the path's next cell, extracted as well, and the loads are the report's less the pin capacitances of the simulated cells. The path's input is a ramp at the report's slew. The window's other inputs take every state that lets the path's input switch the output, and the next cell's other inputs every state that lets it switch as the path does (inverting or not), and the slowest is kept for each circuit. A window input that the function does not depend on is tied low. Delays and slews are read at the last 50 % crossing. At a flip-flop the simulated slews go into its setup table. Each output edge's gain and next-stage term must agree with the estimate within the specification's limit, and so must the two output slews that make the term, the last kit cell's and the merged gate's, so that a factor of 2 in a term of a few picoseconds still shows. At an output port the term is zero on both sides and has no row. The cuts page shows both sides, and a comparison that cannot run fails the command. Each figure that disagrees stands in signoff/pending as library:block:cuts_estimate:FIGURE (path_next_stage, for example), and the command fails when a disagreeing figure has no row or a row's figure agrees.
 
 For the top ten, ``net --style sp`` and ``layout`` run on the names cut01_1 to cut10_1 in build/blocks/peakfind/cuts, which is emptied first, so their cells/ and build/ are under it and the project's cells/ is never written. The report gives their transistors, stacks and sites, or the refusal of either command, and the run stops when ``net``'s transistors or stacks differ from the in-process ones. ``block peakfind`` writes build/blocks/peakfind/peakfind-cuts.md, which ``make`` copies to doc/blocks, and prints the top five.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. Findings 63 to 72 come from one fresh reviewer of the peakfind comparison before its first full run. They changed the plan in two ways: the installed OpenROAD has no placement seed, so the run that gives the spread also nudges placement density, and the testbench also reads the outputs before each clock edge. Finding 73 comes from a reading of the Makefile's rule for a network, and finding 74 from runs of ``layout`` on eight networks with a repeated literal, as a new user would run it; their repairs keep the plan. Findings 75 to 79 are the shared design review's Failing-path cuts (C1 to C5), from one reviewer of the plan's failing-path cuts before they were built; the plan already holds their fixes. Finding 80 is the network half of the shared design review's D2 (steps 6b to 10), and finding 81 the false-path case that the plan gives for the bdd style; the bdd style as built carries both fixes. Findings 82 to 85 come from one fresh reviewer of the bdd style and of the split of the build's cell lists as first built (cb9ce9f). They changed the T3 fault's patch, which now damages only the order kept, and the document's reading of Table 9.4. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
+Before design work, reviewers who had only the requirements and the plan looked for faults in it, and a second set of cases came later from a reading of the plan and the specification. Each finding below held for the plan. Findings 14 to 22 come from one fresh reviewer of the work as built, which changed the plan in six ways: the klayout generator is the default, ``net`` also creates the schematic of a new cell, ``make pins`` gates pin access, the Verilog model is written apart from ``views``, the placer-router has two Metal1 lanes on the PMOS side and one on the NMOS side, and the faults damage built files directly. Findings 23 to 30 come from another fresh reviewer of the characterisation and views as first built, which changed the plan in three ways: side states are probed at three grid points, internal power is written for every side state, and the kit cell of a datasheet is characterised once and reused. Findings 31 to 39 come from a fresh reviewer of the layout as extended for oai32_1 and aoi222_1, which changed the plan in three ways: the placer-router draws diffusion breaks, its NMOS side has a second mode with two lanes that gives up the lowest pin row, and lclayout is the fallback generator, signed off in a configuration of its own. Finding 40 comes from a trial of ``layout`` on sp5oi_1's sp network as a new user would type it, and its repair keeps the plan. Findings 41 to 46 come from one fresh reviewer of that repair as first built (c150d11), and finding 47 from a scratch sweep of 22 networks after their fixes. They changed the repair in four ways: lclayout runs through a launcher that lists its spacing conflicts from both nodes, the track rows next to the rails are left out instead of moved, Via1 is held inside the outline, and signoff/lclayout.toml signs off five study networks instead of one. Findings 48 to 56 come from one fresh reviewer of the allcells block as first built (4924222), which keeps the plan: the router check also reads the antenna counts after the last detailed routing. Findings 57 to 62 come from one fresh reviewer of the bridge style, br5oi_1 and the placer's gates in one row as first built (2f05f5c). They changed the bridge style in three ways: a plane whose insertion comes out larger than the sp form's plane is replaced by it, a search past 720 product orders takes a seeded sample and says so, and the search is bounded by a count of steps. Findings 63 to 72 come from one fresh reviewer of the peakfind comparison before its first full run. They changed the plan in two ways: the installed OpenROAD has no placement seed, so the run that gives the spread also nudges placement density, and the testbench also reads the outputs before each clock edge. Finding 73 comes from a reading of the Makefile's rule for a network, and finding 74 from runs of ``layout`` on eight networks with a repeated literal, as a new user would run it; their repairs keep the plan. Findings 75 to 79 are the shared design review's Failing-path cuts (C1 to C5), from one reviewer of the plan's failing-path cuts before they were built; the plan already holds their fixes. Finding 80 is the network half of the shared design review's D2 (steps 6b to 10), and finding 81 the false-path case that the plan gives for the bdd style; the bdd style as built carries both fixes. Findings 82 to 85 come from one fresh reviewer of the bdd style and of the split of the build's cell lists as first built (cb9ce9f). They changed the T3 fault's patch, which now damages only the order kept, and the document's reading of Table 9.4. Findings 86 and 87 are the shared design review's D3 and D4 (steps 6b to 10, the cuts' edges and the block's period), which the plan already holds. Findings 88 to 98 come from one fresh reviewer of the cuts' two edges, next stage and simulation as first built, before a865a6f. They changed the comparison in four ways: each disagreeing figure has a pending row of its own, the two output slews behind the next-stage term are compared as well, a next cell's arcs and simulated state follow the path's sense, and window inputs that the function drops are tied low in the bench. The last column names the test or run that covers it now, or the row of signoff/pending that stands for it until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -437,3 +437,68 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - low
      - the document and the code's comment say that the Theorem is applied to each plane's own function, which is Table 9.4 with both columns read in f
      - test_a_node_of_each_kind_inside_a_bdd
+   * - 86
+     - at 8.0 ns the kit run meets typ with 0.599 ns to spare and the platform's repair_timing works at typ alone, so no path is repaired, a resize count of our cells reads 0 whatever their merit, and the cuts find no failing path (D3)
+     - medium
+     - the period is 5.2 ns, where the kit run fails at typ by 4.8 % of the period, chosen from kit runs at 5.3, 5.2 and 5.1 ns; the report gives the setup-violating endpoints of each repair_timing call and our instances that the resizer changed, and a zero count with no violating endpoint reads not exercised
+     - the peakfind run of ``make`` (doc/blocks/peakfind.md); test_peakfind_repair.py on the 5.1 ns run's logs; test_clock_period_of_the_constraints_and_the_run
+   * - 87
+     - a window that ends at a flip-flop's D pin has no next delay arc, and at rank 1 the next-stage term on the path edge is too small for a one-edge comparison to catch a factor of 2 in it, while on the other edge it changes the sign of the gain (D4)
+     - medium
+     - at a flip-flop the term is the change in the setup time from the D pin's setup table at the capture clock's slew, at an output port it is zero and the page says so, and the one comparison simulates both edges with the real next cell and its load
+     - test_a_flip_flop_adds_its_setup_change_at_the_capture_clock_slew, test_an_output_port_adds_nothing_on_either_edge, test_setup_by_hand_at_the_table_points; the comparison in the peakfind run of ``make``
+   * - 88
+     - the block passed any disagreement once one pending row for the estimate stood: with every estimate doubled on the recorded comparison and that row present, no failure was raised
+     - high
+     - each disagreeing figure needs its own row library:block:cuts_estimate:FIGURE, and a row whose figure agrees fails too
+     - test_the_verdict_must_match_the_pending_list, test_a_doubled_estimate_fails_the_block_with_the_rows_now_pending
+   * - 89
+     - the limit of 35 % plus 3 ps cannot catch a factor of 2 in a next-stage term of a few picoseconds (simulated -0.2 ps, so any estimate from -3.3 to 2.9 ps agreed)
+     - medium
+     - the last kit cell's and the merged gate's output slews, from which the estimate's term is made, are compared with the simulated slews, where a factor of 2 shows
+     - test_an_estimate_off_by_a_factor_of_two_disagrees (both ways), test_a_swapped_edge_disagrees
+   * - 90
+     - a non-unate next cell (xor2, mux2) was read with the largest arc of its pin whatever the path's sense (xor2 A rising at 50 ps and 10 fF: 0.140 ns from the positive arc against 0.124 ns from the path's), and the bench held its other input in the first sensitizing state, which need not invert as the path does
+     - medium
+     - Liberty arcs are taken only where their timing sense allows the input and output edges, and the bench holds the next cell's other inputs in states that switch it as the path does
+     - test_a_non_unate_next_cell_takes_the_arc_of_the_paths_sense, test_the_bench_of_a_non_unate_next_cell_holds_it_inverting
+   * - 91
+     - the bench took the next cell's first sensitizing state while the estimate takes the slowest arc (a221oi_1 A1 rising: 0.182 against 0.2175 ns)
+     - low
+     - the bench simulates every state of the next cell's other inputs that switches it as the path does, with every window state, and keeps each circuit's slowest
+     - test_the_plan_wires_the_window_as_the_netlist_does; the comparison in the peakfind run of ``make``
+   * - 92
+     - an inner net on two pins of the window lost only one pin capacitance in the bench (2.90 fF kept where both pins, 3.10 and 3.04 fF, are in the circuit), and no test held the inner loads
+     - medium
+     - the load of each net less every pin of the simulated cells on it
+     - test_an_inner_net_on_two_pins_loses_both_pin_capacitances; the inner load in test_the_plan_wires_the_window_as_the_netlist_does
+   * - 93
+     - a window input that the function does not depend on made the bench stop with a KeyError, which the block does not catch
+     - medium
+     - such an input is tied low in the bench; a bench that cannot run is recorded as the comparison's failure
+     - test_a_window_input_outside_the_function_is_tied
+   * - 94
+     - the sp factoring takes no common sum out of two products, so !((a + b)*(c + d)) gets 12 transistors and a pull-up stack of 4 where 8 and 2 are enough, which sets the estimate's nor and the drawn cell, and !((a + b)*(c + d) + e) is refused for a stack of 5
+     - medium
+     - none in this step: the factoring is the sp style's and predates the cuts, the kit has the first function as o22ai, and neither function ranks in the block now
+     - test_a_common_sum_is_factored_out, an expected failure
+   * - 95
+     - no test fixed which pin of the next cell is read, so a change that took the slowest pin passed every test
+     - low
+     - a test with the window on pin D of a nor4_1
+     - test_the_next_cells_own_pin_is_read
+   * - 96
+     - the swapped-edge test held without any swap, since one of its two rows already disagreed in the record
+     - low
+     - the test looks only at rows that agreed before the swap
+     - test_a_swapped_edge_disagrees
+   * - 97
+     - at an output port the next-stage row compared 0 with 0 and read yes, and at a flip-flop the simulated term is the setup table read at the simulated slew
+     - low
+     - no next-stage row at a port, and the row at a flip-flop is called setup change
+     - test_the_rows_name_their_figures_and_a_port_has_no_next_stage_row
+   * - 98
+     - every bench wrote its extraction under one signoff name, so two benches at once overwrote each other's files
+     - low
+     - the configuration is named after the bench's folder
+     - test_a_merged_gate_without_its_layout_fails_in_a_configuration_named_after_its_folder

@@ -229,3 +229,14 @@ def test_a_doubled_estimate_fails_the_block_with_the_rows_now_pending():
     rows = {key: "" for key in (cuts_bench.PENDING_PREFIX + row["key"] for row in RUN["rows"] if not row["agrees"])}
     assert cuts_bench.failures(RUN, rows) == []
     assert cuts_bench.failures(run, rows)
+
+
+def test_a_merged_gate_without_its_layout_fails_in_a_configuration_named_after_its_folder(ranked, library):
+    found, netlist = ranked
+    setup = cuts_bench.plan(found["ranked"][0], netlist, library, "cut01_1")
+    folder = ROOT / "build" / "tests" / "cuts_bench_unlaid" / "bench"
+    shutil.rmtree(folder.parent, ignore_errors=True)
+    (folder.parent / "scratch").mkdir(parents=True)
+    with pytest.raises(cuts_bench.BenchError, match="signoff extract failed"):
+        cuts_bench.extract(setup, ROOT, folder.parent / "scratch", folder)
+    assert 'name = "cuts-bench-cuts_bench_unlaid-bench"' in (folder / "extract.toml").read_text()

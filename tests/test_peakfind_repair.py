@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from tunedgatecells.block import peakfind, timing
+from tunedgatecells.block import peakfind, router_check, timing
+from tunedgatecells.block.router_check import RouterError
 from tunedgatecells.block.timing import TimingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -110,8 +111,8 @@ def test_a_kit_instance_resized_into_ours(tmp_path):
 
 
 def test_escaped_names_match_in_both_netlists():
-    before = timing.instance_cells(CASES / "synthesis.v")
-    after = timing.instance_cells(CASES / "final_one_resized.v")
+    before = router_check.instance_cells(CASES / "synthesis.v")
+    after = router_check.instance_cells(CASES / "final_one_resized.v")
     assert before["held[0]$_DFF_PN0_"] == after["held[0]$_DFF_PN0_"] == "sg13g2_dfrbpq_1"
     assert set(after) - set(before) == {"rebuffer1"}
 
@@ -122,12 +123,12 @@ def test_escaped_names_match_in_both_netlists():
     (" oai32_1 _11_ (", " oai32_1 (", "unparsed statement"),
 ])
 def test_garbled_netlist_fails(tmp_path, old, new, message):
-    with pytest.raises(TimingError, match=message):
-        timing.instance_cells(edited(tmp_path, CASES / "final_one_resized.v", old, new))
+    with pytest.raises(RouterError, match=message):
+        router_check.instance_cells(edited(tmp_path, CASES / "final_one_resized.v", old, new))
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(TimingError, match="cannot read"):
+    with pytest.raises(RouterError, match="cannot read"):
         timing.resizing(CASES / "synthesis.v", tmp_path / "6_final.v", OURS)
 
 

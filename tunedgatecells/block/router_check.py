@@ -4,6 +4,7 @@ import argparse
 import json
 import re
 import sys
+from collections import Counter
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -197,7 +198,12 @@ def _statements(text: str, path: Path):
 
 def count_cells(path: Path) -> dict[str, int]:
     """Instances of each cell type in a flat gate-level Verilog netlist."""
-    counts: dict[str, int] = {}
+    return dict(Counter(instance_cells(path).values()))
+
+
+def instance_cells(path: Path) -> dict[str, str]:
+    """Each instance of a flat gate-level Verilog netlist with its cell, escaped names without their backslash."""
+    cells: dict[str, str] = {}
     modules = 0
     inside = False
     for statement in _statements(_text(path, "netlist"), path):
@@ -218,14 +224,17 @@ def count_cells(path: Path) -> dict[str, int]:
         elif (len(statement) >= 4 and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", head)
               and re.fullmatch(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*", statement[1]) and statement[2] == "("
               and statement[-2] == ")"):
-            counts[head] = counts.get(head, 0) + 1
+            name = statement[1].removeprefix("\\")
+            if name in cells:
+                raise RouterError(f"{path}: instance {name} twice")
+            cells[name] = head
         else:
             raise RouterError(f"{path}: unparsed statement: {' '.join(statement[:8])}")
     if inside:
         raise RouterError(f"{path}: the last module has no endmodule")
     if modules != 1:
         raise RouterError(f"{path}: {modules} modules; the check reads one flat module")
-    return counts
+    return cells
 
 
 def judge(logs: list[LogFigures], violations: list[dict], counts: dict[str, int], cells: list[str],

@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tunedgatecells.block.router_check import DECLARATIONS, RouterError, _statements
+from tunedgatecells.block.router_check import RouterError, instance_cells
 
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 ROW = re.compile(rf"^\s*((?:{NUMBER}\s+){{0,4}}{NUMBER})\s+(?:([\^v])\s+)?(\S.*)$")
@@ -31,7 +31,6 @@ REPAIR_COMMAND = re.compile(r"^repair_timing(?:\s|$)")
 SETUP_FOUND = re.compile(r"^\[INFO RSZ-0094\] Found (\d+) endpoints with setup violations\.$")
 SETUP_NONE = re.compile(r"^\[INFO RSZ-0098\] No setup violations found$")
 REPAIRING = re.compile(r"^\[INFO RSZ-0099\] Repairing (\d+) out of (\d+) \(\d+\.\d+%\) violating endpoints\.\.\.$")
-IDENTIFIER = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*")
 
 
 class TimingError(RouterError):
@@ -90,15 +89,11 @@ class StaReport:
         return min(self.paths, key=lambda path: path.slack)
 
 
-def _text(path: Path, what: str) -> str:
+def _lines(path: Path, what: str) -> list[str]:
     try:
-        return Path(path).read_text()
+        return Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise TimingError(f"cannot read the {what} {path}: {error}") from None
-
-
-def _lines(path: Path, what: str) -> list[str]:
-    return _text(path, what).splitlines()
 
 
 def _path_section(lines: list[str], start: int, where) -> tuple[TimingPath, int]:
@@ -373,40 +368,6 @@ def read_repair(path: Path) -> int:
     if count is None:
         raise TimingError(f"{path}: no repair_timing in the log")
     return count
-
-
-def instance_cells(path: Path) -> dict[str, str]:
-    """Each instance of a flat gate-level Verilog netlist with its cell, escaped names without their backslash."""
-    cells: dict[str, str] = {}
-    modules = 0
-    inside = False
-    for statement in _statements(_text(path, "netlist"), path):
-        head = statement[0]
-        if head == "module":
-            if inside:
-                raise TimingError(f"{path}: module {statement[1]} starts inside another")
-            modules, inside = modules + 1, True
-        elif head == "endmodule":
-            if not inside:
-                raise TimingError(f"{path}: endmodule without a module")
-            inside = False
-        elif not inside:
-            raise TimingError(f"{path}: statement outside a module: {' '.join(statement[:6])}")
-        elif head in DECLARATIONS:
-            continue
-        elif (len(statement) >= 4 and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", head)
-              and IDENTIFIER.fullmatch(statement[1]) and statement[2] == "(" and statement[-2] == ")"):
-            name = statement[1].removeprefix("\\")
-            if name in cells:
-                raise TimingError(f"{path}: instance {name} twice")
-            cells[name] = head
-        else:
-            raise TimingError(f"{path}: unparsed statement: {' '.join(statement[:8])}")
-    if inside:
-        raise TimingError(f"{path}: the last module has no endmodule")
-    if modules != 1:
-        raise TimingError(f"{path}: {modules} modules, the reader takes one flat module")
-    return cells
 
 
 @dataclass
