@@ -439,7 +439,7 @@ peakfind is the client's peak finder, and rtl/peakfind.v is our implementation o
 
 The testbench, rtl/peakfind_tb.v, applies one vector a clock from a file. It writes peak and index 4 ns after each vector, which is before the next rising edge and so shows the asynchronous reset, and again 8 ns after the edge. ``python -m tunedgatecells.block.testbench`` writes the vectors and compares both reads with a Python model of the same two register stages. The vectors are a reset, the hand-made cases (all samples equal, the peak at index 0 and at 15, equal peaks at both ends, all zeros, all 4095, a peak that moves every cycle, ramps, two samples one bit apart at every weight, and a reset in the middle of a run) and 2,000 random vectors from seed 16. One random vector in four draws its samples from a range of four values, so ties are common. An unknown bit in an output is a failure. pytest runs the RTL against the model in CI and prints the vector count. It also applies two deliberate test bugs to a copy of the RTL, tests/faults/peakfind_highest_index.patch (ties go to the highest index) and tests/faults/peakfind_synchronous_reset.patch (the registers reset on the clock edge only), and checks that the testbench catches both.
 
-``tunedgatecells block peakfind`` (``make peakfind``, part of ``make``) runs OpenROAD-flow-scripts five times from blocks/peakfind/config.mk, each in a fresh folder under build/blocks/peakfind. The runs share a pool that gives each run two cores or more and holds at most five, and they start in a fixed order, the next when one ends. On 8 cores four runs start at once on two cores each and the fifth takes the place of the first to end. The kit run uses the installed platform with routing seed 1, placement density 0.60 and OpenROAD's default initial placement. The cells run adds our LEF, GDS and Liberty from build/ as allcells does, for the sign-off cell list, which the command passes to the flow. blocks/peakfind/config.mk refuses a cells run without that list, since a cell whose network stands before its layout has no LEF. Three spread runs have the kit's cells and change one setting of the kit run each. The seed run has routing seed 2, the density run placement density 0.61, and the iterations run stops the initial placement after 3 iterations (global_placement's ``-initial_place_max_iter``, given through GLOBAL_PLACEMENT_ARGS). The installed OpenROAD has no placement seed (OR_SEED reaches detailed routing alone, and place_pins calls its random seed obsolete), so the seed run keeps synthesis, placement and global routing as they are. OpenROAD allows the initial placement 20 iterations but stops it once converged from the fifth on, and our kit runs of this RTL stop at the fifth, so only a limit below five moves the placement. All five have the same RTL, constraints, tracks file (blocks/tracks.tcl), die of 300 µm square, core from 20 to 280 µm and at most 64 detailed-routing iterations. Each run folder gets a stamp with the run's name (commit and date), its settings and a hash of our views, and the reader refuses a folder whose stamp differs from the run or from the views now built. The flow's ABC speed script maps with ``&nf`` against every Liberty file that it is given, so our cells compete with the kit's on delay and area at each cut. It maps for the platform's load (ABC_LOAD_IN_FF, driven by ABC_DRIVER_CELL) whatever the clock period, and repair_timing closes the period afterwards in floorplan, CTS and global routing.
+``tunedgatecells block peakfind`` (``make peakfind``, part of ``make``) runs OpenROAD-flow-scripts five times from blocks/peakfind/config.mk, each in a fresh folder under build/blocks/peakfind. The runs share a pool that gives each run two cores or more and holds at most five, and they start in a fixed order, the next when one ends. On 8 cores four runs start at once on two cores each and the fifth takes the place of the first to end. The kit run uses the installed platform with routing seed 1, placement density 0.60 and OpenROAD's default initial placement. The cells run adds our LEF, GDS and Liberty from build/ as allcells does, for the sign-off cell list, which the command passes to the flow. blocks/peakfind/config.mk refuses a cells run without that list, since a cell whose network stands before its layout has no LEF. Three spread runs have the kit's cells and change one setting of the kit run each. The seed run has routing seed 2, the density run placement density 0.61, and the iterations run stops the initial placement after 3 iterations (global_placement's ``-initial_place_max_iter``, given through GLOBAL_PLACEMENT_ARGS). The installed OpenROAD has no placement seed (OR_SEED reaches detailed routing alone, and place_pins calls its random seed obsolete), so the seed run keeps synthesis, placement and global routing as they are. In the run of commit a865a6f it gave every figure of the kit run to the last digit, so the spread came from the other two. OpenROAD allows the initial placement 20 iterations but stops it once converged from the fifth on, and our kit runs of this RTL stop at the fifth, so only a limit below five moves the placement. All five have the same RTL, constraints, tracks file (blocks/tracks.tcl), die of 300 µm square, core from 20 to 280 µm and at most 64 detailed-routing iterations. Each run folder gets a stamp with the run's name (commit and date), its settings and a hash of our views, and the reader refuses a folder whose stamp differs from the run or from the views now built. The flow's ABC speed script maps with ``&nf`` against every Liberty file that it is given, so our cells compete with the kit's on delay and area at each cut. It maps for the platform's load (ABC_LOAD_IN_FF, driven by ABC_DRIVER_CELL) whatever the clock period, and repair_timing closes the period afterwards in floorplan, CTS and global routing.
 
 The clock period in blocks/peakfind/constraint.sdc is 5.2 ns, where the kit run fails at typ by a few percent of the period. The platform's repair_timing works at typ alone, so at a period that typ meets no path is repaired, the resizer has no reason to take a faster cell and the cuts find no failing path. Kit runs of this RTL met typ at 8.0, 7.0, 6.0 and 5.5 ns and failed at 5.0 ns by 0.47 ns (the plan, The block). We then ran the kit run of blocks/peakfind/config.mk at three periods, each with the period set in a scratch copy of the SDC, on the tree of commit 6868edb (2026-12-21), with routing seed 1, placement density 0.60 and 2 cores each. The slacks are those of the flow's final report.
 
