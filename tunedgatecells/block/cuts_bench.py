@@ -285,7 +285,7 @@ def read_figures(text: str, count: int, where: Path) -> list[dict[str, float]]:
 
 
 def simulate(setup: Setup, netlists: dict[str, Path], folder: Path, library: cuts.Library) -> dict:
-    """Each output edge of both circuits in the slowest sensitizing state of the window's other inputs."""
+    """Each output edge of both circuits in its slowest state of the window's and the next cell's other inputs."""
     states = setup.states()
     if not setup.window_states():
         raise BenchError(f"no state of the window's other inputs lets its path input switch {setup.expression}")
@@ -302,7 +302,7 @@ def simulate(setup: Setup, netlists: dict[str, Path], folder: Path, library: cut
             if setup.setup is not None:
                 cell, pin, clock, clock_slew = setup.setup
                 chosen["next"] = library.setup(cell, pin, clock, edge, chosen["slew"], clock_slew)
-            chosen["state"] = {node: value for node, value in states[index].items()}
+            chosen["state"] = dict(states[index])
             found[edge][circuit] = chosen
     return found
 
