@@ -309,7 +309,7 @@ Every sensitizing state of the side inputs is first probed at three grid points:
    * - figure
      - how it is measured
    * - pin capacitance
-     - charge delivered by the input's source over the swing, in the first probe of every sensitizing state, averaged for each input edge
+     - charge delivered by the input's source over the whole case, which includes the Miller charge that flows while the output switches after the ramp, in the first probe of every sensitizing state, averaged for each input edge
    * - leakage
      - the DC operating point of every input vector, as the power from VDD and from every input held high; cell_leakage_power is the mean
    * - internal energy

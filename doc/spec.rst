@@ -76,7 +76,7 @@ Liberty is built from our own ngspice runs on the netlist that ``signoff extract
    * - input waveform
      - a straight ramp from rail to rail, lasting the slew divided by 0.6
    * - side inputs
-     - for delays and slews, the slowest sensitizing state at three probe points; for internal power, every sensitizing state
+     - for delays and slews, the sensitizing state with the largest delay at each grid point, among those slowest at three probe points, with that state's own slew; for internal power, every sensitizing state
    * - Verilog delays
      - read from the typ Liberty at 96.6 ps and 23.4 fF
 
