@@ -503,7 +503,7 @@ Before design work, reviewers who had only the requirements and the plan looked 
      - the configuration is named after the bench's folder
      - test_a_merged_gate_without_its_layout_fails_in_a_configuration_named_after_its_folder
    * - 99
-     - the design document measured pin capacitance over the swing, not the whole case, and the specification's side-input row read as the slowest slew
+     - the design document gave pin capacitance as charge over the swing, not the whole case, and the specification's side-input row read as the slowest slew
      - low
-     - both now say what is done
+     - both say what is done
      - reading of the characteriser's charge and state choice
